@@ -1,0 +1,35 @@
+# Sevlume bias IP
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RTL := rtl/sevlume_cal.sv
+COSIM := benches/sevlume_cal_cosim.sv
+VVP := build/rtl/sevlume_cal.vvp
+
+.PHONY: calibrate rtl lint test clean
+
+# main job: calibrate a 2 kOhm sensor at typical
+calibrate: rtl
+	$(SIGNOFF) sim signoff/sevlume.toml calib --corner tt --at rsens=2000 | tee build/calibrate.log
+	@grep -E "code|half_on|vr_error_mv|i_ma" build/signoff/sevlume.sim.calib/spec/*/run.log | sed 's/^.*run.log://'
+
+rtl: $(VVP)
+
+$(VVP): $(RTL) $(COSIM)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(COSIM) $(RTL)
+
+lint:
+	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/sevlume_cal.sv
+
+# every configuration, whole, then the open items
+test: rtl lint
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

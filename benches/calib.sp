@@ -1,0 +1,80 @@
+Sevlume calibration of one sensor, whole circuit with the SAR logic in d_cosim
+
+* include
+.include ../ip/sevlume_top.spice
+
+* parameters
+.param rsens=2000
+.param tramp=10u
+.param trst=12u
+.param tclk=10u
+
+* force: rails ramp, reset released as soon as they are up
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vdd18 vdd18 0 pwl(0 0 {tramp} {vdd18})
+iref vdd iref 10u
+vcal vcal_source 0 pwl(0 0 {tramp} 1.0)
+rcal vcal_source vcal 1k
+vclk clk_source 0 pulse(0 {vdd18} 5u 2n 2n {tclk/2} {tclk})
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 {trst} 0 {trst+2n} {vdd18})
+rrst rst_source rst_n 50
+vstart start 0 0
+
+* sensor: bench resistor with 20 pF
+rsensor out 0 {rsens}
+csensor out 0 20p
+
+* DUT
+xtop vdd vdd18 0 iref vcal out code0 code1 code2 code3 code4 code5 code6 code7 half rstsw cmpclk cmpout sevlume_top
+
+* logic in d_cosim; vectors are listed most significant bit first
+aadc [cmpout start rst_n clk] [d_cmp d_start d_rst d_clk] bridge_in
+* One threshold: a band between in_low and in_high reads as unknown, and Icarus takes 0->x as a
+* rising edge, so a slow clock edge would count twice.
+.model bridge_in adc_bridge in_low=0.8 in_high=0.8 rise_delay=1n fall_delay=1n
+acal [d_cmp d_start d_rst d_clk] [d_done d_cmpclk d_rstsw d_half d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] calibration
+.model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevlume_cal.vvp"]
+adac [d_done d_cmpclk d_rstsw d_half d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
++ [done cmpclk_drive rstsw_drive half_drive c7_drive c6_drive c5_drive c4_drive c3_drive c2_drive c1_drive c0_drive] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={vdd18} t_rise=1n t_fall=1n input_load=1e-12
+
+* logic outputs reach the pins through a driver's resistance
+rd_clk cmpclk_drive cmpclk 200
+rd_sw rstsw_drive rstsw 200
+rd_half half_drive half 200
+rd_c7 c7_drive code7 200
+rd_c6 c6_drive code6 200
+rd_c5 c5_drive code5 200
+rd_c4 c4_drive code4 200
+rd_c3 c3_drive code3 200
+rd_c2 c2_drive code2 200
+rd_c1 c1_drive code1 200
+rd_c0 c0_drive code0 200
+rdone done 0 1meg
+
+* control
+.control
+save out vdd18 rstsw cmpclk done code0 code1 code2 code3 code4 code5 code6 code7 half xtop.vrefdac xtop.xcore.vf
+tran 20n 345u 0 100n
+meas tran t_release when v(rstsw)=0.9 fall=1
+meas tran t_first_strobe when v(cmpclk)=0.9 rise=1
+let t_untrimmed = t_first_strobe - 1u
+let t_check = t_release + 100u
+meas tran vr_untrimmed find v(out) at=$&t_untrimmed
+meas tran vr_final find v(out) at=$&t_check
+meas tran vf_release find v(xtop.xcore.vf) at=$&t_release
+meas tran vrefdac_release find v(xtop.vrefdac) at=$&t_release
+let code_word = v(code7)*128 + v(code6)*64 + v(code5)*32 + v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0)
+meas tran code_bits find code_word at=$&t_check
+meas tran half_bit find v(half) at=$&t_check
+meas tran logic_high find v(vdd18) at=$&t_check
+let vr_error_mv = abs(vr_final - 1.0) * 1000
+let vr_untrimmed_mv = (vr_untrimmed - 1.0) * 1000
+let vf_minus_vrefdac_mv = (vf_release - vrefdac_release) * 1000
+let code = floor(code_bits / logic_high + 0.5)
+let half_on = floor(half_bit / logic_high + 0.5)
+let i_ma = vr_final / @rsensor[resistance] * 1000
+let t_release_us = t_release * 1e6
+print vr_error_mv vr_untrimmed_mv vf_minus_vrefdac_mv code half_on i_ma t_release_us
+.endc

@@ -1,0 +1,72 @@
+Design review
+=============
+
+The plan was read before design work began, by readers who had no part in it and worked concrete
+cases by hand from the kit's model files. A second reading of the plan and the specification added
+two cases (S1, S2). Each finding below is held by a bench or a row in ``signoff/sevlume.toml``, and its
+state is what the named run showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test, and its state
+   * - R1
+     - An NMOS half of a transmission gate on VF leaks 7 to 22 pA to the substrate at ff_hot.
+       VF then falls at 0.3 to 1 V/s and the trimmed current leaves its 0.5 % band within 3 to 15 ms,
+       long after every 100 us row has looked.
+     - high
+     - The reset switch is one PMOS. It shares a single n-well with the pseudo-resistor, tied to
+       VREFDAC, so every junction on VF sits near 0 V. CF returns to VDD.
+     - Row hold_error (release bench, operating point with the switch open, 1 mV at every corner).
+       STATE_R1
+   * - R2
+     - With junctions on VF biased to the rails, ngspice's gmin sets the operating point of the
+       open-switch benches. At tt with 3 kOhm the "0.33 mA" noise point would run near 0.57 mA.
+     - high
+     - The R1 layout of the well removes every DC current into VF at VF = VREFDAC.
+     - The noise, loop and headroom benches print the current they ran at and give no figure when it
+       is more than 1 % from 1.0 V/rsens. STATE_R2
+   * - R3
+     - The noise bench would count the sensor's own 4kT/R, 4.07 pA/rtHz at 1 kOhm and 27 C, and read
+       5.2 to 6.1 pA/rtHz.
+     - high
+     - The bench sensor is noiseless and in_pa is the output noise voltage at OUT divided by
+       abs(Rs parallel 20 pF) at 10 kHz. The datasheet states that the sensor's own noise is excluded.
+     - The noise bench, and one run with the sensor's noise on. STATE_R3
+   * - R4
+     - The search truncates. At 3 kOhm one LSB (8.8 mV), a 3 mV systematic offset, 1 mV of settling and
+       a 5 mV release step add to -17.8 mV nominal and -25.3 mV with a 3 sigma decision offset.
+     - medium
+     - A half-unit DAC leg turns on after the last bit, so the result rounds (4.4 mV at 3 kOhm), and the
+       release step is held to 2 mV. Budget 17.9 mV.
+     - Row calibrated_drop at 1, 2 and 3 kOhm (calib bench). STATE_R4
+   * - R5
+     - The switch opens on the edge that writes bit 0. When bit 0 is cleared VREFDAC steps 7.35 mV but
+       VF keeps the rejected code, one LSB high.
+     - medium
+     - The half-unit leg turns on at the edge that writes bit 0, and RSTSW falls with done one period
+       later, so VREFDAC has settled for 10 us when the switch opens.
+     - The calib bench prints VF - VREFDAC at release (vf_minus_vrefdac_mv). The logic bench that
+       checks the order of edges is not built yet. STATE_R5
+   * - S1
+     - The input pair's gate-to-body capacitance (6 to 10 pF in weak inversion) loads VF to a grounded
+       body against CF's 20 pF to VDD. A 0.1 V step of VDD after release then moves VF by only 75 mV,
+       and VR by about 30 mV at 3 kOhm, for 0.3 s or more until the pseudo-resistor catches up.
+     - high
+     - The input pair sits in an isolated p-well (deep n-well) with its body on the pair's common
+       source, so its gate capacitance follows the input.
+     - Row supply_step (0.1 V step of VDD after release, VR within 20 mV, at 1 and 3 kOhm).
+       STATE_S1
+   * - S2
+     - The search starts as reset ends. With reset released as the rails arrive and a bias that takes
+       45 us to settle, bit 7 is decided on a rising current and kept, and a 3 kOhm part ends near
+       0.68 mA with VR near 2.0 V.
+     - high
+     - sevlume_cal holds the switch closed at code 0x80 for seven periods (at least 60 us) after reset
+       before the first strobe.
+     - The calib bench ramps the rails and releases reset 2 us after they are up. STATE_S2

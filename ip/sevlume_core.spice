@@ -1,0 +1,82 @@
+* Sevlume current-source core
+
+* two-stage Miller op-amp, NMOS input, bias mirrored from IBOP
+.subckt sevlume_opamp VDD VSS INP INN OUT IBOP
+
+* bias reference, 10 uA sunk by the DAC
+XMPB IBOP IBOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPM NBIAS IBOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* NMOS diode, large area for flicker
+XMNB NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* tail, 40 units, 400 uA
+XMNT TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1600 l=8 nf=40 ad=464 as=464 pd=3223.2 ps=3223.2
+
+* input pair, 200 uA a side in weak inversion, 15,000 um2 of gate each
+* Each device sits in its own p-well over deep n-well, and the p-well is tied to TAIL.
+* With the body on the substrate the gate-to-body capacitance would load VF to ground
+* against CF (which returns to VDD), so the current after release would move with VDD.
+XM1 DIODE INN TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=5000 l=3 nf=50 ad=1450 as=1450 pd=10029 ps=10029
+XM2 X INP TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=5000 l=3 nf=50 ad=1450 as=1450 pd=10029 ps=10029
+
+* mirror load
+* L stays at 2 um: the VSG of a longer load starves the pair of drain headroom at ff_hot with VS near 4.9 V.
+XM3 DIODE DIODE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=800 l=2 nf=16 ad=232 as=232 pd=1609.28 ps=1609.28
+XM4 X DIODE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=800 l=2 nf=16 ad=232 as=232 pd=1609.28 ps=1609.28
+
+* second stage, 200 uA, same density as M3
+XM6 OUT X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=800 l=2 nf=16 ad=232 as=232 pd=1609.28 ps=1609.28
+
+* output sink, 20 units, low overdrive so that OUT reaches 0.25 V
+XM7 OUT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=8 nf=20 ad=232 as=232 pd=1611.6 ps=1611.6
+
+* Miller capacitor, 144 pF, and nulling resistor (about 700 ohm)
+XCC X ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=80
+XRZ ZERO OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7
+
+* wire
+CW1 X VSS 50f
+CW2 DIODE VSS 50f
+CW3 TAIL VSS 100f
+CW4 OUT VSS 50f
+CW5 NBIAS VSS 100f
+.ends sevlume_opamp
+
+
+.subckt sevlume_core VDD VSS VREFDAC OUT SWB IBOP
+
+* op-amp, (+) on the filtered reference, (-) on the source of MCS
+XOPAMP VDD VSS VF VS VG IBOP sevlume_opamp
+
+* current source MCS, n-well on VS
+* gate stays near 0.4 V at 1.05 mA, VSD 0.4 V, ss_cold
+XMCS OUT VG VS VS sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=0.5 nf=40 ad=580 as=580 pd=4023.2 ps=4023.2
+
+* RFB, two 5 k units in parallel
+* one unit everywhere: w 5.73, l 86.99 gives 5.000 k at tt including the head
+XRFB1 VDD VS VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRFB2 VDD VS VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+
+* RREF, five units in series
+XRREF1 VDD REF1 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRREF2 REF1 REF2 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRREF3 REF2 REF3 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRREF4 REF3 REF4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+XRREF5 REF4 VREFDAC VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
+
+* VF filter
+* The pseudo-resistor and the switch share one n-well tied to VREFDAC, so every
+* junction on VF sits near zero bias and nothing drains VF with the switch open.
+XPSA MID MID VREFDAC VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPSB MID MID VF VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSW VF SWB VREFDAC VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CF, 20 pF, top plate on VF, bottom plate on VDD
+XCF VF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+
+* wire
+CW1 VS VSS 100f
+CW2 VG VSS 100f
+CW3 VF VSS 20f
+.ends sevlume_core

@@ -1,0 +1,31 @@
+* sevlume level shifter, 1.8 V logic to the 5 V switch gate
+.subckt sevlume_lvlshift VDD VDD18 VSS IN OUTB
+
+* complement at 1.8 V
+XMPI INB IN VDD18 VDD18 sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNI INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* pull-downs
+* Wide against the long PMOS loads, so that a 1.62 V gate at -40 C still wins.
+XMNA SHA IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMNB SHB INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
++ ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* cross-coupled loads
+XMPA SHA SHB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB SHB SHA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output inverter at 5 V
+XMPO OUTB SHB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNO OUTB SHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire
+CWO OUTB VSS 20f
+.ends sevlume_lvlshift

@@ -1,0 +1,104 @@
+// Start-up SAR calibration of the Sevlume bias current.
+// After reset the reset switch stays closed and the code sits at mid-scale while the bias settles for
+// SETTLE_CYCLES periods. Each bit then takes two periods: the trial bit is set, the comparator is strobed
+// one period later, and at the next edge the bit is cleared if the sensor drop was above the target.
+// The edge that writes bit 0 also turns on the half-unit leg, and one period later the switch opens and
+// done rises. A start pulse runs the search again from mid-scale.
+`timescale 1ns / 1ps
+
+module sevlume_cal #(
+    parameter int SETTLE_CYCLES = 7
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,
+    output logic [7:0] code,
+    output logic       half,
+    output logic       rst_sw,
+    output logic       cmp_clk,
+    output logic       done
+);
+
+    typedef enum logic [2:0] {
+        SETTLE,
+        COMPARE,
+        TRIAL,
+        RELEASE,
+        HOLD
+    } state_t;
+
+    state_t     state;
+    logic [2:0] bit_index;
+    logic [3:0] settle_count;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= SETTLE;
+            bit_index    <= 3'd7;
+            settle_count <= 4'(SETTLE_CYCLES - 1);
+            code         <= 8'h80;
+            half         <= 1'b0;
+            rst_sw       <= 1'b1;
+            cmp_clk      <= 1'b0;
+            done         <= 1'b0;
+        end else if (start) begin
+            state        <= SETTLE;
+            bit_index    <= 3'd7;
+            settle_count <= 4'(SETTLE_CYCLES - 1);
+            code         <= 8'h80;
+            half         <= 1'b0;
+            rst_sw       <= 1'b1;
+            cmp_clk      <= 1'b0;
+            done         <= 1'b0;
+        end else begin
+            case (state)
+
+                // bias and reference settle with bit 7 on trial
+                SETTLE: begin
+                    if (settle_count == 4'd0) begin
+                        cmp_clk <= 1'b1;
+                        state   <= COMPARE;
+                    end else begin
+                        settle_count <= settle_count - 4'd1;
+                    end
+                end
+
+                // comparator was strobed at the last edge
+                COMPARE: begin
+                    cmp_clk <= 1'b0;
+                    if (cmp) begin
+                        code[bit_index] <= 1'b0;
+                    end
+                    if (bit_index == 3'd0) begin
+                        half  <= 1'b1;
+                        state <= RELEASE;
+                    end else begin
+                        code[bit_index - 3'd1] <= 1'b1;
+                        bit_index <= bit_index - 3'd1;
+                        state     <= TRIAL;
+                    end
+                end
+
+                // next trial code settles
+                TRIAL: begin
+                    cmp_clk <= 1'b1;
+                    state   <= COMPARE;
+                end
+
+                // reference settled for one period with the final code
+                RELEASE: begin
+                    rst_sw <= 1'b0;
+                    done   <= 1'b1;
+                    state  <= HOLD;
+                end
+
+                default: begin
+                    state <= HOLD;
+                end
+
+            endcase
+        end
+    end
+
+endmodule

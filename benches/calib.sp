@@ -55,10 +55,11 @@ rdone done 0 1meg
 
 * control
 .control
-save out vdd18 rstsw cmpclk done code0 code1 code2 code3 code4 code5 code6 code7 half xtop.vrefdac xtop.xcore.vf
+save out vdd18 rst_n rstsw cmpclk done code0 code1 code2 code3 code4 code5 code6 code7 half xtop.vrefdac xtop.xcore.vf
 tran 20n 345u 0 100n
 meas tran t_release when v(rstsw)=0.9 fall=1
 meas tran t_first_strobe when v(cmpclk)=0.9 rise=1
+meas tran t_reset when v(rst_n)=0.9 rise=1
 let t_untrimmed = t_first_strobe - 1u
 let t_check = t_release + 100u
 meas tran vr_untrimmed find v(out) at=$&t_untrimmed
@@ -76,5 +77,8 @@ let code = floor(code_bits / logic_high + 0.5)
 let half_on = floor(half_bit / logic_high + 0.5)
 let i_ma = vr_final / @rsensor[resistance] * 1000
 let t_release_us = t_release * 1e6
-print vr_error_mv vr_untrimmed_mv vf_minus_vrefdac_mv code half_on i_ma t_release_us
+let strobe_after_reset_us = (t_first_strobe - t_reset) * 1e6
+* waveform for the datasheet plot
+wrdata calib_wave.txt v(out) code_word v(rstsw)
+print vr_error_mv vr_untrimmed_mv vf_minus_vrefdac_mv code half_on i_ma t_release_us strobe_after_reset_us
 .endc

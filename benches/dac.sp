@@ -59,9 +59,10 @@ Xdac vdd vdd18 0 iref b0 b1 b2 b3 b4 b5 b6 b7 bh idac ibop ibpa sevlume_dac
 .control
 * Runs 0 to 15 hold the full scale and the lower halves of every major
 * transition; runs 16 and 17 are half on at code 0 and full scale into 1.14 x
-* load.
+* load; runs 18 to 20 are codes 11 + half, 68 + half and 238 for the
+* absolute error.
 setplot const
-let codes = vector(18)
+let codes = vector(21)
 let codes[0] = 0
 let codes[1] = 1
 let codes[2] = 2
@@ -80,25 +81,29 @@ let codes[14] = 128
 let codes[15] = 255
 let codes[16] = 0
 let codes[17] = 255
-let idac = vector(18)
-let vidac = vector(18)
+let codes[18] = 11
+let codes[19] = 68
+let codes[20] = 238
+let halves = vector(21)*0
+let halves[16] = 1
+let halves[17] = 1
+let halves[18] = 1
+let halves[19] = 1
+let idac = vector(21)
+let vidac = vector(21)
 let ibop = 0
 let ibpa = 0
 let vds = vector(13)
 let run = 0
 
-foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
+foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   setplot const
   let value = codes[run]
   alterparam code = $&value
-  if run = 16
-    alterparam half = 1
-  else
-    alterparam half = 0
-  end
+  let value = halves[run]
+  alterparam half = $&value
   if run = 17
     alterparam rload = 28.5k
-    alterparam half = 1
   else
     alterparam rload = 25k
   end
@@ -132,8 +137,8 @@ end
 
 * figures
 setplot const
-if run <> 18
-  echo "error: only $&run of 18 operating points ran"
+if run <> 21
+  echo "error: only $&run of 21 operating points ran"
   quit 1
 end
 let unit = 75u/255
@@ -170,6 +175,22 @@ let compliance_pct = (idac[17]/(idac[15] + lsb/2) - 1)*100
 let vidac_full_hiload_v = vidac[17]
 let vidac_zero_v = vidac[0]
 
+* error against the ideal (102 + code + half/2) units into the 25 k load
+let err_code0_pct = (idac[0]/(102*unit) - 1)*100
+let err_code11h_pct = (idac[18]/(113.5*unit) - 1)*100
+let err_code68h_pct = (idac[19]/(170.5*unit) - 1)*100
+let err_code128_pct = (idac[14]/(230*unit) - 1)*100
+let err_code238_pct = (idac[20]/(340*unit) - 1)*100
+let err_code255_pct = (idac[15]/(357*unit) - 1)*100
+let errs = vector(6)
+let errs[0] = abs(err_code0_pct)
+let errs[1] = abs(err_code11h_pct)
+let errs[2] = abs(err_code68h_pct)
+let errs[3] = abs(err_code128_pct)
+let errs[4] = abs(err_code238_pct)
+let errs[5] = abs(err_code255_pct)
+let err_max_pct = vecmax(errs)
+
 print idac_zero_ua
 print idac_mid_ua
 print idac_full_ua
@@ -183,6 +204,13 @@ print vds_min_v
 print compliance_pct
 print vidac_full_hiload_v
 print vidac_zero_v
+print err_code0_pct
+print err_code11h_pct
+print err_code68h_pct
+print err_code128_pct
+print err_code238_pct
+print err_code255_pct
+print err_max_pct
 .endc
 
 .end

@@ -1,7 +1,7 @@
 * Sevlume current-source core
 
 * two-stage Miller op-amp, NMOS input, bias mirrored from IBOP
-.subckt sevlume_opamp VDD VSS INP INN OUT IBOP
+.subckt sevlume_opamp VDD VSS INP INN OUT IBOP SWB
 
 * bias reference, 10 uA sunk by the DAC
 XMPB IBOP IBOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -10,10 +10,28 @@ XMPM NBIAS IBOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.
 * NMOS diode, large area for flicker
 XMNB NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* tail, 40 units, 400 uA
-XMNT TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1600 l=8 nf=40 ad=464 as=464 pd=3223.2 ps=3223.2
+* tail filter, corner far below 1 Hz
+* The x40 tail mirror multiplies the bias chain's noise, and through the pair's gate
+* capacitance on the floating VF the tail's noise reaches the output. The tail gate is
+* therefore fed through a pseudo-resistor onto 20 pF (n-well on NBIAS, so no junction
+* on NTAIL is biased). The second-stage sink stays on NBIAS for a fast start.
+XPTA TMID TMID NBIAS NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPTB TMID TMID NTAIL NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT NTAIL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 
-* input pair, 200 uA a side in weak inversion, 15,000 um2 of gate each
+* tail filter bypass, closed while SWB is low (reset and calibration)
+* The pseudo-resistor alone would take milliseconds to charge NTAIL at start-up. A PMOS
+* in the same n-well leaves no biased junction on NTAIL (an NMOS junction there lets
+* leakage pull NTAIL down through the pseudo-resistor). With its gate at 0 V and VSG near
+* |VTP| it conducts in weak inversion; w 40 charges NTAIL in about 30 us at ss_cold.
+XBYP NTAIL SWB NBIAS NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
+
+* tail, 40 units, 400 uA
+XMNT TAIL NTAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1600 l=8 nf=40 ad=464 as=464 pd=3223.2 ps=3223.2
+
+* input pair, 200 uA a side in moderate inversion, 15,000 um2 of gate each
+* About 30 pF of gate capacitance runs from VF to TAIL, which follows VS, so the
+* VF-side device's noise reaches VS multiplied by 1 + Cgg/CF (see CF).
 * Each device sits in its own p-well over deep n-well, and the p-well is tied to TAIL.
 * With the body on the substrate the gate-to-body capacitance would load VF to ground
 * against CF (which returns to VDD), so the current after release would move with VDD.
@@ -21,12 +39,13 @@ XM1 DIODE INN TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=5000 l=3 nf=50 ad=1450 as
 XM2 X INP TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=5000 l=3 nf=50 ad=1450 as=1450 pd=10029 ps=10029
 
 * mirror load
-* L stays at 2 um: the VSG of a longer load starves the pair of drain headroom at ff_hot with VS near 4.9 V.
-XM3 DIODE DIODE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=800 l=2 nf=16 ad=232 as=232 pd=1609.28 ps=1609.28
-XM4 X DIODE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=800 l=2 nf=16 ad=232 as=232 pd=1609.28 ps=1609.28
+* L 4 um at the W/L of the former 2 um load: the same VSG, so the pair keeps its drain
+* headroom at ff_hot with VS near 4.9 V, and four times the area for flicker.
+XM3 DIODE DIODE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=4 nf=32 ad=464 as=464 pd=3218.56 ps=3218.56
+XM4 X DIODE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=4 nf=32 ad=464 as=464 pd=3218.56 ps=3218.56
 
 * second stage, 200 uA, same density as M3
-XM6 OUT X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=800 l=2 nf=16 ad=232 as=232 pd=1609.28 ps=1609.28
+XM6 OUT X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=4 nf=32 ad=464 as=464 pd=3218.56 ps=3218.56
 
 * output sink, 20 units, low overdrive so that OUT reaches 0.25 V
 XM7 OUT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=8 nf=20 ad=232 as=232 pd=1611.6 ps=1611.6
@@ -41,13 +60,14 @@ CW2 DIODE VSS 50f
 CW3 TAIL VSS 100f
 CW4 OUT VSS 50f
 CW5 NBIAS VSS 100f
+CW6 NTAIL VSS 50f
 .ends sevlume_opamp
 
 
 .subckt sevlume_core VDD VSS VREFDAC OUT SWB IBOP
 
 * op-amp, (+) on the filtered reference, (-) on the source of MCS
-XOPAMP VDD VSS VF VS VG IBOP sevlume_opamp
+XOPAMP VDD VSS VF VS VG IBOP SWB sevlume_opamp
 
 * current source MCS, n-well on VS
 * gate stays near 0.4 V at 1.05 mA, VSD 0.4 V, ss_cold
@@ -72,8 +92,10 @@ XPSA MID MID VREFDAC VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 
 XPSB MID MID VF VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW VF SWB VREFDAC VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* CF, 20 pF, top plate on VF, bottom plate on VDD
-XCF VF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+* CF, 40 pF, top plate on VF, bottom plate on VDD
+* Larger CF lowers the pair's noise gain 1 + Cgg/CF; 40 pF keeps RREF*CF at 1 us,
+* so VF settles in 8 time constants within the 10 us before each decision.
+XCF VF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
 
 * wire
 CW1 VS VSS 100f

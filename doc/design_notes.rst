@@ -1,0 +1,62 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+Figures come from ``signoff sim`` runs on the schematic unless a note says otherwise.
+
+DAC reference leg in triode at ff_hot
+   A plain diode at the top of the reference cascode put the reference mirror's drain near 1.28 V at
+   ff_hot (VDD18 at 1.98 V), above the mirror's own VGS, so the reference cascode left saturation and its
+   mirror drain sat 0.12 to 0.19 V below the other legs'. No unit size served both ff_hot and the drain
+   headroom at ss_cold. A source follower (W=10 L=1, biased by a 17-unit leg) now lifts IREF one VGS above
+   the gate line, and 5.4 pF on IREF compensates the second pole it adds.
+
+DAC current high at low codes
+   With the IDAC node near the 5 V rail the cascodes hold 3.5 V or more, and the kit model adds
+   drain-to-bulk current. Code 0 read 0.7 % high at tt and 1.4 % at ff_hot, and the 3 kOhm bias at
+   ff_hot came out 1.47 % above 1.0 V/rsens, so the noise and loop benches refused to give a figure there.
+   The cause was impact ionisation in the one code cascode that held the whole drop. A shield cascode
+   on the summed output, its gate at two thirds of VDD from a res_high_po divider, now takes the top 2.2
+   to 2.7 V. The current at the nominal code is within 0.2 % at every corner and code checked (dac bench,
+   err_code*_pct). A first shield bias taken from a leg of the mirror gate line copied that line's ringing
+   after a code step onto the shield gate and slowed settling, so the divider replaced it.
+
+Negative Pclm in the DAC unit at ss
+   The unit mirror (W = 0.75 um) sat on the lower width edge of its model bin, and the ss corner narrows
+   it further, so the model's channel-length modulation term came out negative and was dropped. signoff's
+   start-up file sets ng_nomodcheck, which hides the message, and it showed only in a plain ngspice run.
+   The unit is now W = 0.8 um, L = 16 um, the same ratio.
+
+Comparator hysteresis
+   The first StrongARM drove its NAND latch directly. The latch loaded the two StrongARM outputs
+   unequally according to the state it held, and the trip point after a high decision differed from the
+   one after a low decision by more than 0.5 mV. Two small inverters on each side now give the same load
+   whatever the last decision was.
+
+Op-amp input pair pushed into triode
+   At ff_hot with 3 kOhm (VS at 4.75 V) the long-L PMOS mirror loads needed 1.29 V of VSG, which left the
+   NMOS pair without drain headroom. The loads are now L = 2 um, W = 800 um (VSG about 1.0 V).
+
+False unity crossing of the loop gain
+   A nulling resistor of about 2.4 kOhm put a plateau of the loop gain above 0 dB and a second unity
+   crossing near 100 MHz. About 0.7 kOhm with a 144 pF Miller capacitor removed it.
+
+Bias noise of the op-amp
+   The tail and the second-stage sink were first mirrored by 30 and 20 from a small NMOS diode, and the
+   output noise read 51.7 pA/rtHz. The tail current noise reaches VF through the input pair's gate
+   capacitance, which sits between VF and the tail since the pair's body is tied to its sources.
+   FIX_NOISE
+
+Noise analysis did not converge
+   VF hangs on the pseudo-resistor, so every operating point needs gmin stepping. The noise bench gives
+   its input source an AC value and raises itl1.
+
+Slow headroom sweep
+   With the switch open each DC point of the sweep went through gmin stepping and the sweep took eight
+   minutes. The headroom bench closes the switch, which gives the same DC result.
+
+Clock edges counted twice in the calibration bench
+   At ss_cold the search ran one period a bit and finished at code 255. The XSPICE bridge into the logic
+   reads an input between its two thresholds as unknown, and Icarus takes a step from 0 to unknown as a
+   rising edge, so a clock edge at 1.62 V crossed the band slowly enough to count twice. The bridge now
+   has one threshold at 0.8 V.

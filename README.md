@@ -1,0 +1,57 @@
+# Sevlume
+
+Sevlume is a bias IP for tunnel magnetoresistive sensors of 1 to 3 kOhm on SKY130. It drives the
+sensor with a quiet current of 0.33 to 1.0 mA whose noise is set by a 2.5 kOhm feedback resistor rather
+than by the current-source transistor, and a start-up calibration trims the sensor's drop to 1.0 V. A
+two-stage op-amp holds the source of PMOS MCS at a filtered reference VF, so the current is
+I = (VDD - VF)/RFB. An 8-bit NMOS current DAC pulls IDAC through RREF (25 kOhm, ten times RFB from the
+same resistor unit), so I = 10 IDAC whatever the 5 V rail does. A PMOS pseudo-resistor and 20 pF to VDD
+filter the reference, and a PMOS reset switch across the pseudo-resistor lets it follow the DAC while the
+SAR logic searches for the code.
+
+```
+ VDD ──┬──────────────┬──────────────────────────────────────┐
+       RREF 25k       RFB 2.5k                               │
+       │ VREFDAC      │ VS                                   │
+       ├──[switch]──┐ ├──(-)┐                                │
+       ├─[pseudo-R]─┴─┼─VF─(+) op-amp ── VG ── MCS ── OUT ───┼── sensor Rs ‖ 20 pF
+       │        CF 20p to VDD                     │          │
+  DAC (8 bit + half, NMOS) ◄── CODE, HALF         preamp (+), VCAL 1.0 V (-)
+  IREF 10 uA in                                   StrongARM comparator ── CMPOUT
+  sevlume_cal (SAR, 100 kHz) ◄── CMPOUT ; ──► CODE, HALF, RSTSW, CMPCLK
+```
+
+## Blocks
+
+| Block | File | Rail | Contents |
+|---|---|---|---|
+| sevlume_core | ip/sevlume_core.spice | 5 V | op-amp, MCS, RFB, RREF, pseudo-resistor, PMOS reset switch, CF |
+| sevlume_dac | ip/sevlume_dac.spice | 5 V, 1.8 V gates | reference leg, fixed 30 uA leg, eight binary legs, half-unit leg, bias legs |
+| sevlume_preamp | ip/sevlume_preamp.spice | 5 V | PMOS pair with grounded res_high_po loads, 0.9 V output common mode |
+| sevlume_comp | ip/sevlume_comp.spice | 1.8 V | StrongARM with SR latch |
+| sevlume_lvlshift | ip/sevlume_lvlshift.spice | 1.8 V to 5 V | drives the reset switch gate SWB |
+| sevlume_top | ip/sevlume_top.spice | both | the leaves, kit buffers on the logic pins, estimated wire loads |
+| sevlume_cal | rtl/sevlume_cal.sv | 1.8 V | SAR calibration, run in d_cosim under Icarus |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands, from the project's root:
+
+```
+make          # calibrates a 2 kOhm sensor at typical and prints the code, the drop and the current
+make test     # builds the logic, runs signoff on every configuration in signoff/, prints signoff/pending
+```
+
+The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice (with d_cosim and
+Icarus support), Icarus Verilog, Verilator and the SKY130 kit under `PDK_ROOT`. Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending`, which `make test` prints, with the reason for each row.
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the plan's review, their fixes and the tests that hold them.
+- `doc/design_notes.rst`: design failures met while building, with cause and fix.

@@ -10,8 +10,8 @@ VVP := build/rtl/sevlume_cal.vvp
 
 # main job: calibrate a 2 kOhm sensor at typical
 calibrate: rtl
-	$(SIGNOFF) sim signoff/sevlume.toml calib --corner tt --at rsens=2000 | tee build/calibrate.log
-	@grep -E "code|half_on|vr_error_mv|i_ma" build/signoff/sevlume.sim.calib/spec/*/run.log | sed 's/^.*run.log://'
+	$(SIGNOFF) sim signoff/sevlume.toml calib --corner tt --at rsens=2000 > build/calibrate.log
+	@awk '/^(code|half_on|vr_final|vr_error_mv|i_ma) +=/ {print}' build/signoff/sevlume.sim.calib/spec/calib/*/run.log
 
 rtl: $(VVP)
 

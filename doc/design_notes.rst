@@ -45,7 +45,21 @@ Bias noise of the op-amp
    The tail and the second-stage sink were first mirrored by 30 and 20 from a small NMOS diode, and the
    output noise read 51.7 pA/rtHz. The tail current noise reaches VF through the input pair's gate
    capacitance, which sits between VF and the tail since the pair's body is tied to its sources.
-   FIX_NOISE
+   About 30 pF of the pair's gate capacitance, 23.6 pF of it gate to source, runs from VF to the tail,
+   and the tail follows VS. With VF floating on CF this multiplies the VF-side device's noise by
+   1 + Cgg/CF and lets the tail current noise into VS as i_t/(2 gm) times Cgg/CF. Three recorded attempts
+   (noise bench, in_pa at 1 kOhm): a filtered tail gate (a PMOS pseudo-resistor onto 20 pF, bypassed by a
+   PMOS while SWB is low so that start-up stays fast) took tt from 10.58 to 5.17 pA/rtHz; CF at 40 pF with
+   longer mirror loads gave 4.06 at tt and 5.43 at ff_hot; CF at 99 pF, a 600 uA tail and a 223 pF Miller
+   capacitor gave 3.45 at tt, 2.76 at ss_cold and 4.45 at ff_hot. The last is installed. CF is then five
+   times the plan's 20 pF, RREF CF is 2.5 us, and VF gets four time constants in each 10 us decision
+   slot instead of eight; the design review records this change.
+
+Tail starved at start-up
+   The pseudo-resistor alone left the tail unbiased after the rails came up, and VR was 0.55 V instead of
+   1.35 V at 150 us. An NMOS bypass then let its source junction pull the filtered line down through the
+   pseudo-resistor. The bypass is now a PMOS (W = 80 um, gated by SWB) in the pseudo-resistor's n-well; at
+   W = 10 um it was subthreshold at ss_cold and start-up took 105 us.
 
 Noise analysis did not converge
    VF hangs on the pseudo-resistor, so every operating point needs gmin stepping. The noise bench gives

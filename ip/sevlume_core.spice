@@ -11,7 +11,7 @@ XMPM NBIAS IBOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.
 XMNB NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * tail filter, corner far below 1 Hz
-* The x40 tail mirror multiplies the bias chain's noise, and through the pair's gate
+* The x60 tail mirror multiplies the bias chain's noise, and through the pair's gate
 * capacitance on the floating VF the tail's noise reaches the output. The tail gate is
 * therefore fed through a pseudo-resistor onto 20 pF (n-well on NBIAS, so no junction
 * on NTAIL is biased). The second-stage sink stays on NBIAS for a fast start.
@@ -23,13 +23,13 @@ XCT NTAIL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 * The pseudo-resistor alone would take milliseconds to charge NTAIL at start-up. A PMOS
 * in the same n-well leaves no biased junction on NTAIL (an NMOS junction there lets
 * leakage pull NTAIL down through the pseudo-resistor). With its gate at 0 V and VSG near
-* |VTP| it conducts in weak inversion; w 40 charges NTAIL in about 30 us at ss_cold.
-XBYP NTAIL SWB NBIAS NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
+* |VTP| it conducts in weak inversion; w 80 lets start-up settle in under 30 us at ss_cold.
+XBYP NTAIL SWB NBIAS NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=84.64 ps=84.64
 
-* tail, 40 units, 400 uA
-XMNT TAIL NTAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1600 l=8 nf=40 ad=464 as=464 pd=3223.2 ps=3223.2
+* tail, 60 units, 600 uA: the pair's thermal noise sets the 125 C figure
+XMNT TAIL NTAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2400 l=8 nf=60 ad=696 as=696 pd=4834.8 ps=4834.8
 
-* input pair, 200 uA a side in moderate inversion, 15,000 um2 of gate each
+* input pair, 300 uA a side in moderate inversion, 15,000 um2 of gate each
 * About 30 pF of gate capacitance runs from VF to TAIL, which follows VS, so the
 * VF-side device's noise reaches VS multiplied by 1 + Cgg/CF (see CF).
 * Each device sits in its own p-well over deep n-well, and the p-well is tied to TAIL.
@@ -44,14 +44,15 @@ XM2 X INP TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=5000 l=3 nf=50 ad=1450 as=145
 XM3 DIODE DIODE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=4 nf=32 ad=464 as=464 pd=3218.56 ps=3218.56
 XM4 X DIODE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=4 nf=32 ad=464 as=464 pd=3218.56 ps=3218.56
 
-* second stage, 200 uA, same density as M3
+* second stage, 200 uA, the size of M3 (X sits 45 mV above DIODE, 0.1 mV of offset)
 XM6 OUT X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=4 nf=32 ad=464 as=464 pd=3218.56 ps=3218.56
 
 * output sink, 20 units, low overdrive so that OUT reaches 0.25 V
 XM7 OUT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=8 nf=20 ad=232 as=232 pd=1611.6 ps=1611.6
 
-* Miller capacitor, 144 pF, and nulling resistor (about 700 ohm)
-XCC X ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=80
+* Miller capacitor, 223 pF, and nulling resistor (about 700 ohm)
+* CC grows with the tail current to hold GBW near 3 MHz at ff_hot (phase margin).
+XCC X ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=124
 XRZ ZERO OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7
 
 * wire
@@ -92,10 +93,11 @@ XPSA MID MID VREFDAC VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 
 XPSB MID MID VF VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW VF SWB VREFDAC VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* CF, 40 pF, top plate on VF, bottom plate on VDD
-* Larger CF lowers the pair's noise gain 1 + Cgg/CF; 40 pF keeps RREF*CF at 1 us,
-* so VF settles in 8 time constants within the 10 us before each decision.
-XCF VF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+* CF, 99 pF, top plate on VF, bottom plate on VDD
+* Larger CF lowers the pair's noise gain 1 + Cgg/CF (Cgg about 30 pF to TAIL). RREF*CF
+* is 2.5 us, so VF settles in 4 time constants within the 10 us before each decision;
+* the calibration bench holds the drop within 3 mV at ss_cold with this value.
+XCF VF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 
 * wire
 CW1 VS VSS 100f

@@ -56,7 +56,7 @@ rdone done 0 1meg
 * control
 .control
 save out vdd18 rst_n rstsw cmpclk done code0 code1 code2 code3 code4 code5 code6 code7 half xtop.vrefdac xtop.xcore.vf
-tran 20n 345u 0 100n
+tran 20n 420u 0 100n
 meas tran t_release when v(rstsw)=0.9 fall=1
 meas tran t_first_strobe when v(cmpclk)=0.9 rise=1
 meas tran t_reset when v(rst_n)=0.9 rise=1

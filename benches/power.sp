@@ -14,16 +14,26 @@ vcal vcal_source 0 1.0
 rcal vcal_source vcal 1k
 vclk clk_source 0 pulse(0 {vdd18} 5u 2n 2n 5u 10u)
 rclk clk_source cmpclk 200
-vc7 code7 0 {vdd18}
-vc6 code6 0 {vdd18}
-vc5 code5 0 {vdd18}
-vc4 code4 0 0
-vc3 code3 0 {vdd18}
-vc2 code2 0 {vdd18}
-vc1 code1 0 {vdd18}
-vc0 code0 0 0
-vhalf half 0 0
-vrstsw rstsw 0 0
+vc7 code7_source 0 {vdd18}
+vc6 code6_source 0 {vdd18}
+vc5 code5_source 0 {vdd18}
+vc4 code4_source 0 0
+vc3 code3_source 0 {vdd18}
+vc2 code2_source 0 {vdd18}
+vc1 code1_source 0 {vdd18}
+vc0 code0_source 0 0
+vhalf half_source 0 0
+rcode7 code7_source code7 200
+rcode6 code6_source code6 200
+rcode5 code5_source code5 200
+rcode4 code4_source code4 200
+rcode3 code3_source code3 200
+rcode2 code2_source code2 200
+rcode1 code1_source code1 200
+rcode0 code0_source code0 200
+rhalf half_source half 200
+vrstsw rstsw_source 0 0
+rrstsw rstsw_source rstsw 200
 
 * sensor: bench resistor with 20 pF
 rsensor out 0 {rsens}

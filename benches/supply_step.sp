@@ -26,16 +26,26 @@ vdd18 vdd18 0 {vdd18}
 iref vdd iref 10u
 vcal vcal_source 0 1.0
 rcal vcal_source vcal 1k
-vclk cmpclk 0 0
-vc7 code7 0 {bit7*vdd18}
-vc6 code6 0 {bit6*vdd18}
-vc5 code5 0 {bit5*vdd18}
-vc4 code4 0 {bit4*vdd18}
-vc3 code3 0 {bit3*vdd18}
-vc2 code2 0 {bit2*vdd18}
-vc1 code1 0 {bit1*vdd18}
-vc0 code0 0 {bit0*vdd18}
-vhalf half 0 {half*vdd18}
+vclk cmpclk_source 0 0
+vc7 code7_source 0 {bit7*vdd18}
+vc6 code6_source 0 {bit6*vdd18}
+vc5 code5_source 0 {bit5*vdd18}
+vc4 code4_source 0 {bit4*vdd18}
+vc3 code3_source 0 {bit3*vdd18}
+vc2 code2_source 0 {bit2*vdd18}
+vc1 code1_source 0 {bit1*vdd18}
+vc0 code0_source 0 {bit0*vdd18}
+vhalf half_source 0 {half*vdd18}
+rcmpclk cmpclk_source cmpclk 200
+rcode7 code7_source code7 200
+rcode6 code6_source code6 200
+rcode5 code5_source code5 200
+rcode4 code4_source code4 200
+rcode3 code3_source code3 200
+rcode2 code2_source code2 200
+rcode1 code1_source code1 200
+rcode0 code0_source code0 200
+rhalf half_source half 200
 vrstsw rstsw_source 0 dc 0 pwl(0 {vdd18} {trelease} {vdd18} {trelease+5n} 0)
 rrstsw rstsw_source rstsw 200
 

@@ -74,3 +74,11 @@ Clock edges counted twice in the calibration bench
    reads an input between its two thresholds as unknown, and Icarus takes a step from 0 to unknown as a
    rising edge, so a clock edge at 1.62 V crossed the band slowly enough to count twice. The bridge now
    has one threshold at 0.8 V.
+
+Unsettled trial codes with the larger CF
+   With CF at 99 pF, VF still moved 18 mV (about 2 LSB at 3 kOhm) when the comparator was strobed one
+   period after a 64 LSB trial step, since RREF works into CF and the pair's gate capacitance. A 2045 Ohm
+   sensor, whose code sits a quarter LSB above 64, calibrated to code 63 (4.75 mV error at tt). The logic
+   now waits two periods after each trial code before the strobe (TRIAL_CYCLES), so a search takes 30
+   periods instead of 23 and the same sensor ends at code 64 (1.45 mV). The row
+   calibrated_drop_boundaries holds three such sensors.

@@ -3,7 +3,8 @@ Design review
 
 The plan was read before design work began, by readers who had no part in it and worked concrete
 cases by hand from the kit's model files. A second reading of the plan and the specification added
-two cases (S1, S2). Each finding below is held by a bench or a row in ``signoff/sevlume.toml``, and its
+two cases (S1, S2). S3 is a change of the plan made while building, which is recorded here with its
+failing case but has not had a reading by anyone outside the work. Each finding below is held by a bench or a row in ``signoff/sevlume.toml``, and its
 state is what the named run showed.
 
 .. list-table::
@@ -70,3 +71,13 @@ state is what the named run showed.
      - sevlume_cal holds the switch closed at code 0x80 for seven periods (at least 60 us) after reset
        before the first strobe.
      - The calib bench ramps the rails and releases reset 2 us after they are up. STATE_S2
+   * - S3
+     - With CF at 20 pF the input pair's 30 pF of gate capacitance from VF to the tail multiplies the
+       pair's noise by 1 + Cgg/CF and lets the tail current noise into VS. The noise bench read 10.6
+       pA/rtHz at tt and 15.8 at ff_hot against 4.5.
+     - high
+     - The tail gate is filtered (bypassed while the switch is closed), CF is 99 pF and the tail runs
+       600 uA. RREF CF is then 2.5 us, so sevlume_cal waits two periods after each trial code before
+       the strobe, and a search ends about 300 us after reset.
+     - Rows quiet_bias, stable_loop, power and startup, and the project's row calibrated_drop_boundaries
+       (sensors beside the major code transitions). STATE_S3

@@ -4,6 +4,7 @@ WAVE.txt is what the calib bench writes with wrdata (time and value pairs for v(
 The PNG files in doc/ were made by this script and say so in their titles' source line.
 """
 import sys
+import textwrap
 
 import matplotlib
 
@@ -30,7 +31,7 @@ def main():
     top.plot(time, drop, linewidth=0.8)
     top.axhline(1.0, color="grey", linewidth=0.5, linestyle="--")
     top.set_ylabel("VR (V)")
-    top.set_title(title, fontsize=9)
+    top.set_title("\n".join(textwrap.wrap(title, 80)), fontsize=8)
     bottom.plot(time, [word / high for word in code], linewidth=0.8, label="code")
     bottom.plot(time, [255 * level / high for level in switch], linewidth=0.8, label="switch closed (scaled)")
     bottom.set_ylabel("code")

@@ -1,13 +1,15 @@
 // Start-up SAR calibration of the Sevlume bias current.
 // After reset the reset switch stays closed and the code sits at mid-scale while the bias settles for
-// SETTLE_CYCLES periods. Each bit then takes two periods: the trial bit is set, the comparator is strobed
-// one period later, and at the next edge the bit is cleared if the sensor drop was above the target.
+// SETTLE_CYCLES periods. Each bit then takes TRIAL_CYCLES + 1 periods: the trial bit is set, the
+// comparator is strobed TRIAL_CYCLES periods later, and at the next edge the bit is cleared if the
+// sensor drop was above the target.
 // The edge that writes bit 0 also turns on the half-unit leg, and one period later the switch opens and
 // done rises. A start pulse runs the search again from mid-scale.
 `timescale 1ns / 1ps
 
 module sevlume_cal #(
-    parameter int SETTLE_CYCLES = 7
+    parameter int SETTLE_CYCLES = 7,
+    parameter int TRIAL_CYCLES  = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -75,15 +77,21 @@ module sevlume_cal #(
                         state <= RELEASE;
                     end else begin
                         code[bit_index - 3'd1] <= 1'b1;
-                        bit_index <= bit_index - 3'd1;
-                        state     <= TRIAL;
+                        bit_index    <= bit_index - 3'd1;
+                        settle_count <= 4'(TRIAL_CYCLES - 1);
+                        state        <= TRIAL;
                     end
                 end
 
                 // next trial code settles
+                // Two periods, since RREF and the 99 pF of CF leave about 3 % of a step after one.
                 TRIAL: begin
-                    cmp_clk <= 1'b1;
-                    state   <= COMPARE;
+                    if (settle_count == 4'd0) begin
+                        cmp_clk <= 1'b1;
+                        state   <= COMPARE;
+                    end else begin
+                        settle_count <= settle_count - 4'd1;
+                    end
                 end
 
                 // reference settled for one period with the final code

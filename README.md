@@ -33,6 +33,39 @@ SAR logic searches for the code.
 | sevlume_top | ip/sevlume_top.spice | both | the leaves, kit buffers on the logic pins, estimated wire loads |
 | sevlume_cal | rtl/sevlume_cal.sv | 1.8 V | SAR calibration, run in d_cosim under Icarus |
 
+## Pins of sevlume_top
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VDD18, VSS | supply | 4.5 to 5.5 V, 1.62 to 1.98 V, 0 V | 5 V rail, 1.8 V rail, ground |
+| IREF | input | current | sinks the 10 uA bench reference current |
+| VCAL | input | 1.0 V | target of the sensor drop |
+| OUT | output | current | bias current into the sensor |
+| CODE0..CODE7, HALF | input | 1.8 V logic | DAC code and the half-unit leg |
+| RSTSW | input | 1.8 V logic | high closes the reset switch |
+| CMPCLK | input | 1.8 V logic | comparator strobe, rising edge |
+| CMPOUT | output | 1.8 V logic | high when VR > VCAL at the last strobe |
+
+## Calibration
+
+sevlume_cal runs on a 100 kHz clock. In reset the switch is closed, the code is 0x80 and the half-unit
+leg is off, and for seven periods after reset the bias and the reference settle before the first strobe
+(at least 60 us, so a search that starts as the rails come up never decides on a rising current). Each
+bit then takes three periods: the trial code is set, CMPCLK rises two periods later, and at the next edge
+the bit is cleared if CMPOUT is high. The edge that writes bit 0 turns on the half-unit leg, so the
+result rounds rather than truncates, and one period later RSTSW falls and done rises, about 300 us after
+reset. A start pulse runs the search again.
+
+| Event | Period after reset |
+|---|---|
+| first strobe (bit 7) | 7 |
+| bit 7 written, bit 6 trial set | 8 |
+| bit k written | 8 + 3 (7 - k) |
+| bit 0 written, half-unit leg on | 29 |
+| RSTSW falls, done rises | 30 |
+
+![Calibration of a 3 kOhm sensor at tt](doc/calibration_tt_3k.png)
+
 ## Results
 
 RESULTS_TABLE

@@ -6,7 +6,7 @@ RTL := rtl/sevlume_cal.sv
 COSIM := benches/sevlume_cal_cosim.sv
 VVP := build/rtl/sevlume_cal.vvp
 
-.PHONY: calibrate rtl lint test clean
+.PHONY: calibrate rtl lint test plots clean
 
 # main job: calibrate a 2 kOhm sensor at typical
 calibrate: rtl
@@ -30,6 +30,12 @@ test: rtl lint
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# datasheet plot; needs matplotlib, which CI does not install
+plots:
+	$(SIGNOFF) sim signoff/sevlume.toml calib --corner tt --at rsens=3000 > build/plots.log
+	python3 doc/plots.py build/signoff/sevlume.sim.calib/spec/calib/tt_rsens_3000.0/calib_wave.txt \
+		doc/calibration_tt_3k.png "Calibration of a 3 kOhm sensor at tt on the schematic, made by doc/plots.py from: signoff sim signoff/sevlume.toml calib --corner tt --at rsens=3000"
 
 clean:
 	rm -rf build

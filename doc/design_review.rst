@@ -3,9 +3,9 @@ Design review
 
 The plan was read before design work began, by readers who had no part in it and worked concrete
 cases by hand from the kit's model files. A second reading of the plan and the specification added
-two cases (S1, S2). S3 is a change of the plan made while building, which is recorded here with its
-failing case but has not had a reading by anyone outside the work. Each finding below is held by a bench or a row in ``signoff/sevlume.toml``, and its
-state is what the named run showed.
+two cases (S1, S2). S3 is a change of the plan made while building, recorded here with its failing
+case, which has had no reading by anyone outside the work. Each finding is held by a bench or a row in
+``signoff/sevlume.toml``, and its state is what the named run showed.
 
 .. list-table::
    :header-rows: 1
@@ -24,28 +24,28 @@ state is what the named run showed.
      - The reset switch is one PMOS. It shares a single n-well with the pseudo-resistor, tied to
        VREFDAC, so every junction on VF sits near 0 V. CF returns to VDD.
      - Row hold_error (release bench, operating point with the switch open, 1 mV at every corner).
-       STATE_R1
+       Met at every corner, worst 0.0016 mV at ss_cold 3 kOhm (``make test`` on 2026-12-22). The planted fault switch_well_on_vdd, the switch's well on VDD, reads 70 to 634 mV over the six points and is caught in the same run.
    * - R2
      - With junctions on VF biased to the rails, ngspice's gmin sets the operating point of the
        open-switch benches. At tt with 3 kOhm the "0.33 mA" noise point would run near 0.57 mA.
      - high
      - The R1 layout of the well removes every DC current into VF at VF = VREFDAC.
      - The noise, loop and headroom benches print the current they ran at and give no figure when it
-       is more than 1 % from 1.0 V/rsens. STATE_R2
+       is more than 1 % from 1.0 V/rsens. Every point of the three benches ran within 0.3 % of its target current and gave its figure (``make test`` on 2026-12-22).
    * - R3
      - The noise bench would count the sensor's own 4kT/R, 4.07 pA/rtHz at 1 kOhm and 27 C, and read
        5.2 to 6.1 pA/rtHz.
      - high
      - The bench sensor is noiseless and in_pa is the output noise voltage at OUT divided by
        abs(Rs parallel 20 pF) at 10 kHz. The datasheet states that the sensor's own noise is excluded.
-     - The noise bench, and one run with the sensor's noise on. STATE_R3
+     - The noise bench, and one run with the sensor's noise on. Met. One run with the sensor's noise on (the noise bench with noisy=0 taken off the sensor, signoff sim at 1 kOhm) read 5.34 pA/rtHz at tt and 6.47 at ff_hot, against 3.45 and 4.45 with it off, which is the root sum with the sensor's 4.07 and 4.69 pA/rtHz.
    * - R4
      - The search truncates. At 3 kOhm one LSB (8.8 mV), a 3 mV systematic offset, 1 mV of settling and
        a 5 mV release step add to -17.8 mV nominal and -25.3 mV with a 3 sigma decision offset.
      - medium
      - A half-unit DAC leg turns on after the last bit, so the result rounds (4.4 mV at 3 kOhm), and the
        release step is held to 2 mV. Budget 17.9 mV.
-     - Row calibrated_drop at 1, 2 and 3 kOhm (calib bench). STATE_R4
+     - Row calibrated_drop at 1, 2 and 3 kOhm (calib bench). Met at the nine points, 0.91 to 2.94 mV (``make test`` on 2026-12-22). The model bench with sampled decision offset is not built yet.
    * - R5
      - The switch opens on the edge that writes bit 0. When bit 0 is cleared VREFDAC steps 7.35 mV but
        VF keeps the rejected code, one LSB high.
@@ -53,7 +53,7 @@ state is what the named run showed.
      - The half-unit leg turns on at the edge that writes bit 0, and RSTSW falls with done one period
        later, so VREFDAC has settled for 10 us when the switch opens.
      - The calib bench prints VF - VREFDAC at release (vf_minus_vrefdac_mv). The logic bench that
-       checks the order of edges is not built yet. STATE_R5
+       checks the order of edges is not built yet. VF - VREFDAC at release was -0.08 to +0.03 mV over the nine calibrations (``make test`` on 2026-12-22).
    * - S1
      - The input pair's gate-to-body capacitance (6 to 10 pF in weak inversion) loads VF to a grounded
        body against CF's 20 pF to VDD. A 0.1 V step of VDD after release then moves VF by only 75 mV,
@@ -62,7 +62,7 @@ state is what the named run showed.
      - The input pair sits in an isolated p-well (deep n-well) with its body on the pair's common
        source, so its gate capacitance follows the input.
      - Row supply_step (0.1 V step of VDD after release, VR within 20 mV, at 1 and 3 kOhm).
-       STATE_S1
+       Met, worst 0.42 mV at ff_hot 3 kOhm (``make test`` on 2026-12-22).
    * - S2
      - The search starts as reset ends. With reset released as the rails arrive and a bias that takes
        45 us to settle, bit 7 is decided on a rising current and kept, and a 3 kOhm part ends near
@@ -70,7 +70,7 @@ state is what the named run showed.
      - high
      - sevlume_cal holds the switch closed at code 0x80 for seven periods (at least 60 us) after reset
        before the first strobe.
-     - The calib bench ramps the rails and releases reset 2 us after they are up. STATE_S2
+     - The calib bench ramps the rails and releases reset 2 us after they are up. Row settle_before_search: the first strobe came 63 us after reset at every corner and sensor, and the nine calibrations passed (``make test`` on 2026-12-22).
    * - S3
      - With CF at 20 pF the input pair's 30 pF of gate capacitance from VF to the tail multiplies the
        pair's noise by 1 + Cgg/CF and lets the tail current noise into VS. The noise bench read 10.6
@@ -80,4 +80,4 @@ state is what the named run showed.
        600 uA. RREF CF is then 2.5 us, so sevlume_cal waits two periods after each trial code before
        the strobe, and a search ends about 300 us after reset.
      - Rows quiet_bias, stable_loop, power and startup, and the project's row calibrated_drop_boundaries
-       (sensors beside the major code transitions). STATE_S3
+       (sensors beside the major code transitions). quiet_bias met, worst 4.45 pA/rtHz at ff_hot; stable_loop 51.1 deg; power 5.37 mW; boundaries worst 3.23 mV (``make test`` on 2026-12-22). Before the two-period wait a 2045 Ohm sensor ended one code low.

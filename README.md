@@ -68,7 +68,40 @@ reset. A start pulse runs the search again.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `make test` on 2026-12-22 (`signoff run signoff/sevlume.toml` in a clean
+clone), on the schematic with junction areas and estimated wire loads. No block is drawn yet, so no figure
+is from an extracted layout. Each is the worst over the corners tt, ss_cold and ff_hot and the sensors
+listed; the verdict of that run was SIGNOFF OPEN, with the open items in `signoff/pending`.
+
+| Row | Limit | Worst figure | Where | Trim state |
+|---|---|---|---|---|
+| quiet_bias | at most 4.5 pA/rtHz | 4.45 | ff_hot, 1 kOhm | nominal code, switch open, sensor noise excluded |
+| quiet_bias_typical (stretch) | at most 3.5 pA/rtHz | 3.45 | tt, 1 kOhm | as above |
+| calibrated_drop | at most 20 mV | 2.94 | tt, 2 kOhm (1, 2, 3 kOhm) | calibrated, 100 us after release |
+| function_typical | at most 20 mV | 2.94 | tt, 2 kOhm | calibrated, logic in d_cosim |
+| untrimmed_drop (stretch) | none | -323.6 to +1030 mV | 1 to 3 kOhm | code 0x80 |
+| decision_offset | sigma at most 2.5 mV | 1.25 | ff_hot, 30 samples | untrimmed |
+| stable_loop | at least 50 deg | 51.1 | ff_hot, 1 kOhm | nominal code |
+| headroom | at most 1 % | 9e-6 | ff_hot | nominal code for 1.0 mA |
+| clean_release | at most 0.5 % | 0.029 | ff_hot, 3 kOhm | nominal code |
+| startup | at most 50 us | 28.3 | ss_cold | reset state, code 0x80 |
+| power | at most 6 mW | 5.37 | tt | 1.0 mA, comparator clocked |
+| model_agreement, logic and flow rows | | not built | | |
+
+Our own rows, in `signoff/sevlume.toml`:
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.0016 | ss_cold, 3 kOhm |
+| supply_step (VR after a 0.1 V step of VDD) | at most 20 mV | 0.42 | ff_hot, 3 kOhm |
+| settle_before_search | at least 60 us | 63.0 | every corner |
+| calibrated_drop_boundaries | at most 20 mV | 3.23 | ff_hot, 2875 Ohm |
+| dac_gain | within 2.5 % | -0.069 | ff_hot |
+
+The planted fault switch_well_on_vdd (the switch's n-well on VDD) was caught by hold_error in the same
+run. The start-up transient in the plot above takes VR to about 2.7 V for about a microsecond while the
+rails ramp; no row bounds this, and it is noted here for the sensor's own rating.
+
 
 ## Use
 

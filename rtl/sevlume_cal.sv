@@ -22,10 +22,9 @@ module sevlume_cal #(
     output logic       done
 );
 
-    typedef enum logic [2:0] {
-        SETTLE,
+    typedef enum logic [1:0] {
+        WAIT,
         COMPARE,
-        TRIAL,
         RELEASE,
         HOLD
     } state_t;
@@ -36,7 +35,7 @@ module sevlume_cal #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state        <= SETTLE;
+            state        <= WAIT;
             bit_index    <= 3'd7;
             settle_count <= 4'(SETTLE_CYCLES - 1);
             code         <= 8'h80;
@@ -45,7 +44,7 @@ module sevlume_cal #(
             cmp_clk      <= 1'b0;
             done         <= 1'b0;
         end else if (start) begin
-            state        <= SETTLE;
+            state        <= WAIT;
             bit_index    <= 3'd7;
             settle_count <= 4'(SETTLE_CYCLES - 1);
             code         <= 8'h80;
@@ -56,8 +55,9 @@ module sevlume_cal #(
         end else begin
             case (state)
 
-                // bias and reference settle with bit 7 on trial
-                SETTLE: begin
+                // trial code settles: bit 7 after reset, the next bit after each decision
+                // Two periods a bit, since RREF and the 99 pF of CF leave about 3 % of a step after one.
+                WAIT: begin
                     if (settle_count == 4'd0) begin
                         cmp_clk <= 1'b1;
                         state   <= COMPARE;
@@ -79,18 +79,7 @@ module sevlume_cal #(
                         code[bit_index - 3'd1] <= 1'b1;
                         bit_index    <= bit_index - 3'd1;
                         settle_count <= 4'(TRIAL_CYCLES - 1);
-                        state        <= TRIAL;
-                    end
-                end
-
-                // next trial code settles
-                // Two periods, since RREF and the 99 pF of CF leave about 3 % of a step after one.
-                TRIAL: begin
-                    if (settle_count == 4'd0) begin
-                        cmp_clk <= 1'b1;
-                        state   <= COMPARE;
-                    end else begin
-                        settle_count <= settle_count - 4'd1;
+                        state        <= WAIT;
                     end
                 end
 

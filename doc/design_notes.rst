@@ -35,11 +35,17 @@ Comparator hysteresis
 
 Op-amp input pair pushed into triode
    At ff_hot with 3 kOhm (VS at 4.75 V) the long-L PMOS mirror loads needed 1.29 V of VSG, which left the
-   NMOS pair without drain headroom. The loads are now L = 2 um, W = 800 um (VSG about 1.0 V).
+   NMOS pair without drain headroom. The loads went to L = 2 um, W = 800 um (VSG about 1.0 V), and later
+   to L = 4 um, W = 1600 um at the same ratio for flicker noise.
 
 False unity crossing of the loop gain
    A nulling resistor of about 2.4 kOhm put a plateau of the loop gain above 0 dB and a second unity
    crossing near 100 MHz. About 0.7 kOhm with a 144 pF Miller capacitor removed it.
+
+Phase margin lost with the larger tail
+   Raising the tail from 400 to 600 uA for noise, with the same 144 pF Miller capacitor, took the phase
+   margin at ff_hot to 39.8 deg. The Miller capacitor now scales with the tail, 223 pF, and the loop bench
+   reads 51.1 deg at ff_hot.
 
 Bias noise of the op-amp
    The tail and the second-stage sink were first mirrored by 30 and 20 from a small NMOS diode, and the

@@ -5,7 +5,7 @@ sensor with a quiet current of 0.33 to 1.0 mA whose noise is set by a 2.5 kOhm f
 than by the current-source transistor, and a start-up calibration trims the sensor's drop to 1.0 V. A
 two-stage op-amp holds the source of PMOS MCS at a filtered reference VF, so the current is
 I = (VDD - VF)/RFB. An 8-bit NMOS current DAC pulls IDAC through RREF (25 kOhm, ten times RFB from the
-same resistor unit), so I = 10 IDAC whatever the 5 V rail does. A PMOS pseudo-resistor and 20 pF to VDD
+same resistor unit), so I = 10 IDAC whatever the 5 V rail does. A PMOS pseudo-resistor and 99 pF to VDD
 filter the reference, and a PMOS reset switch across the pseudo-resistor lets it follow the DAC while the
 SAR logic searches for the code.
 
@@ -15,7 +15,7 @@ SAR logic searches for the code.
        │ VREFDAC      │ VS                                   │
        ├──[switch]──┐ ├──(-)┐                                │
        ├─[pseudo-R]─┴─┼─VF─(+) op-amp ── VG ── MCS ── OUT ───┼── sensor Rs ‖ 20 pF
-       │        CF 20p to VDD                     │          │
+       │        CF 99p to VDD                     │          │
   DAC (8 bit + half, NMOS) ◄── CODE, HALF         preamp (+), VCAL 1.0 V (-)
   IREF 10 uA in                                   StrongARM comparator ── CMPOUT
   sevlume_cal (SAR, 100 kHz) ◄── CMPOUT ; ──► CODE, HALF, RSTSW, CMPCLK

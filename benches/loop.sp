@@ -1,4 +1,4 @@
-Sevlume current loop: phase margin from the follower response VS/VF, switch closed
+Sevlume current loop: phase margin from the follower response VS/VF, switch open
 
 * include
 .include ../ip/sevlume_top.spice
@@ -9,19 +9,20 @@ Sevlume current loop: phase margin from the follower response VS/VF, switch clos
 * parameters
 .param rsens=1000
 
-* force
+* force: released state
 .include top_pins.sp
-vrstsw rstsw_source 0 {vdd18}
+vrstsw rstsw_source 0 0
 vclk cmpclk_source 0 0
 
 * sensor: bench resistor with 20 pF
 rsensor out 0 {rsens}
 csensor out 0 20p
 
-* AC drive into the reference node
-* The core has no port into its loop. With the switch closed VF follows VREFDAC, and the
-* loop gain of the unity-feedback follower is T = H/(1 - H) with H = VS/VF.
-iinject 0 xtop.vrefdac dc 0 ac 1u
+* AC drive into the filtered reference
+* The core has no port into its loop, so the test current goes into VF. The loop is a unity-feedback
+* follower, so its gain is T = H/(1 - H) with H = VS/VF. The open switch matters: closed, it also
+* turns on the tail bypass and hides a drifted tail bias.
+iinject 0 xtop.xcore.vf dc 0 ac 1u
 
 * DUT
 xtop vdd vdd18 0 iref vcal out code0 code1 code2 code3 code4 code5 code6 code7 half rstsw cmpclk cmpout sevlume_top

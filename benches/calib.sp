@@ -4,14 +4,22 @@ Sevlume calibration of one sensor, whole circuit with the SAR logic in d_cosim
 .include ../ip/sevlume_top.spice
 
 * parameters
+* Rail order: each rail ramps after its own delay, and the logic's reset follows the 1.8 V rail.
+* A start pulse at tstart reruns the search; at the default of 0 it falls inside reset and does nothing.
 .param rsens=2000
 .param tramp=10u
-.param trst=12u
 .param tclk=10u
+.param vdd_delay=0
+.param vdd18_delay=0
+.param tstart=0
+.param trst={vdd18_delay + tramp + 2u}
+.param start_level={tstart > 0 ? vdd18 : 0}
+.csparam tstop={max(trst, tstart) + 420u}
+.csparam tclk={tclk}
 
-* force: rails ramp, reset released as soon as they are up
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
-vdd18 vdd18 0 pwl(0 0 {tramp} {vdd18})
+* force: rails ramp, reset released 2 us after the 1.8 V rail is up
+vdd vdd 0 pulse(0 {vdd} {vdd_delay} {tramp} 1n 1 2)
+vdd18 vdd18 0 pulse(0 {vdd18} {vdd18_delay} {tramp} 1n 1 2)
 iref vdd iref 10u
 vcal vcal_source 0 pwl(0 0 {tramp} 1.0)
 rcal vcal_source vcal 1k
@@ -19,7 +27,8 @@ vclk clk_source 0 pulse(0 {vdd18} 5u 2n 2n {tclk/2} {tclk})
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {trst} 0 {trst+2n} {vdd18})
 rrst rst_source rst_n 50
-vstart start 0 0
+vstart start_source 0 pulse(0 {start_level} {tstart} 2n 2n {tclk} 1)
+rstart start_source start 50
 
 * sensor: bench resistor with 20 pF
 rsensor out 0 {rsens}
@@ -56,13 +65,15 @@ rdone done 0 1meg
 * control
 .control
 save out vdd18 rst_n rstsw cmpclk done code0 code1 code2 code3 code4 code5 code6 code7 half xtop.vrefdac xtop.xcore.vf
-tran 20n 420u 0 100n
-meas tran t_release when v(rstsw)=0.9 fall=1
+tran 20n $&tstop 0 100n
+meas tran t_release when v(rstsw)=0.9 fall=last
 meas tran t_first_strobe when v(cmpclk)=0.9 rise=1
 meas tran t_reset when v(rst_n)=0.9 rise=1
 let t_untrimmed = t_first_strobe - 1u
+let t_first_trial_end = t_first_strobe + tclk
 let t_check = t_release + 100u
 meas tran vr_untrimmed find v(out) at=$&t_untrimmed
+meas tran startup_peak_v max v(out) from=0 to=$&t_first_trial_end
 meas tran vr_final find v(out) at=$&t_check
 meas tran vf_release find v(xtop.xcore.vf) at=$&t_release
 meas tran vrefdac_release find v(xtop.vrefdac) at=$&t_release
@@ -80,5 +91,5 @@ let t_release_us = t_release * 1e6
 let strobe_after_reset_us = (t_first_strobe - t_reset) * 1e6
 * waveform for the datasheet plot
 wrdata calib_wave.txt v(out) code_word v(rstsw)
-print vr_error_mv vr_untrimmed_mv vf_minus_vrefdac_mv code half_on i_ma t_release_us strobe_after_reset_us
+print vr_error_mv vr_untrimmed_mv vf_minus_vrefdac_mv code half_on i_ma t_release_us strobe_after_reset_us startup_peak_v
 .endc

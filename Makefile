@@ -6,7 +6,7 @@ RTL := rtl/sevlume_cal.sv
 COSIM := benches/sevlume_cal_cosim.sv
 VVP := build/rtl/sevlume_cal.vvp
 
-.PHONY: calibrate rtl lint test plots clean
+.PHONY: calibrate rtl lint test crossings plots clean
 
 # main job: calibrate a 2 kOhm sensor at typical
 calibrate: rtl
@@ -30,6 +30,11 @@ test: rtl lint
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# each block's shortest bench at the crossings of the ranges; long, so CI does not run it
+CROSSINGS := signoff/crossings/sevlume_crossings.toml
+crossings: rtl
+	$(SIGNOFF) run $(CROSSINGS) $(SIGNOFF_FLAGS)
 
 # datasheet plot; needs matplotlib, which CI does not install
 plots:

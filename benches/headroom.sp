@@ -26,7 +26,9 @@ cload cmpout 0 5f
 
 * control
 .control
-dc vout 0.3 3.3 0.01
+* The sweep starts at 0 V: with resistors high at 125 C and 4.5 V, VS is near 1.5 V, and a sweep
+* from 0.3 V never reached VSD = 1.2 V.
+dc vout 0 3.3 0.01
 let i_ma = i(vout) * 1000
 let vsd = v(xtop.xcore.vs) - v(out)
 meas dc i_12 find i_ma when vsd=1.2

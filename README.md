@@ -100,17 +100,29 @@ Our own rows, in `signoff/sevlume.toml`:
 
 The planted fault switch_well_on_vdd (the switch's n-well on VDD) was caught by hold_error in the same
 run. The start-up transient in the plot above takes VR to about 2.7 V for about a microsecond while the
-rails ramp; no row bounds this, and it is noted here for the sensor's own rating.
+rails ramp. Our row startup_peak (calib bench, 3 kOhm, at most 2.2 V at every corner) bounds it for the
+sensor's own rating. It read 2.71 V at tt, 2.23 V at ss_cold and 3.02 V at ff_hot (`signoff sim
+signoff/sevlume.toml calib --at rsens=3000` at each corner), so it is listed in `signoff/pending`.
+
+Our row calibrated_drop_mismatch holds the calibrated drop within 20 mV on each of ten mismatch samples
+at 1 and 3 kOhm and the three corners. The worst sample read 3.54 mV at tt, 3.67 mV at ss_cold and
+5.00 mV at ff_hot, all at 3 kOhm (`signoff sim signoff/sevlume.toml calib --corner tt,ss_cold,ff_hot
+--samples 10 --at rsens=1000,3000`).
 
 
 ## Use
 
-Two commands, from the project's root:
+Three commands, from the project's root:
 
 ```
-make          # calibrates a 2 kOhm sensor at typical and prints the code, the drop and the current
-make test     # builds the logic, runs signoff on every configuration in signoff/, prints signoff/pending
+make            # calibrates a 2 kOhm sensor at typical and prints the code, the drop and the current
+make test       # builds the logic, runs signoff on every configuration in signoff/, prints signoff/pending
+make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
 ```
+
+`make crossings` runs `signoff/crossings/sevlume_crossings.toml`, which CI leaves out because `make test`
+reads only the configurations directly in `signoff/`. `SIGNOFF_FLAGS="-j 2"` limits the cores it uses.
+Its last results are in `doc/design_notes.rst`.
 
 The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice (with d_cosim and
 Icarus support), Icarus Verilog, Verilator and the SKY130 kit under `PDK_ROOT`. Only a run whose last

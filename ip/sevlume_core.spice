@@ -1,7 +1,7 @@
 * Sevlume current-source core
 
 * two-stage Miller op-amp, NMOS input, bias mirrored from IBOP
-.subckt sevlume_opamp VDD VSS INP INN OUT IBOP SWB
+.subckt sevlume_opamp VDD VSS INP INN OUT IBOP SWB NBIAS
 
 * bias reference, 10 uA sunk by the DAC
 XMPB IBOP IBOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -10,19 +10,28 @@ XMPM NBIAS IBOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.
 * NMOS diode, large area for flicker
 XMNB NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* tail filter, corner far below 1 Hz
+* tail filter, corner near 80 Hz
 * The x60 tail mirror multiplies the bias chain's noise, and through the pair's gate
-* capacitance on the floating VF the tail's noise reaches the output. The tail gate is
-* therefore fed through a pseudo-resistor onto 20 pF (n-well on NBIAS, so no junction
-* on NTAIL is biased). The second-stage sink stays on NBIAS for a fast start.
-XPTA TMID TMID NBIAS NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPTB TMID TMID NTAIL NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT NTAIL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
+* capacitance on the floating VF the tail's noise reaches the output, so the tail gate is
+* filtered onto 20 pF. The filter resistor is four NMOS in weak-inversion triode whose
+* gates sit one replica VGS above NBIAS, so its conductance is (I_rep/UT)(S/S_rep), about
+* 100 MOhm, at every corner. A held tail gate would keep its trim-temperature voltage.
+XPT1 NBIAS TGATE TF1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPT2 TF1 TGATE TF2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPT3 TF2 TGATE TF3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPT4 TF3 TGATE NTAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* tail filter gate replica, 78 nA, W/L 300 times the four-device string
+XPTR TGATE TGATE NBIAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=38 l=3 nf=1 ad=11.02 as=11.02 pd=76.58 ps=76.58
+XPTS1 TGATE IBOP TS1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPTS2 TS1 IBOP TS2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPTS3 TS2 IBOP TS3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPTS4 TS3 IBOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tail filter bypass, closed while SWB is low (reset and calibration)
-* The pseudo-resistor alone would take milliseconds to charge NTAIL at start-up. A PMOS
+* The filter resistor alone would take milliseconds to charge NTAIL at start-up. A PMOS
 * in the same n-well leaves no biased junction on NTAIL (an NMOS junction there lets
-* leakage pull NTAIL down through the pseudo-resistor). With its gate at 0 V and VSG near
+* leakage pull NTAIL down through the filter). With its gate at 0 V and VSG near
 * |VTP| it conducts in weak inversion; w 80 lets start-up settle in under 30 us at ss_cold.
 XBYP NTAIL SWB NBIAS NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=84.64 ps=84.64
 
@@ -68,7 +77,7 @@ CW6 NTAIL VSS 50f
 .subckt sevlume_core VDD VSS VREFDAC OUT SWB IBOP
 
 * op-amp, (+) on the filtered reference, (-) on the source of MCS
-XOPAMP VDD VSS VF VS VG IBOP SWB sevlume_opamp
+XOPAMP VDD VSS VF VS VG IBOP SWB NBIAS sevlume_opamp
 
 * current source MCS, n-well on VS
 * gate stays near 0.4 V at 1.05 mA, VSD 0.4 V, ss_cold
@@ -87,11 +96,33 @@ XRREF4 REF3 REF4 VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
 XRREF5 REF4 VREFDAC VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
 
 * VF filter
-* The pseudo-resistor and the switch share one n-well tied to VREFDAC, so every
-* junction on VF sits near zero bias and nothing drains VF with the switch open.
-XPSA MID MID VREFDAC VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPSB MID MID VF VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The switch, the pseudo-resistor and its gate replica share one n-well tied to VREFDAC, so
+* every junction on VF sits near zero bias and nothing drains VF with the switch open.
+* The pseudo-resistor is eight PMOS in weak-inversion triode. Their gates sit one replica
+* VSG below VREFDAC, so the conductance is (I_rep/UT)(S/S_rep), about 5 GOhm, and VF tracks
+* VREFDAC with a time constant near 0.5 s at every corner. Bare diodes conduct less than gmin
+* and would hold VF at its trim-temperature value.
+XPS1 VREFDAC PGATE PS1 VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPS2 PS1 PGATE PS2 VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPS3 PS2 PGATE PS3 VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPS4 PS3 PGATE PS4 VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPS5 PS4 PGATE PS5 VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPS6 PS5 PGATE PS6 VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPS7 PS6 PGATE PS7 VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPS8 PS7 PGATE VF VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSW VF SWB VREFDAC VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pseudo-resistor gate replica, 8 nA, W/L 5,800 times the eight-device string
+* Its 8 nA comes out of VREFDAC and so through RREF; the calibration trims it with the rest.
+XPSR PGATE PGATE VREFDAC VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=360 l=3 nf=12 ad=104.4 as=104.4 pd=726.96 ps=726.96
+XPSS1 PGATE NBIAS PSS1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPSS2 PSS1 NBIAS PSS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPSS3 PSS2 NBIAS PSS3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPSS4 PSS3 NBIAS PSS4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPSS5 PSS4 NBIAS PSS5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPSS6 PSS5 NBIAS PSS6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPSS7 PSS6 NBIAS PSS7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPSS8 PSS7 NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * CF, 99 pF, top plate on VF, bottom plate on VDD
 * Larger CF lowers the pair's noise gain 1 + Cgg/CF (Cgg about 30 pF to TAIL). RREF*CF

@@ -88,3 +88,232 @@ Unsettled trial codes with the larger CF
    now waits two periods after each trial code before the strobe (TRIAL_CYCLES), so a search takes 30
    periods instead of 23 and the same sensor ends at code 64 (1.45 mV). The row
    calibrated_drop_boundaries holds three such sensors.
+
+Headroom bench blind at the worst-headroom crossing
+   The headroom sweep forced the sensor node from 0.3 V upwards. With resistors high at 125 C and 4.5 V,
+   VS sits near 1.5 V at 1.0 mA, so VSD never reached 1.2 V, the measure found no point and the bench gave
+   no figure at tt and ss in that crossing. The sweep now starts at 0 V, and both points read under
+   2e-5 %. The figure at the locked corners did not move (2.7e-6 % at tt).
+
+Crossings
+---------
+
+Before the corners count as closed, we run each block's shortest bench once at the crossings of the
+specification's ranges. ``make crossings`` runs ``signoff/crossings/sevlume_crossings.toml``, which CI
+leaves out. Its corners are the ones below, plus tt for the two rail orders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Temperature
+     - 5 V rail
+     - 1.8 V rail
+     - Resistors and capacitors
+     - Case
+   * - ss_cold_high_supply
+     - ss
+     - -40 C
+     - 5.5 V
+     - 1.98 V
+     - high
+     - slow and cold at high supply
+   * - ff_hot_low_supply
+     - ff
+     - 125 C
+     - 4.5 V
+     - 1.62 V
+     - low
+     - fast and hot at low supply
+   * - ff_hot_passives_high
+     - ff
+     - 125 C
+     - 5.5 V
+     - 1.98 V
+     - high
+     - passives against transistors
+   * - ss_cold_passives_low
+     - ss
+     - -40 C
+     - 4.5 V
+     - 1.62 V
+     - low
+     - passives against transistors
+   * - tt_hot_headroom
+     - tt
+     - 125 C
+     - 4.5 V
+     - 1.62 V
+     - high
+     - worst headroom
+   * - ss_hot_headroom
+     - ss
+     - 125 C
+     - 4.5 V
+     - 1.62 V
+     - high
+     - worst headroom
+
+Each block is judged on its shortest bench: noise, loop and headroom for the core, dac for the DAC,
+offset with five samples for the preamp and comparator, release and startup for the switch and the level
+shifter, and calib at 1 and 3 kOhm for the whole circuit. The rows carry the specification's limits and
+two design targets of our own, noise at most 4.3 pA/rtHz and phase margin at least 55 deg, which leave
+room for the wiring of the drawn core. The rail orders run at tt with a 3 kOhm sensor. The logic's reset
+follows the 1.8 V rail, so with the 1.8 V rail 200 us late the search simply starts later. With the 5 V
+rail 200 us late the search runs without it, and a start pulse at 230 us, after the rail is up, reruns it.
+
+Baseline on the first landing's circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``make crossings SIGNOFF_FLAGS="-j 2"`` on 2026-12-23, on the circuit of the first landing (before
+the defined pseudo-resistors), schematic with junction areas and estimated wire loads. It took 15 min on
+two cores (1813 s of CPU) and ended SIGNOFF FAIL. Where a cell holds two figures, they are at 1 and
+3 kOhm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ff_hot_passives_high
+     - ss_cold_passives_low
+     - tt_hot_headroom
+     - ss_hot_headroom
+     - Met
+   * - noise
+     - in_pa
+     - at most 4.5 pA/rtHz
+     - 2.76 / 2.73
+     - 4.46 / 4.40
+     - 3.55 / 3.52
+     - 3.45 / 3.40
+     - 3.55 / 3.53
+     - 3.55 / 3.53
+     - met
+   * - noise
+     - in_pa
+     - at most 4.3 pA/rtHz (design target)
+     - 2.76 / 2.73
+     - 4.46 / 4.40
+     - 3.55 / 3.52
+     - 3.45 / 3.40
+     - 3.55 / 3.53
+     - 3.55 / 3.53
+     - missed at ff_hot_low_supply
+   * - loop
+     - pm_deg
+     - at least 50 deg
+     - 110.6 / 113.3
+     - 51.1 / 53.0
+     - 86.3 / 87.2
+     - 68.3 / 65.6
+     - 84.3 / 84.9
+     - 83.3 / 84.0
+     - met
+   * - loop
+     - pm_deg
+     - at least 55 deg (design target)
+     - 110.6 / 113.3
+     - 51.1 / 53.0
+     - 86.3 / 87.2
+     - 68.3 / 65.6
+     - 84.3 / 84.9
+     - 83.3 / 84.0
+     - missed at ff_hot_low_supply
+   * - headroom
+     - delta_pct
+     - at most 1 %
+     - 5.6e-6
+     - 1.2e-5
+     - 6.5e-6
+     - 4.8e-6
+     - no figure
+     - no figure
+     - failed at tt_hot_headroom and ss_hot_headroom (bench, see above)
+   * - dac
+     - gain_error_pct
+     - within 2.5 %
+     - -0.010
+     - -0.071
+     - -0.069
+     - -0.014
+     - -0.052
+     - -0.044
+     - met
+   * - offset
+     - vos_mv, sigma of 5 samples
+     - at most 2.5 mV
+     - 1.09
+     - 1.15
+     - 0.96
+     - 1.12
+     - 0.83
+     - 0.79
+     - met
+   * - release
+     - drift_pct
+     - at most 0.5 %
+     - 0.006 / 0.014
+     - 0.010 / 0.025
+     - 0.006 / 0.016
+     - 0.009 / 0.021
+     - 0.005 / 0.014
+     - 0.005 / 0.013
+     - met
+   * - release
+     - hold_error_mv
+     - at most 1 mV
+     - 0.0012 / 0.0020
+     - 0.0001 / 0.0003
+     - 0.0002 / 0.0001
+     - 0.0011 / 0.0017
+     - 0.0001 / 0.0001
+     - 0.0001 / 0.00002
+     - met
+   * - startup
+     - settle_us
+     - at most 50 us
+     - 24.7
+     - 7.1
+     - 7.9
+     - 23.1
+     - 11.7
+     - 12.3
+     - met
+   * - calib
+     - vr_error_mv
+     - at most 20 mV
+     - 1.51 / 1.11
+     - 1.47 / 2.43
+     - 1.59 / 2.41
+     - 1.63 / 0.98
+     - 1.53 / 1.78
+     - 1.47 / 1.42
+     - met
+   * - calib
+     - startup_peak_v, 3 kOhm
+     - at most 2.2 V
+     - 2.22
+     - 2.58
+     - 2.71
+     - 2.24
+     - 2.26
+     - 2.26
+     - missed at every crossing
+
+The rail orders at tt, 3 kOhm, in the same run: with the 1.8 V rail and reset 200 us late the drop error
+was 1.14 mV, and with the 5 V rail 200 us late and a start pulse at 230 us it was 1.14 mV, both met
+(at most 20 mV). Without the start pulse, the same late 5 V rail ends the search at code 248 with the
+half leg on and VR at 2.73 V, an error of 1725 mV (``signoff sim signoff/sevlume.toml calib --corner tt
+--at rsens=3000 --at vdd_delay=200e-6``). That case breaks the integration rule and is kept as a record,
+not as a row. With a late 5 V rail the window of startup_peak_v closes before the rail arrives, so the
+figure says nothing there.
+
+The two hot headroom points were run again after the bench fix (``signoff sim
+signoff/crossings/sevlume_crossings.toml headroom --corner tt_hot_headroom,ss_hot_headroom``) and read
+7.1e-6 % and 1.5e-5 %, met. The misses of the design targets and of startup_peak are listed in
+``signoff/pending`` until the op-amp resizing and the start-up clamp land.

@@ -317,3 +317,150 @@ The two hot headroom points were run again after the bench fix (``signoff sim
 signoff/crossings/sevlume_crossings.toml headroom --corner tt_hot_headroom,ss_hot_headroom``) and read
 7.1e-6 % and 1.5e-5 %, met. The misses of the design targets and of startup_peak are listed in
 ``signoff/pending`` until the op-amp resizing and the start-up clamp land.
+
+With the defined pseudo-resistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``make crossings SIGNOFF_FLAGS="-j 2"`` on 2026-12-23, after the defined resistance of the VF and
+tail-gate filters had landed and with the headroom sweep from 0 V, schematic as above. The op-amp resizing
+and the start-up clamp had not landed. It took 16 min on two cores (1851 s of CPU) and ended SIGNOFF OPEN,
+its three misses listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ff_hot_passives_high
+     - ss_cold_passives_low
+     - tt_hot_headroom
+     - ss_hot_headroom
+     - Met
+   * - noise
+     - in_pa
+     - at most 4.5 pA/rtHz
+     - 2.76 / 2.74
+     - 4.47 / 4.42
+     - 3.55 / 3.53
+     - 3.46 / 3.41
+     - 3.56 / 3.53
+     - 3.56 / 3.54
+     - met
+   * - noise
+     - in_pa
+     - at most 4.3 pA/rtHz (design target)
+     - 2.76 / 2.74
+     - 4.47 / 4.42
+     - 3.55 / 3.53
+     - 3.46 / 3.41
+     - 3.56 / 3.53
+     - 3.56 / 3.54
+     - missed at ff_hot_low_supply
+   * - loop
+     - pm_deg
+     - at least 50 deg
+     - 110.4 / 113.6
+     - 52.0 / 53.9
+     - 86.9 / 87.8
+     - 69.0 / 66.3
+     - 84.9 / 85.5
+     - 83.9 / 84.6
+     - met
+   * - loop
+     - pm_deg
+     - at least 55 deg (design target)
+     - 110.4 / 113.6
+     - 52.0 / 53.9
+     - 86.9 / 87.8
+     - 69.0 / 66.3
+     - 84.9 / 85.5
+     - 83.9 / 84.6
+     - missed at ff_hot_low_supply
+   * - headroom
+     - delta_pct
+     - at most 1 %
+     - 2.7e-5
+     - 1.1e-5
+     - 3.4e-5
+     - 4.2e-6
+     - 1.4e-5
+     - 1.1e-5
+     - met
+   * - dac
+     - gain_error_pct
+     - within 2.5 %
+     - -0.010
+     - -0.071
+     - -0.069
+     - -0.014
+     - -0.052
+     - -0.044
+     - met
+   * - offset
+     - vos_mv, sigma of 5 samples
+     - at most 2.5 mV
+     - 1.09
+     - 1.15
+     - 0.96
+     - 1.12
+     - 0.83
+     - 0.79
+     - met
+   * - release
+     - drift_pct
+     - at most 0.5 %
+     - 0.009 / 0.024
+     - 0.014 / 0.037
+     - 0.010 / 0.027
+     - 0.013 / 0.032
+     - 0.008 / 0.022
+     - 0.008 / 0.021
+     - met
+   * - release
+     - hold_error_mv
+     - at most 1 mV
+     - 3e-6 / 1e-5
+     - 4e-6 / 2e-5
+     - 2e-6 / 4e-5
+     - 6e-6 / 3e-6
+     - 4e-7 / 5e-5
+     - 8e-6 / 3e-6
+     - met
+   * - startup
+     - settle_us
+     - at most 50 us
+     - 6.3
+     - 7.8
+     - 9.8
+     - 13.3
+     - 13.0
+     - 13.8
+     - met
+   * - calib
+     - vr_error_mv
+     - at most 20 mV
+     - 1.58 / 1.34
+     - 1.58 / 2.77
+     - 1.70 / 2.73
+     - 1.55 / 1.22
+     - 1.62 / 2.05
+     - 1.55 / 1.66
+     - met
+   * - calib
+     - startup_peak_v, 3 kOhm
+     - at most 2.2 V
+     - 2.03
+     - 2.59
+     - 2.76
+     - 2.22
+     - 2.26
+     - 2.26
+     - missed at five crossings, met at ss_cold_high_supply
+
+Both rail orders at tt, 3 kOhm, read 1.43 mV in this run (at most 20 mV), met. The noise at
+ff_hot_low_supply and 1 kOhm stays within the specification's 4.5 pA/rtHz by 0.03 pA/rtHz, and the
+phase margin there stays 3 deg short of the design target, so the crossings confirm finding R8 of the
+design review at low supply as well as at ff_hot.

@@ -101,13 +101,17 @@ Our own rows, in `signoff/sevlume.toml`:
 The planted fault switch_well_on_vdd (the switch's n-well on VDD) was caught by hold_error in the same
 run. The start-up transient in the plot above takes VR to about 2.7 V for about a microsecond while the
 rails ramp. Our row startup_peak (calib bench, 3 kOhm, at most 2.2 V at every corner) bounds it for the
-sensor's own rating. It read 2.71 V at tt, 2.23 V at ss_cold and 3.02 V at ff_hot (`signoff sim
-signoff/sevlume.toml calib --at rsens=3000` at each corner), so it is listed in `signoff/pending`.
+sensor's own rating, and our row calibrated_drop_mismatch holds the calibrated drop within 20 mV on each
+of ten mismatch samples at 1 and 3 kOhm and the three corners. Both were first run on 2026-12-23 in
+`signoff run signoff/sevlume.toml -j 2`, after the defined resistance of the VF and tail-gate filters had
+landed (34 min on two cores, 4045 s of CPU for the whole configuration). That run ended SIGNOFF FAIL,
+because the patch of the planted fault switch_well_on_vdd no longer applies to the changed core netlist,
+so the fault was not run.
 
-Our row calibrated_drop_mismatch holds the calibrated drop within 20 mV on each of ten mismatch samples
-at 1 and 3 kOhm and the three corners. The worst sample read 3.54 mV at tt, 3.67 mV at ss_cold and
-5.00 mV at ff_hot, all at 3 kOhm (`signoff sim signoff/sevlume.toml calib --corner tt,ss_cold,ff_hot
---samples 10 --at rsens=1000,3000`).
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| startup_peak, 3 kOhm | at most 2.2 V | 2.74 | 2.35 | 3.10 | missed, in `signoff/pending` |
+| calibrated_drop_mismatch, worst of 10 samples | at most 20 mV | 4.09 | 4.05 | 5.36 | met, worst at 3 kOhm |
 
 
 ## Use

@@ -1,4 +1,4 @@
-Sevlume reference tracking: time constants of VF and the tail gate after a 10 mV offset, switch open
+Sevlume reference tracking: time constants of VF and the op-amp's filtered bias gates after a 10 mV offset, switch open
 
 * include
 .include ../ip/sevlume_top.spice
@@ -53,10 +53,11 @@ rhalf half_source half 200
 vrstsw rstsw_source 0 0
 rrstsw rstsw_source rstsw 200
 
-* charge steps: about 10 mV onto CF and onto the tail filter capacitor
-* 1 pC on VF (CF 99 pF) and 0.2 pC on the tail gate (20 pF), both in the first microsecond
+* charge steps, in the first microsecond
+* 1 pC on VF (CF 99 pF), 0.2 pC on the tail gate (20 pF) and 0.1 pC on the sink gate (7 pF)
 ivf 0 xtop.xcore.vf pwl(0 0 10n 1u 1u 1u 1.01u 0)
 itail 0 xtop.xcore.xopamp.ntail pwl(0 0 10n 0.2u 1u 0.2u 1.01u 0)
+isink 0 xtop.xcore.xopamp.nsink pwl(0 0 10n 0.1u 1u 0.1u 1.01u 0)
 
 * sensor: bench resistor with 20 pF
 rsensor out 0 {rsens}
@@ -68,25 +69,32 @@ cload cmpout 0 5f
 
 * control
 .control
-save xtop.xcore.vf xtop.vrefdac xtop.xcore.xopamp.ntail xtop.xcore.nbias out
+save xtop.xcore.vf xtop.vrefdac xtop.xcore.xopamp.ntail xtop.xcore.xopamp.nsink xtop.xcore.nbias out
 op
 let i_ma = v(out) / @rsensor[resistance] * 1000
 let vf_offset_op_mv = (v(xtop.xcore.vf) - v(xtop.vrefdac)) * 1000
 let tail_offset_op_mv = (v(xtop.xcore.xopamp.ntail) - v(xtop.xcore.nbias)) * 1000
-print i_ma vf_offset_op_mv tail_offset_op_mv
+let sink_offset_op_mv = (v(xtop.xcore.xopamp.nsink) - v(xtop.xcore.nbias)) * 1000
+print i_ma vf_offset_op_mv tail_offset_op_mv sink_offset_op_mv
 tran 1n 30 0 100m
 let vf_offset = v(xtop.xcore.vf) - v(xtop.vrefdac) - op1.vf_offset_op_mv / 1000
 let tail_offset = v(xtop.xcore.xopamp.ntail) - v(xtop.xcore.nbias) - op1.tail_offset_op_mv / 1000
+let sink_offset = v(xtop.xcore.xopamp.nsink) - v(xtop.xcore.nbias) - op1.sink_offset_op_mv / 1000
 meas tran vf_step find vf_offset at=2u
+meas tran sink_step find sink_offset at=2u
 meas tran tail_step find tail_offset at=2u
 let vf_mark = vf_step / exp(1)
 let tail_mark = tail_step / exp(1)
+let sink_mark = sink_step / exp(1)
 meas tran t_vf when vf_offset=$&vf_mark fall=1 from=2u
 meas tran t_tail when tail_offset=$&tail_mark fall=1 from=2u
+meas tran t_sink when sink_offset=$&sink_mark fall=1 from=2u
 let vf_step_mv = vf_step * 1000
 let tail_step_mv = tail_step * 1000
+let sink_step_mv = sink_step * 1000
 let tau_vf_s = t_vf - 1u
 let tau_tail_s = t_tail - 1u
-let tau_s = max(tau_vf_s, tau_tail_s)
-print vf_step_mv tail_step_mv tau_vf_s tau_tail_s tau_s
+let tau_sink_s = t_sink - 1u
+let tau_s = max(tau_vf_s, max(tau_tail_s, tau_sink_s))
+print vf_step_mv tail_step_mv sink_step_mv tau_vf_s tau_tail_s tau_sink_s tau_s
 .endc

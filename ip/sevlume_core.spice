@@ -29,10 +29,11 @@ XPTS3 TS2 IBOP TS3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=
 XPTS4 TS3 IBOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * tail filter bypass, closed while SWB is low (reset and calibration)
-* The filter resistor alone would take milliseconds to charge NTAIL at start-up. A PMOS
-* in the same n-well leaves no biased junction on NTAIL (an NMOS junction there lets
-* leakage pull NTAIL down through the filter). With its gate at 0 V and VSG near
-* |VTP| it conducts in weak inversion; w 80 lets start-up settle in under 30 us at ss_cold.
+* The filter resistor alone would take milliseconds to charge NTAIL at start-up. The bypass
+* is a PMOS in NBIAS's n-well, so it adds no junction to the substrate on NTAIL; the NMOS
+* string's own junctions leave NTAIL 1.5 mV low at ff_hot, about 1 % of the tail current.
+* With its gate at 0 V and VSG near |VTP| it conducts in weak inversion; w 80 lets start-up
+* settle in under 30 us at ss_cold.
 XBYP NTAIL SWB NBIAS NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=84.64 ps=84.64
 
 * tail, 60 units, 600 uA: the pair's thermal noise sets the 125 C figure
@@ -57,12 +58,26 @@ XM4 X DIODE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=4 nf=32 ad=464 as=464 
 XM6 OUT X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=4 nf=32 ad=464 as=464 pd=3218.56 ps=3218.56
 
 * output sink, 20 units, low overdrive so that OUT reaches 0.25 V
-XM7 OUT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=8 nf=20 ad=232 as=232 pd=1611.6 ps=1611.6
+* Its gate NSINK is fed from NBIAS through a filter like the tail's and driven from X through
+* CK, so the sink pushes when M6 lets go. With a fixed 200 uA sink, a fast step of VF cut M6 off
+* and CC dragged OUT the wrong way: VR reached 2.26 V at 3 kOhm on the first trial and 2.2 V
+* while the rails ramped.
+XM7 OUT NSINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=8 nf=20 ad=232 as=232 pd=1611.6 ps=1611.6
+XCK X NSINK sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
-* Miller capacitor, 223 pF, and nulling resistor (about 700 ohm)
-* CC grows with the tail current to hold GBW near 3 MHz at ff_hot (phase margin).
+* sink gate filter and its bypass, as for the tail
+XPK1 NBIAS TGATE SF1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPK2 SF1 TGATE SF2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPK3 SF2 TGATE SF3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPK4 SF3 TGATE NSINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBYK NSINK SWB NBIAS NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=84.64 ps=84.64
+
+* Miller capacitor, 223 pF, and nulling resistor (about 600 ohm)
+* CC grows with the tail current to hold GBW near 3 MHz at ff_hot. With the pushing sink the
+* second stage's transconductance is higher, so RZ is shorter than before; at 700 ohm the zero
+* fell low enough at ss_cold to lift the loop gain into a plateau near 0 dB.
 XCC X ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=124
-XRZ ZERO OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7
+XRZ ZERO OUT VSS sky130_fd_pr__res_high_po w=5.73 l=6
 
 * wire
 CW1 X VSS 50f

@@ -1,7 +1,8 @@
 // Start-up SAR calibration of the Sevlume bias current.
-// After reset the reset switch stays closed and the code sits at mid-scale while the bias settles for
-// SETTLE_CYCLES periods. Each bit then takes TRIAL_CYCLES + 1 periods: the trial bit is set, the
-// comparator is strobed TRIAL_CYCLES periods later, and at the next edge the bit is cleared if the
+// After reset the reset switch stays closed and the code sits at zero, the smallest current, while the
+// rails and the bias settle; TRIAL_CYCLES periods before the first strobe, SETTLE_CYCLES periods after
+// reset, the code steps to mid-scale. Each bit then takes TRIAL_CYCLES + 1 periods: the trial bit is set,
+// the comparator is strobed TRIAL_CYCLES periods later, and at the next edge the bit is cleared if the
 // sensor drop was above the target.
 // The edge that writes bit 0 also turns on the half-unit leg, and one period later the switch opens and
 // done rises. A start pulse runs the search again from mid-scale.
@@ -32,13 +33,15 @@ module sevlume_cal #(
     state_t     state;
     logic [2:0] bit_index;
     logic [3:0] settle_count;
+    logic       first_trial;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state        <= WAIT;
             bit_index    <= 3'd7;
             settle_count <= 4'(SETTLE_CYCLES - 1);
-            code         <= 8'h80;
+            first_trial  <= 1'b1;
+            code         <= 8'h00;
             half         <= 1'b0;
             rst_sw       <= 1'b1;
             cmp_clk      <= 1'b0;
@@ -47,7 +50,8 @@ module sevlume_cal #(
             state        <= WAIT;
             bit_index    <= 3'd7;
             settle_count <= 4'(SETTLE_CYCLES - 1);
-            code         <= 8'h80;
+            first_trial  <= 1'b1;
+            code         <= 8'h00;
             half         <= 1'b0;
             rst_sw       <= 1'b1;
             cmp_clk      <= 1'b0;
@@ -57,12 +61,17 @@ module sevlume_cal #(
 
                 // trial code settles: bit 7 after reset, the next bit after each decision
                 // Two periods a bit, since RREF and the 99 pF of CF leave about 3 % of a step after one.
+                // The rails ramp at code zero, so the bias cannot overshoot the mid-scale drop.
                 WAIT: begin
                     if (settle_count == 4'd0) begin
                         cmp_clk <= 1'b1;
                         state   <= COMPARE;
                     end else begin
                         settle_count <= settle_count - 4'd1;
+                    end
+                    if (first_trial && settle_count == 4'(TRIAL_CYCLES)) begin
+                        code[7]     <= 1'b1;
+                        first_trial <= 1'b0;
                     end
                 end
 

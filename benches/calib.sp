@@ -14,7 +14,7 @@ Sevlume calibration of one sensor, whole circuit with the SAR logic in d_cosim
 .param tstart=0
 .param trst={vdd18_delay + tramp + 2u}
 .param start_level={tstart > 0 ? vdd18 : 0}
-.csparam tstop={max(trst, tstart) + 420u}
+.csparam tstop={max(trst, tstart) + 600u}
 .csparam tclk={tclk}
 
 * force: rails ramp, reset released 2 us after the 1.8 V rail is up

@@ -139,11 +139,11 @@ XPSS6 PSS5 NBIAS PSS6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 
 XPSS7 PSS6 NBIAS PSS7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPSS8 PSS7 NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* CF, 99 pF, top plate on VF, bottom plate on VDD
-* Larger CF lowers the pair's noise gain 1 + Cgg/CF (Cgg about 30 pF to TAIL). RREF*CF
-* is 2.5 us, so VF settles in 4 time constants within the 10 us before each decision;
-* the calibration bench holds the drop within 3 mV at ss_cold with this value.
-XCF VF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
+* CF, 200 pF, top plate on VF, bottom plate on VDD
+* The pair's gate capacitance (about 30 pF, to TAIL) multiplies the VF-side device's noise by
+* 1 + Cgg/CF, so CF is the cheapest noise lever left: 99 pF read 4.46 pA/rtHz at ff_hot, 200 pF
+* reads 4.27. RREF CF is then 5 us, and the logic gives each trial code four periods.
+XCF VF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=111
 
 * wire
 CW1 VS VSS 100f

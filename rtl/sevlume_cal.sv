@@ -10,7 +10,7 @@
 
 module sevlume_cal #(
     parameter int SETTLE_CYCLES = 7,
-    parameter int TRIAL_CYCLES  = 2
+    parameter int TRIAL_CYCLES  = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -60,7 +60,7 @@ module sevlume_cal #(
             case (state)
 
                 // trial code settles: bit 7 after reset, the next bit after each decision
-                // Two periods a bit, since RREF and the 99 pF of CF leave about 3 % of a step after one.
+                // Four periods a bit, since RREF and the 200 pF of CF leave about 2 % of a step after two.
                 // The rails ramp at code zero, so the bias cannot overshoot the mid-scale drop.
                 WAIT: begin
                     if (settle_count == 4'd0) begin

@@ -6,7 +6,7 @@ RTL := rtl/sevlume_cal.sv
 COSIM := benches/sevlume_cal_cosim.sv
 VVP := build/rtl/sevlume_cal.vvp
 
-.PHONY: calibrate rtl lint test crossings plots clean
+.PHONY: calibrate rtl lint test crossings retemp plots clean
 
 # main job: calibrate a 2 kOhm sensor at typical
 calibrate: rtl
@@ -35,6 +35,12 @@ test: rtl lint
 CROSSINGS := signoff/crossings/sevlume_crossings.toml
 crossings: rtl
 	$(SIGNOFF) run $(CROSSINGS) $(SIGNOFF_FLAGS)
+
+# trimmed at one temperature, run at another: VR while VF is held, after 2 s and after 10 s
+retemp:
+	@for temps in "125 27" "-40 27" "27 -40" "27 125"; do set -- $$temps; \
+		$(SIGNOFF) sim $(CROSSINGS) retemp --corner tt --at trim_temp=$$1 --at run_temp=$$2 | grep '^retemp'; \
+	done
 
 # datasheet plot; needs matplotlib, which CI does not install
 plots:

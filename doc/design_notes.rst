@@ -95,6 +95,49 @@ Headroom bench blind at the worst-headroom crossing
    no figure at tt and ss in that crossing. The sweep now starts at 0 V, and both points read under
    2e-5 %. The figure at the locked corners did not move (2.7e-6 % at tt).
 
+VF filter too fast on the first sizing
+   The first defined pseudo-resistor ran its replica at 31 nA and gave VF a time constant of 66 ms at tt
+   (track bench), below the 0.1 s the plan asks for so that the DAC and RREF noise stay filtered far below
+   10 kHz. The replica now runs at 8 nA from eight long NMOS in series, and the time constant is 0.17 to
+   0.34 s over the corners.
+
+Model bins for the long bias devices
+   A 5 V PMOS of L = 84 um has no model bin (the longest is 20 um), and W = 0.42 um sits on the lower
+   width edge, where the ss corner's narrowing leaves the bin. The replica sinks are series strings of
+   W = 0.5, L = 16 um devices and the filter strings use W = 0.5, L = 3 um, clear of the bin edges.
+
+Start-up clamp that oscillated
+   The first fix for the start-up peak was a PMOS clamp on the op-amp output, released by a copy of the
+   load current. It never engaged during the ramp (its sink needs NBIAS, which arrives late), and once the
+   bias ran it formed a relaxation loop with the tail: the 3 kOhm calibration at tt ended at code 42. It
+   was removed.
+
+Start-up peak from the op-amp's second stage
+   Holding code 0 while the rails ramp (instead of mid-scale) lowered the ramp's peak only to 2.23 V at
+   3 kOhm and tt, and the step to mid-scale for the first trial overshot to 2.26 V. Both came from the
+   op-amp: a fast fall of VF made the pair pull X up until M6 cut off, and CC then dragged the output up
+   against the fixed 200 uA sink. The sink's gate is now driven from X through 7 pF, so the sink pushes
+   when M6 lets go, and the peak is 2.03 to 2.04 V at the three corners.
+
+Loop-gain plateau with the pushing sink
+   With the higher second-stage transconductance, the 700 Ohm nulling resistor put the zero low enough at
+   ss_cold that the loop gain flattened near 0 dB and crossed at 25 MHz (56.9 deg). Sweeping its length
+   (open-switch loop bench, 1 kOhm): 4 um gave 34.8 deg at ff_hot; 5 um 49.3; 5.5 um 55.7; 6 um 61.7 at
+   ff_hot and 105.8 at ss_cold, crossing at 11 MHz. 6 um is installed.
+
+Noise margin for the drawn core
+   Four attempts at quiet_bias 4.3 pA/rtHz at ff_hot and 1 kOhm (noise bench, schematic, from 4.46):
+   CF 150 pF gave 4.33; mirror loads of L = 8 um at the same W/L gave 4.41 and cost the phase margin
+   (52.6 deg); an input pair of W = 7500 um gave 4.43; CF 150 pF with a 700 uA tail gave 4.26 but spends
+   0.5 mW of the power budget. CF 200 pF gives 4.27 with no power, and is installed. RREF CF is then 5 us,
+   so the logic gives each trial code four periods.
+
+Recovery from a large temperature step
+   ``make retemp`` trims at 125 C and runs at 27 C with VF starting at its trim value. VR starts at
+   1.0608 V, reads 1.0194 V after 2 s and 1.0000 V after 10 s. With VF below VREFDAC the string's far end
+   saturates, so the return is slew-limited (about 50 mV/s on 200 pF) rather than exponential. A real
+   temperature change moves VREFDAC by under 1 mV/K, far slower than that.
+
 Crossings
 ---------
 

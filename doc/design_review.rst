@@ -3,8 +3,10 @@ Design review
 
 The plan was read before design work began, by readers who had no part in it and worked concrete
 cases by hand from the kit's model files. A second reading of the plan and the specification added
-two cases (S1, S2). S3 is a change of the plan made while building, recorded here with its failing
-case, which has had no reading by anyone outside the work. Each finding is held by a bench or a row in
+two cases (S1, S2). S3 is a change of the plan made while building. A second round read the first
+built circuit with short single-block runs (R6 to R10). The repairs of that round changed the
+architecture (S4 to S6), and one reader who had no part in them then worked cases against the changed
+netlists and logic (F1 onwards). Each finding is held by a bench or a row in
 ``signoff/sevlume.toml``, and its state is what the named run showed.
 
 .. list-table::
@@ -81,3 +83,71 @@ case, which has had no reading by anyone outside the work. Each finding is held 
        the strobe, and a search ends about 300 us after reset.
      - Rows quiet_bias, stable_loop, power and startup, and the project's row calibrated_drop_boundaries
        (sensors beside the major code transitions). quiet_bias met, worst 4.45 pA/rtHz at ff_hot; stable_loop 51.1 deg; power 5.37 mW; boundaries worst 3.23 mV (``make test`` on 2026-12-22). Before the two-period wait a 2045 Ohm sensor ended one code low.
+   * - R6
+     - After release VF holds instead of tracking. The bare-diode pseudo-resistor conducts less than
+       gmin (a 50 mV step on 99 pF decays with 99 s at tt), so the current follows RFB's +0.051 %/K: a
+       1 kOhm part trimmed at 125 C and run at 27 C reads VR = 1.061 V.
+     - high
+     - The pseudo-resistor is a string of eight PMOS in weak-inversion triode whose gates sit one
+       replica VSG below VREFDAC (8 nA replica), so its conductance is (I/UT)(S/S_rep), about 2.7 GOhm
+       at tt. VF tracks VREFDAC with 0.17 to 0.34 s over the corners.
+     - Project row track_tau (track bench, 10 mV charge step, gmin 1e-15, at most 10 s), 0.17 to 0.34 s
+       at the three corners (``signoff sim`` on 2026-12-23). ``make retemp`` trims at one temperature and
+       runs at another: trimmed at 125 C and run at 27 C, VR starts at 1.0608 V, reads 1.0194 V after 2 s
+       and 1.0000 V after 10 s; the other three orders end within 0.001 mV.
+   * - R7
+     - The op-amp's filtered tail gate holds too: trimmed at -40 C and run at 27 C (ff) the tail runs
+       968 uA and the phase margin is 47 deg; at tt power is 7.1 mW.
+     - high
+     - NTAIL, and the new sink gate NSINK (S4), are fed from NBIAS through four NMOS in weak-inversion
+       triode biased from a replica one VGS above NBIAS, about 100 MOhm onto 20 pF and 7 pF. They return
+       with 2.4 to 5.1 ms, so the loop and power benches see the run temperature's bias.
+     - Row track_tau takes the largest of the three time constants. ``make retemp`` starts NTAIL and NSINK
+       at their trim-temperature values too, and the four cases end within 0.001 mV of the untrimmed run.
+       The loop and power benches were not rerun with a held tail, since the tail no longer holds.
+   * - R8
+     - No margin for extraction: quiet_bias 4.45 pA/rtHz at ff_hot against 4.5, phase margin 51.1 deg
+       against 50, with the nulling resistor not tracking the second stage.
+     - high
+     - CF 200 pF (S6), which lowers the VF-side gain 1 + Cgg/CF, and the pushing sink (S4) with a
+       600 Ohm nulling resistor.
+     - On the schematic at the three corners (``signoff sim`` on 2026-12-23): quiet_bias at most
+       4.27 pA/rtHz (ff_hot, 1 kOhm), phase margin at least 61.7 deg (ff_hot). The crossings are in the
+       design notes. quiet_bias, stable_loop and headroom on the extracted core: see the core layout.
+   * - R9
+     - While the rails ramp VR peaks near 2.7 V at 3 kOhm, the MCS-fully-on limit.
+     - medium
+     - Two causes, two fixes. A fixed 200 uA sink let CC drag the op-amp output the wrong way whenever a
+       fast step of VF cut M6 off; the sink gate is now driven from X through 7 pF (S4). The logic keeps
+       code 0 while the rails ramp and sets mid-scale only four periods before the first strobe (S5).
+     - Project row startup_peak (calib bench, highest VR from the ramp to the end of the first trial,
+       3 kOhm, at most 2.2 V): 2.029 to 2.038 V at the three corners (``signoff sim`` on 2026-12-23).
+   * - R10
+     - With the 1.8 V rail and reset up first and VDD late, the search runs without the 5 V rail and ends
+       at code 255.
+     - medium
+     - No 5 V-good circuit. The integration rule is that reset is held until both rails are good, and a
+       start pulse after a late 5 V rail reruns the search; both are stated in the README.
+     - The calib bench takes rail delays and a start pulse. The recorded runs at tt and 3 kOhm are in the
+       design notes (crossings, rail order).
+   * - S4
+     - With a fixed second-stage sink, a fast fall of VF made the pair pull X up until M6 cut off, and CC
+       then dragged the op-amp output up: VR dipped, then overshot to 2.26 V on the 0 to mid-scale step.
+     - medium
+     - The sink M7 is driven from X through a 7 pF MIM, with its gate's DC from NBIAS through a filter
+       like the tail's. The nulling resistor went from 7 to 6 um (about 600 Ohm): at 700 Ohm the zero fell
+       low enough at ss_cold to lift the loop gain into a plateau near 0 dB.
+     - Rows startup_peak and stable_loop.
+   * - S5
+     - The search started from mid-scale in reset, the highest drop of the search, right as the rails
+       ramp.
+     - medium
+     - In reset the code is 0; mid-scale is set four periods before the first strobe.
+     - Row startup_peak, and the rows of the calibration (calibrated_drop and its boundary, mismatch and
+       settle rows).
+   * - S6
+     - At 99 pF the noise margin for the drawn core was 0.05 pA/rtHz.
+     - high
+     - CF is 200 pF. RREF CF is 5 us, so each trial code gets four periods and a search ends about
+       430 us after reset.
+     - Rows quiet_bias, calibrated_drop_boundaries and calibrated_drop_mismatch.

@@ -5,9 +5,12 @@ sensor with a quiet current of 0.33 to 1.0 mA whose noise is set by a 2.5 kOhm f
 than by the current-source transistor, and a start-up calibration trims the sensor's drop to 1.0 V. A
 two-stage op-amp holds the source of PMOS MCS at a filtered reference VF, so the current is
 I = (VDD - VF)/RFB. An 8-bit NMOS current DAC pulls IDAC through RREF (25 kOhm, ten times RFB from the
-same resistor unit), so I = 10 IDAC whatever the 5 V rail does. A PMOS pseudo-resistor and 99 pF to VDD
+same resistor unit), so I = 10 IDAC whatever the 5 V rail does. A PMOS pseudo-resistor and 200 pF to VDD
 filter the reference, and a PMOS reset switch across the pseudo-resistor lets it follow the DAC while the
-SAR logic searches for the code.
+SAR logic searches for the code. The pseudo-resistor is a filter, not a hold: its PMOS string runs in
+weak-inversion triode with its gates biased from a replica, about 2.7 GOhm at tt, so after release VF
+keeps tracking VREFDAC with a time constant of 0.17 to 0.34 s as the temperature moves RFB and RREF
+together. The op-amp's tail and output-sink gates are filtered from their bias the same way.
 
 ```
  VDD ──┬──────────────┬──────────────────────────────────────┐
@@ -15,7 +18,7 @@ SAR logic searches for the code.
        │ VREFDAC      │ VS                                   │
        ├──[switch]──┐ ├──(-)┐                                │
        ├─[pseudo-R]─┴─┼─VF─(+) op-amp ── VG ── MCS ── OUT ───┼── sensor Rs ‖ 20 pF
-       │        CF 99p to VDD                     │          │
+       │        CF 200p to VDD                    │          │
   DAC (8 bit + half, NMOS) ◄── CODE, HALF         preamp (+), VCAL 1.0 V (-)
   IREF 10 uA in                                   StrongARM comparator ── CMPOUT
   sevlume_cal (SAR, 100 kHz) ◄── CMPOUT ; ──► CODE, HALF, RSTSW, CMPCLK
@@ -25,7 +28,7 @@ SAR logic searches for the code.
 
 | Block | File | Rail | Contents |
 |---|---|---|---|
-| sevlume_core | ip/sevlume_core.spice | 5 V | op-amp, MCS, RFB, RREF, pseudo-resistor, PMOS reset switch, CF |
+| sevlume_core | ip/sevlume_core.spice | 5 V | op-amp with filtered tail and pushing output sink, MCS, RFB, RREF, pseudo-resistor with its replica bias, PMOS reset switch, CF |
 | sevlume_dac | ip/sevlume_dac.spice | 5 V, 1.8 V gates | reference leg, fixed 30 uA leg, eight binary legs, half-unit leg, bias legs |
 | sevlume_preamp | ip/sevlume_preamp.spice | 5 V | PMOS pair with grounded res_high_po loads, 0.9 V output common mode |
 | sevlume_comp | ip/sevlume_comp.spice | 1.8 V | StrongARM with SR latch |
@@ -48,21 +51,27 @@ SAR logic searches for the code.
 
 ## Calibration
 
-sevlume_cal runs on a 100 kHz clock. In reset the switch is closed, the code is 0x80 and the half-unit
-leg is off, and for seven periods after reset the bias and the reference settle before the first strobe
-(at least 60 us, so a search that starts as the rails come up never decides on a rising current). Each
-bit then takes three periods: the trial code is set, CMPCLK rises two periods later, and at the next edge
-the bit is cleared if CMPOUT is high. The edge that writes bit 0 turns on the half-unit leg, so the
-result rounds rather than truncates, and one period later RSTSW falls and done rises, about 300 us after
-reset. A start pulse runs the search again.
+sevlume_cal runs on a 100 kHz clock. In reset the switch is closed, the code is 0 (the smallest current)
+and the half-unit leg is off, so the rails ramp with the bias at its lowest. For seven periods after reset
+the bias and the reference settle before the first strobe (at least 60 us, so a search that starts as the
+rails come up never decides on a rising current), and four periods before that strobe the code steps to
+mid-scale. Each bit then takes five periods: the trial code is set, CMPCLK rises four periods later, since
+RREF CF is 5 us, and at the next edge the bit is cleared if CMPOUT is high. The edge that writes bit 0
+turns on the half-unit leg, so the result rounds rather than truncates, and one period later RSTSW falls
+and done rises, about 430 us after reset. A start pulse runs the search again.
 
 | Event | Period after reset |
 |---|---|
+| code steps to mid-scale (bit 7 trial) | 3 |
 | first strobe (bit 7) | 7 |
 | bit 7 written, bit 6 trial set | 8 |
-| bit k written | 8 + 3 (7 - k) |
-| bit 0 written, half-unit leg on | 29 |
-| RSTSW falls, done rises | 30 |
+| bit k written | 8 + 5 (7 - k) |
+| bit 0 written, half-unit leg on | 43 |
+| RSTSW falls, done rises | 44 |
+
+The search needs the 5 V rail. Reset must be held until both rails are good; if the 5 V rail comes up
+after reset is released, the search runs without it and ends wrong, and a start pulse once the rail is
+up reruns it and finds the right code (calib bench with the 5 V rail 200 us late, in the design notes).
 
 ![Calibration of a 3 kOhm sensor at tt](doc/calibration_tt_3k.png)
 

@@ -4,8 +4,7 @@ Sevlume quiet bias: output current noise at 10 kHz, switch open, noiseless senso
 .include ../ip/sevlume_top.spice
 
 * options
-* The operating point needs gmin stepping (VF hangs on the pseudo-resistor), and more
-* Newton iterations keep .noise from giving up on its own operating point.
+* More Newton iterations keep .noise from giving up on its own operating point.
 .option itl1=1000
 
 * parameters

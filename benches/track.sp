@@ -4,7 +4,7 @@ Sevlume reference tracking: time constants of VF and the op-amp's filtered bias 
 .include ../ip/sevlume_top.spice
 
 * options
-* gmin well below the pseudo-resistors' conductance (about 0.2 nS on VF), so that what
+* gmin well below the pseudo-resistor's conductance (about 0.4 nS on VF), so that what
 * returns VF to VREFDAC is the filter and not the simulator
 .option gmin=1e-15 method=gear itl1=1000
 

@@ -113,13 +113,14 @@ rails ramp. Our row startup_peak (calib bench, 3 kOhm, at most 2.2 V at every co
 sensor's own rating, and our row calibrated_drop_mismatch holds the calibrated drop within 20 mV on each
 of ten mismatch samples at 1 and 3 kOhm and the three corners. Both were first run on 2026-12-23 in
 `signoff run signoff/sevlume.toml -j 2`, after the defined resistance of the VF and tail-gate filters had
-landed (34 min on two cores, 4045 s of CPU for the whole configuration). That run ended SIGNOFF FAIL,
-because the patch of the planted fault switch_well_on_vdd no longer applies to the changed core netlist,
-so the fault was not run.
+landed and before the start-up clamp and the 200 pF CF (34 min on two cores, 4045 s of CPU for the whole
+configuration). That run ended SIGNOFF FAIL, because the patch of the planted fault switch_well_on_vdd did
+not apply to the changed core netlist then, so the fault was not run. Its figures below are therefore from
+the circuit before the clamp; the whole configuration has not been run again here since.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| startup_peak, 3 kOhm | at most 2.2 V | 2.74 | 2.35 | 3.10 | missed, in `signoff/pending` |
+| startup_peak, 3 kOhm | at most 2.2 V | 2.74 | 2.35 | 3.10 | missed before the clamp |
 | calibrated_drop_mismatch, worst of 10 samples | at most 20 mV | 4.09 | 4.05 | 5.36 | met, worst at 3 kOhm |
 
 

@@ -358,16 +358,16 @@ figure says nothing there.
 
 The two hot headroom points were run again after the bench fix (``signoff sim
 signoff/crossings/sevlume_crossings.toml headroom --corner tt_hot_headroom,ss_hot_headroom``) and read
-7.1e-6 % and 1.5e-5 %, met. The misses of the design targets and of startup_peak are listed in
-``signoff/pending`` until the op-amp resizing and the start-up clamp land.
+7.1e-6 % and 1.5e-5 %, met. The misses of the design targets and of startup_peak were listed in
+``signoff/pending`` until the repaired circuit met them (last run below).
 
 With the defined pseudo-resistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Run: ``make crossings SIGNOFF_FLAGS="-j 2"`` on 2026-12-23, after the defined resistance of the VF and
 tail-gate filters had landed and with the headroom sweep from 0 V, schematic as above. The op-amp resizing
-and the start-up clamp had not landed. It took 16 min on two cores (1851 s of CPU) and ended SIGNOFF OPEN,
-its three misses listed in ``signoff/pending``.
+and the start-up fix had not landed. It took 16 min on two cores (1851 s of CPU) and ended SIGNOFF OPEN,
+its three misses then listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -507,3 +507,149 @@ Both rail orders at tt, 3 kOhm, read 1.43 mV in this run (at most 20 mV), met. T
 ff_hot_low_supply and 1 kOhm stays within the specification's 4.5 pA/rtHz by 0.03 pA/rtHz, and the
 phase margin there stays 3 deg short of the design target, so the crossings confirm finding R8 of the
 design review at low supply as well as at ff_hot.
+
+With the repaired circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``make crossings SIGNOFF_FLAGS="-j 2"`` on 2026-12-23, after CF of 200 pF, the pushing sink with the
+6 um nulling resistor and code 0 during the ramp had landed, schematic as above. It took 17 min on two
+cores (1947 s of CPU). Every row was met at every crossing. The verdict read SIGNOFF FAIL only because
+the three pending rows of the earlier misses had nothing left under them, and they were then removed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Limit
+     - ss_cold_high_supply
+     - ff_hot_low_supply
+     - ff_hot_passives_high
+     - ss_cold_passives_low
+     - tt_hot_headroom
+     - ss_hot_headroom
+     - Met
+   * - noise
+     - in_pa
+     - at most 4.5 pA/rtHz
+     - 2.68 / 2.66
+     - 4.27 / 4.22
+     - 3.45 / 3.42
+     - 3.31 / 3.25
+     - 3.45 / 3.43
+     - 3.46 / 3.43
+     - met
+   * - noise
+     - in_pa
+     - at most 4.3 pA/rtHz (design target)
+     - 2.68 / 2.66
+     - 4.27 / 4.22
+     - 3.45 / 3.42
+     - 3.31 / 3.25
+     - 3.45 / 3.43
+     - 3.46 / 3.43
+     - met
+   * - loop
+     - pm_deg
+     - at least 50 deg
+     - 100.4 / 112.3
+     - 61.4 / 62.8
+     - 94.4 / 95.1
+     - 80.6 / 77.9
+     - 92.3 / 93.0
+     - 91.1 / 92.0
+     - met
+   * - loop
+     - pm_deg
+     - at least 55 deg (design target)
+     - 100.4 / 112.3
+     - 61.4 / 62.8
+     - 94.4 / 95.1
+     - 80.6 / 77.9
+     - 92.3 / 93.0
+     - 91.1 / 92.0
+     - met
+   * - headroom
+     - delta_pct
+     - at most 1 %
+     - 2.7e-5
+     - 1.1e-5
+     - 3.8e-5
+     - 4.2e-6
+     - 1.4e-5
+     - 1.1e-5
+     - met
+   * - dac
+     - gain_error_pct
+     - within 2.5 %
+     - -0.010
+     - -0.071
+     - -0.069
+     - -0.014
+     - -0.052
+     - -0.044
+     - met
+   * - offset
+     - vos_mv, sigma of 5 samples
+     - at most 2.5 mV
+     - 1.09
+     - 1.15
+     - 0.96
+     - 1.12
+     - 0.83
+     - 0.79
+     - met
+   * - release
+     - drift_pct
+     - at most 0.5 %
+     - 0.005 / 0.014
+     - 0.008 / 0.024
+     - 0.006 / 0.016
+     - 0.008 / 0.024
+     - 0.005 / 0.013
+     - 0.005 / 0.013
+     - met
+   * - release
+     - hold_error_mv
+     - at most 1 mV
+     - 3e-6 / 9e-6
+     - 8e-6 / 2e-5
+     - 1e-5 / 2e-5
+     - 4e-6 / 8e-6
+     - 7e-6 / 3e-5
+     - 2e-5 / 4e-5
+     - met
+   * - startup
+     - settle_us
+     - at most 50 us
+     - 25.3
+     - 14.9
+     - 25.4
+     - 12.2
+     - 29.3
+     - 30.3
+     - met
+   * - calib
+     - vr_error_mv
+     - at most 20 mV
+     - 1.84 / 0.51
+     - 1.71 / 2.19
+     - 1.98 / 1.80
+     - 1.74 / 0.79
+     - 1.93 / 1.12
+     - 1.87 / 0.73
+     - met
+   * - calib
+     - startup_peak_v, 3 kOhm
+     - at most 2.2 V
+     - 2.03
+     - 2.03
+     - 2.03
+     - 2.03
+     - 2.03
+     - 2.03
+     - met
+
+Both rail orders at tt, 3 kOhm, read 0.72 mV in this run (at most 20 mV), met. The phase margin at
+ff_hot_low_supply (61.4 deg) is now the lowest of every corner and crossing, and the noise there
+(4.27 pA/rtHz) the highest. The late 5 V rail without a start pulse was not run again on this circuit.

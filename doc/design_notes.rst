@@ -652,4 +652,5 @@ the three pending rows of the earlier misses had nothing left under them, and th
 
 Both rail orders at tt, 3 kOhm, read 0.72 mV in this run (at most 20 mV), met. The phase margin at
 ff_hot_low_supply (61.4 deg) is now the lowest of every corner and crossing, and the noise there
-(4.27 pA/rtHz) the highest. The late 5 V rail without a start pulse was not run again on this circuit.
+(4.27 pA/rtHz) the highest. The late 5 V rail without a start pulse, run again on this circuit with
+``signoff sim`` as above, still ends wrong, at code 224 with the half leg on and VR at 2.73 V.

@@ -111,17 +111,14 @@ The planted fault switch_well_on_vdd (the switch's n-well on VDD) was caught by 
 run. The start-up transient in the plot above takes VR to about 2.7 V for about a microsecond while the
 rails ramp. Our row startup_peak (calib bench, 3 kOhm, at most 2.2 V at every corner) bounds it for the
 sensor's own rating, and our row calibrated_drop_mismatch holds the calibrated drop within 20 mV on each
-of ten mismatch samples at 1 and 3 kOhm and the three corners. Both were first run on 2026-12-23 in
-`signoff run signoff/sevlume.toml -j 2`, after the defined resistance of the VF and tail-gate filters had
-landed and before the start-up clamp and the 200 pF CF (34 min on two cores, 4045 s of CPU for the whole
-configuration). That run ended SIGNOFF FAIL, because the patch of the planted fault switch_well_on_vdd did
-not apply to the changed core netlist then, so the fault was not run. Its figures below are therefore from
-the circuit before the clamp; the whole configuration has not been run again here since.
+of ten mismatch samples at 1 and 3 kOhm and the three corners. The figures below are from `signoff sim
+signoff/sevlume.toml calib --corner tt,ss_cold,ff_hot --samples 10 --at rsens=1000,3000 -j 2` on
+2026-12-23, on the circuit with the start-up fix and CF of 200 pF. The 60 samples took 770 s of CPU.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| startup_peak, 3 kOhm | at most 2.2 V | 2.74 | 2.35 | 3.10 | missed before the clamp |
-| calibrated_drop_mismatch, worst of 10 samples | at most 20 mV | 4.09 | 4.05 | 5.36 | met, worst at 3 kOhm |
+| startup_peak, 3 kOhm | at most 2.2 V | 2.03 | 2.03 | 2.03 | met |
+| calibrated_drop_mismatch, worst of 10 samples | at most 20 mV | 4.60 | 4.14 | 3.79 | met, worst at 3 kOhm |
 
 
 ## Use

@@ -108,8 +108,8 @@ Our own rows, in `signoff/sevlume.toml`:
 | dac_gain | within 2.5 % | -0.069 | ff_hot |
 
 The planted fault switch_well_on_vdd (the switch's n-well on VDD) was caught by hold_error in the same
-run. The start-up transient in the plot above takes VR to about 2.7 V for about a microsecond while the
-rails ramp. Our row startup_peak (calib bench, 3 kOhm, at most 2.2 V at every corner) bounds it for the
+run. The plot above predates the start-up fix: there VR reaches about 2.7 V for about a microsecond while
+the rails ramp. Our row startup_peak (calib bench, 3 kOhm, at most 2.2 V at every corner) bounds it for the
 sensor's own rating, and our row calibrated_drop_mismatch holds the calibrated drop within 20 mV on each
 of ten mismatch samples at 1 and 3 kOhm and the three corners. The figures below are from `signoff sim
 signoff/sevlume.toml calib --corner tt,ss_cold,ff_hot --samples 10 --at rsens=1000,3000 -j 2` on

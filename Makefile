@@ -5,8 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sevlume_cal.sv
 COSIM := benches/sevlume_cal_cosim.sv
 VVP := build/rtl/sevlume_cal.vvp
+VENV := build/venv
+LAYOUT_PYTHON := $(VENV)/bin/python
+GDS := build/layout/sevlume_core.gds
 
-.PHONY: calibrate rtl lint test plots clean
+.PHONY: calibrate rtl lint layout layout-png test plots clean
 
 # main job: calibrate a 2 kOhm sensor at typical
 calibrate: rtl
@@ -19,11 +22,26 @@ $(VVP): $(RTL) $(COSIM)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(COSIM) $(RTL)
 
+# the kit's device generators run with gdsfactory 8.5.0 in our own environment
+$(LAYOUT_PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q gdsfactory==8.5.0
+
+layout: $(GDS)
+
+$(GDS): layout/sevlume_core.py | $(LAYOUT_PYTHON)
+	$(LAYOUT_PYTHON) layout/sevlume_core.py $@
+
+# picture of the drawn core for the documents
+layout-png: $(GDS)
+	$(LAYOUT_PYTHON) layout/render.py $(GDS) doc/sevlume_core_layout.png \
+		"Sevlume core layout, made by layout/render.py from build/layout/sevlume_core.gds (make layout)"
+
 lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/sevlume_cal.sv
 
 # every configuration, whole, then the open items
-test: rtl lint
+test: rtl lint layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \

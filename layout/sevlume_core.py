@@ -61,42 +61,47 @@ MIM_UNIT = 30.0
 
 # rails, left to right: net, width
 RAILS = [
-    ("VDD", 8), ("VF", 2), ("VREFDAC", 2), ("MID", 2), ("SWB", 2), ("VS", 6), ("VG", 2),
-    ("OUT", 6), ("ZERO", 2), ("X", 2), ("DIODE", 2), ("TAIL", 4), ("NTAIL", 2), ("TMID", 2),
+    ("VDD", 8), ("VF", 2), ("VREFDAC", 2), ("PGATE", 2), ("SWB", 2), ("VS", 6), ("VG", 2),
+    ("OUT", 6), ("ZERO", 2), ("X", 2), ("DIODE", 2), ("TAIL", 4), ("NTAIL", 2), ("TGATE", 2),
     ("NBIAS", 2), ("IBOP", 2), ("VSS", 8),
 ]
 PORTS = ["VDD", "VSS", "VREFDAC", "OUT", "SWB", "IBOP"]
 RAIL_SPACE = 1.5
 WIDE = {"VDD": 4, "VSS": 4, "VS": 4, "OUT": 4, "TAIL": 3}
 
-# Transistors, stacked bottom to top right of the rails: name, kind, finger w, l, fingers,
-# drain nets (taken in turn by the drain columns), gate, source, body, space below, well.
-# Fingers are at most 25 um wide, so that no diffusion lies 15 um or more from its guard ring
-# (Magic's latch-up rules). A device drawn in several rows repeats its line; LVS merges the
-# parallel fingers. M1 and M2 form a common-centroid column A B B A, each part in its own p-well
-# over deep n-well, and the mirror loads M3 and M4 share rows with their drains interleaved.
+# Transistors, stacked bottom to top right of the rails: name, kind, finger w, l, fingers, the
+# nets of the source and drain columns (taken in turn, None for a column left unconnected),
+# gate, body, space below and well. A series string is one row of fingers whose inner columns
+# are its inner nodes. Fingers are at most 25 um wide, so that no diffusion lies 15 um or more
+# from its guard ring (Magic's latch-up rules). A device drawn in several rows repeats its line;
+# LVS merges the parallel fingers. M1 and M2 form a common-centroid column A B B A, each part in
+# its own p-well over deep n-well, and the mirror loads M3 and M4 share rows with their drains
+# interleaved.
+STRING = [None] * 3
 DEVICES = [
-    ("XM1A", "n", 25, 3, 100, ["DIODE"], "VS", "TAIL", "TAIL", 0, "deep"),
-    ("XM2A", "n", 25, 3, 100, ["X"], "VF", "TAIL", "TAIL", 8, "deep"),
-    ("XM2B", "n", 25, 3, 100, ["X"], "VF", "TAIL", "TAIL", 8, "deep"),
-    ("XM1B", "n", 25, 3, 100, ["DIODE"], "VS", "TAIL", "TAIL", 8, "deep"),
-    ("XMNTA", "n", 20, 8, 40, ["TAIL"], "NTAIL", "VSS", "VSS", 8, None),
-    ("XMNTB", "n", 20, 8, 40, ["TAIL"], "NTAIL", "VSS", "VSS", 4, None),
-    ("XMNTC", "n", 20, 8, 40, ["TAIL"], "NTAIL", "VSS", "VSS", 4, None),
-    ("XM7", "n", 20, 8, 40, ["VG"], "NBIAS", "VSS", "VSS", 4, None),
-    ("XMNB", "n", 20, 8, 2, ["NBIAS"], "NBIAS", "VSS", "VSS", 4, None),
-    ("XM34A", "p", 25, 4, 64, ["DIODE", "X"], "DIODE", "VDD", "VDD", 6, None),
-    ("XM34B", "p", 25, 4, 64, ["X", "DIODE"], "DIODE", "VDD", "VDD", 6, None),
-    ("XM6", "p", 25, 4, 64, ["VG"], "X", "VDD", "VDD", 6, None),
-    ("XMCS", "p", 25, 0.5, 80, ["OUT"], "VG", "VS", "VS", 6, None),
-    ("XMPB", "p", 20, 20, 1, ["IBOP"], "IBOP", "VDD", "VDD", 6, None),
-    ("XMPM", "p", 20, 20, 1, ["NBIAS"], "IBOP", "VDD", "VDD", 6, None),
-    ("XPTA", "p", 1, 10, 1, ["TMID"], "TMID", "NBIAS", "NBIAS", 6, "NBIAS"),
-    ("XPTB", "p", 1, 10, 1, ["NTAIL"], "TMID", "TMID", "NBIAS", 0, "NBIAS"),
-    ("XBYP", "p", 10, 0.5, 8, ["NTAIL"], "SWB", "NBIAS", "NBIAS", 0, "NBIAS"),
-    ("XPSA", "p", 1, 10, 1, ["MID"], "MID", "VREFDAC", "VREFDAC", 6, "VREFDAC"),
-    ("XPSB", "p", 1, 10, 1, ["VF"], "MID", "MID", "VREFDAC", 0, "VREFDAC"),
-    ("XSW", "p", 2, 0.5, 1, ["VF"], "SWB", "VREFDAC", "VREFDAC", 0, "VREFDAC"),
+    ("XM1A", "n", 25, 3, 100, ["TAIL", "DIODE"], "VS", "TAIL", 0, "deep"),
+    ("XM2A", "n", 25, 3, 100, ["TAIL", "X"], "VF", "TAIL", 8, "deep"),
+    ("XM2B", "n", 25, 3, 100, ["TAIL", "X"], "VF", "TAIL", 8, "deep"),
+    ("XM1B", "n", 25, 3, 100, ["TAIL", "DIODE"], "VS", "TAIL", 8, "deep"),
+    ("XMNTA", "n", 20, 8, 40, ["VSS", "TAIL"], "NTAIL", "VSS", 8, None),
+    ("XMNTB", "n", 20, 8, 40, ["VSS", "TAIL"], "NTAIL", "VSS", 4, None),
+    ("XMNTC", "n", 20, 8, 40, ["VSS", "TAIL"], "NTAIL", "VSS", 4, None),
+    ("XM7", "n", 20, 8, 40, ["VSS", "VG"], "NBIAS", "VSS", 4, None),
+    ("XMNB", "n", 20, 8, 2, ["VSS", "NBIAS"], "NBIAS", "VSS", 4, None),
+    ("XPTR", "n", 19, 3, 2, ["NBIAS", "TGATE"], "TGATE", "VSS", 4, None),
+    ("XPT", "n", 0.5, 3, 4, ["NBIAS"] + STRING + ["NTAIL"], "TGATE", "VSS", 4, None),
+    ("XPSS", "n", 0.5, 16, 8, ["VSS"] + 7 * [None] + ["PGATE"], "NBIAS", "VSS", 4, None),
+    ("XM34A", "p", 25, 4, 64, ["VDD", "DIODE", "VDD", "X"], "DIODE", "VDD", 6, None),
+    ("XM34B", "p", 25, 4, 64, ["VDD", "X", "VDD", "DIODE"], "DIODE", "VDD", 6, None),
+    ("XM6", "p", 25, 4, 64, ["VDD", "VG"], "X", "VDD", 6, None),
+    ("XMCS", "p", 25, 0.5, 80, ["VS", "OUT"], "VG", "VS", 6, None),
+    ("XMPB", "p", 20, 20, 1, ["VDD", "IBOP"], "IBOP", "VDD", 6, None),
+    ("XMPM", "p", 20, 20, 1, ["VDD", "NBIAS"], "IBOP", "VDD", 6, None),
+    ("XPTS", "p", 0.5, 16, 4, ["VDD"] + STRING + ["TGATE"], "IBOP", "VDD", 6, None),
+    ("XBYP", "p", 10, 0.5, 8, ["NBIAS", "NTAIL"], "SWB", "NBIAS", 6, None),
+    ("XPSR", "p", 24, 3, 15, ["VREFDAC", "PGATE"], "PGATE", "VREFDAC", 6, "VREFDAC"),
+    ("XPS", "p", 0.5, 3, 8, ["VREFDAC"] + 7 * [None] + ["VF"], "PGATE", "VREFDAC", 0, "VREFDAC"),
+    ("XSW", "p", 2, 0.5, 1, ["VREFDAC", "VF"], "SWB", "VREFDAC", 0, "VREFDAC"),
 ]
 
 # Resistor row, left to right, common centroid R R F R F R R with a dummy at each end: name, top
@@ -119,7 +124,6 @@ NULLING_RESISTOR = ("XRZ", 5.73, 7, "ZERO", "VG")
 CAPACITORS = [
     ("XCF", "VF", "VDD", 55, 10),
     ("XCC", "X", "ZERO", 124, 10),
-    ("XCT", "NTAIL", "VSS", 11, 10),
 ]
 CAP_SPACE = 4.0
 
@@ -201,7 +205,7 @@ def riser(cell, x_left, x_right, bottom, track):
     cuts(cell, VIA1, x_left, track[0], x_right, track[1])
 
 
-def transistor(layout, name, kind, width, length, fingers, drains, gate, source, body, well):
+def transistor(layout, name, kind, width, length, fingers, columns, gate, body, well):
     """One kit transistor with its gate bar, body strap and met2 tracks; rails lie to the left"""
     cell = layout.create_cell(name)
     draw = draw_nfet if kind == "n" else draw_pfet
@@ -235,14 +239,16 @@ def transistor(layout, name, kind, width, length, fingers, drains, gate, source,
         box(cell, HVI, hv.left, hv.bottom, hv.right, hv.top)
 
     # tracks above the device
-    nets = [body, source] + list(drains)
+    nets = [body] + [net for net in columns if net]
     if well == "deep":
         nets = ["VDD"] + nets
     tracks = tracks_for(nets, outer.top + 1.0)
 
     # source and drain columns
     for index, strip in enumerate(strips):
-        net = source if index % 2 == 0 else drains[(index // 2) % len(drains)]
+        net = columns[index % len(columns)]
+        if net is None:
+            continue
         centre = (strip.left + strip.right) / 2
         riser(cell, centre - 0.145, centre + 0.145, strip.bottom, tracks[net])
 
@@ -404,9 +410,9 @@ def build():
     # transistors and the wells they share
     y = 0.0
     wells = {}
-    for name, kind, width, length, fingers, drains, gate, source, body, space, well in DEVICES:
-        cell, ports = transistor(layout, name, kind, width, length, fingers, drains, gate, source,
-                                 body, well)
+    for name, kind, width, length, fingers, columns, gate, body, space, well in DEVICES:
+        cell, ports = transistor(layout, name, kind, width, length, fingers, columns, gate, body,
+                                 well)
         y += space
         outline = cell.bbox().to_dtype(layout.dbu)
         dy = y - outline.bottom

@@ -64,13 +64,6 @@ XM7 OUT NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=8 nf=20 ad=232 as=232
 XCC X ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=124
 XRZ ZERO OUT VSS sky130_fd_pr__res_high_po w=5.73 l=7
 
-* wire
-CW1 X VSS 50f
-CW2 DIODE VSS 50f
-CW3 TAIL VSS 100f
-CW4 OUT VSS 50f
-CW5 NBIAS VSS 100f
-CW6 NTAIL VSS 50f
 .ends sevlume_opamp
 
 
@@ -130,8 +123,4 @@ XPSS8 PSS7 NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=16 nf=1 ad=0.145 a
 * the calibration bench holds the drop within 3 mV at ss_cold with this value.
 XCF VF VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55
 
-* wire
-CW1 VS VSS 100f
-CW2 VG VSS 100f
-CW3 VF VSS 20f
 .ends sevlume_core

@@ -35,7 +35,7 @@ $(GDS): layout/sevlume_core.py | $(LAYOUT_PYTHON)
 # picture of the drawn core for the documents
 layout-png: $(GDS)
 	$(LAYOUT_PYTHON) layout/render.py $(GDS) doc/sevlume_core_layout.png \
-		"Sevlume core layout, made by layout/render.py from build/layout/sevlume_core.gds (make layout)"
+		"Sevlume core as drawn by layout/sevlume_core.py, rendered by layout/render.py (make layout-png)"
 
 lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/sevlume_cal.sv

@@ -8,10 +8,12 @@ Sevlume current loop: phase margin from the follower response VS/VF, switch open
 
 * parameters
 .param rsens=1000
+* calibrating 1 closes the switch and the bias bypasses, as during a search
+.param calibrating=0
 
 * force: released state
 .include top_pins.sp
-vrstsw rstsw_source 0 0
+vrstsw rstsw_source 0 {calibrating*vdd18}
 vclk cmpclk_source 0 0
 
 * sensor: bench resistor with 20 pF
@@ -22,6 +24,8 @@ csensor out 0 20p
 * The core has no port into its loop, so the test current goes into VF. The loop is a unity-feedback
 * follower, so its gain is T = H/(1 - H) with H = VS/VF. The open switch matters: closed, it also
 * turns on the tail bypass and hides a drifted tail bias.
+* T computed this way rises back through 0 dB at 40 to 84 MHz, where VF reaches VS directly through
+* the pair's gate capacitance; it is not a second loop crossing, and pm_deg takes the first one.
 iinject 0 xtop.xcore.vf dc 0 ac 1u
 
 * DUT

@@ -6,14 +6,14 @@ Sevlume start-up: bias current settling after both rails ramp, switch closed as 
 * parameters
 .param tramp=10u
 
-* force: rails ramp together, logic held in reset (code 0x80, switch closed)
+* force: rails ramp together, logic held in reset (code 0, switch closed)
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vdd18 vdd18 0 pwl(0 0 {tramp} {vdd18})
 iref vdd iref 10u
 vcal vcal_source 0 pwl(0 0 {tramp} 1.0)
 rcal vcal_source vcal 1k
 rclk cmpclk 0 1k
-rc7 code7 vdd18 200
+rc7 code7 0 200
 rc6 code6 0 200
 rc5 code5 0 200
 rc4 code4 0 200

@@ -9,7 +9,9 @@ Sevlume reference tracking: time constants of VF and the op-amp's filtered bias 
 .option gmin=1e-15 method=gear itl1=1000
 
 * parameters
+* step_sign -1 takes VF below VREFDAC, where the string's far end saturates and the return is slower
 .param rsens=1000
+.param step_sign=1
 
 * force
 .include top_pins.sp
@@ -17,10 +19,10 @@ vrstsw rstsw_source 0 0
 vclk cmpclk_source 0 0
 
 * charge steps, in the first microsecond
-* 1 pC on VF (CF 99 pF), 0.2 pC on the tail gate (20 pF) and 0.1 pC on the sink gate (7 pF)
-ivf 0 xtop.xcore.vf pwl(0 0 10n 1u 1u 1u 1.01u 0)
-itail 0 xtop.xcore.xopamp.ntail pwl(0 0 10n 0.2u 1u 0.2u 1.01u 0)
-isink 0 xtop.xcore.xopamp.nsink pwl(0 0 10n 0.1u 1u 0.1u 1.01u 0)
+* 2 pC on VF (CF 200 pF), 0.2 pC on the tail gate (20 pF) and 0.1 pC on the sink gate (7 pF)
+ivf 0 xtop.xcore.vf pwl(0 0 10n {2u*step_sign} 1u {2u*step_sign} 1.01u 0)
+itail 0 xtop.xcore.xopamp.ntail pwl(0 0 10n {0.2u*step_sign} 1u {0.2u*step_sign} 1.01u 0)
+isink 0 xtop.xcore.xopamp.nsink pwl(0 0 10n {0.1u*step_sign} 1u {0.1u*step_sign} 1.01u 0)
 
 * sensor: bench resistor with 20 pF
 rsensor out 0 {rsens}
@@ -49,9 +51,9 @@ meas tran tail_step find tail_offset at=2u
 let vf_mark = vf_step / exp(1)
 let tail_mark = tail_step / exp(1)
 let sink_mark = sink_step / exp(1)
-meas tran t_vf when vf_offset=$&vf_mark fall=1 from=2u
-meas tran t_tail when tail_offset=$&tail_mark fall=1 from=2u
-meas tran t_sink when sink_offset=$&sink_mark fall=1 from=2u
+meas tran t_vf when vf_offset=$&vf_mark cross=1 from=2u
+meas tran t_tail when tail_offset=$&tail_mark cross=1 from=2u
+meas tran t_sink when sink_offset=$&sink_mark cross=1 from=2u
 let vf_step_mv = vf_step * 1000
 let tail_step_mv = tail_step * 1000
 let sink_step_mv = sink_step * 1000

@@ -6,7 +6,9 @@ cases by hand from the kit's model files. A second reading of the plan and the s
 two cases (S1, S2). S3 is a change of the plan made while building. A second round read the first
 built circuit with short single-block runs (R6 to R10). The repairs of that round changed the
 architecture (S4 to S6), and one reader who had no part in them then worked cases against the changed
-netlists and logic (F1 onwards). Each finding is held by a bench or a row in
+netlists, logic and benches with short runs of its own (F1 to F7). It found no missed specification row.
+It did not run supply_step, power, dac or offset, the crossings of the calibration, or anything
+extracted. Each finding is held by a bench or a row in
 ``signoff/sevlume.toml``, and its state is what the named run showed.
 
 .. list-table::
@@ -89,10 +91,11 @@ netlists and logic (F1 onwards). Each finding is held by a bench or a row in
        1 kOhm part trimmed at 125 C and run at 27 C reads VR = 1.061 V.
      - high
      - The pseudo-resistor is a string of eight PMOS in weak-inversion triode whose gates sit one
-       replica VSG below VREFDAC (8 nA replica), so its conductance is (I/UT)(S/S_rep), about 2.7 GOhm
-       at tt. VF tracks VREFDAC with 0.17 to 0.34 s over the corners.
-     - Project row track_tau (track bench, 10 mV charge step, gmin 1e-15, at most 10 s), 0.17 to 0.34 s
-       at the three corners (``signoff sim`` on 2026-12-23). ``make retemp`` trims at one temperature and
+       replica VSG below VREFDAC (8 nA replica), so its conductance is (I/UT)(S/S_rep), about 2.3 GOhm
+       at tt. VF tracks VREFDAC with 0.3 to 0.8 s over the corners.
+     - Project row track_tau (track bench, a 2 pC charge step of either sign, about 10 mV, gmin 1e-15, at
+       most 10 s): 0.32 to 0.77 s at the three corners, the negative step the slower (``signoff sim`` on
+       2026-12-23). ``make retemp`` trims at one temperature and
        runs at another: trimmed at 125 C and run at 27 C, VR starts at 1.0608 V, reads 1.0194 V after 2 s
        and 1.0000 V after 10 s; the other three orders end within 0.001 mV.
    * - R7
@@ -149,5 +152,53 @@ netlists and logic (F1 onwards). Each finding is held by a bench or a row in
      - At 99 pF the noise margin for the drawn core was 0.05 pA/rtHz.
      - high
      - CF is 200 pF. RREF CF is 5 us, so each trial code gets four periods and a search ends about
-       430 us after reset.
+       460 us after reset.
      - Rows quiet_bias, calibrated_drop_boundaries and calibrated_drop_mismatch.
+   * - F1
+     - With the switch closed, as during every trial, the phase margin was 53.7 deg at ff_hot and 53.4
+       deg at ff, 125 C, 4.5 V, against the plan's 55 deg: the sink's bypass (w 80) shunted the coupling
+       from X. No row looked at the closed state.
+     - medium
+     - The sink's bypass is w 1, l 4; it still charges NSINK within microseconds at start-up.
+     - Project row stable_loop_calibrating (loop bench with calibrating=1, at least 50 deg, the
+       specification's limit): 62.4 deg at ff_hot, 1 kOhm (``signoff sim`` on 2026-12-23).
+   * - F2
+     - The startup bench held code 0x80 in reset, a state the logic no longer produces.
+     - low
+     - The startup bench holds code 0.
+     - Row startup: 12.5 to 24.6 us at the three corners (``signoff sim`` on 2026-12-23).
+   * - F3
+     - The tracking bench's 1 pC step gave only 4 to 5 mV on the 200 pF CF, and it never took VF below
+       VREFDAC, where the string's far end saturates: with -50 mV the time constant was 0.55 s at ss_cold
+       and 1.00 s at ff_hot, against 0.21 and 0.45 s above.
+     - low
+     - The step is 2 pC, and the row runs both signs (step_sign). The documented figures are corrected.
+     - Row track_tau at both signs: worst 0.77 s, ff_hot, negative step.
+   * - F4
+     - With SETTLE_CYCLES not above TRIAL_CYCLES the logic never tries bit 7 (a 1 kOhm sensor would end
+       325 mV low), and values over 15 wrap the 4-bit counter. The header said a start pulse reruns the
+       search from mid-scale.
+     - low
+     - An elaboration check fails on such parameters (Icarus stops with the message). The header is
+       corrected.
+     - Built with SETTLE_CYCLES = 4 by hand: Icarus ends elaboration with the error. The logic bench is
+       not built yet.
+   * - F5
+     - The loop bench's T = H/(1 - H) rises back through 0 dB at 40 to 84 MHz, where VF reaches VS through
+       the pair's gate capacitance. It is not a loop crossing, but a last-crossing or gain-margin figure
+       taken from this bench would misread.
+     - low
+     - Stated in the bench. pm_deg takes the first falling crossing.
+     - None beyond the note.
+   * - F6
+     - With the 5 V rail 100 us late and no start pulse, a 3 kOhm part ends at code 128, 1034.7 mV off.
+     - low
+     - The integration rule of R10 (reset held until both rails are good, or a start pulse after the
+       5 V rail) is stated in the README.
+     - Recorded runs in the design notes (rail order).
+   * - F7
+     - One period after bit 0 the half-unit step had settled only to 13 to 22 % of half an LSB (about
+       1 mV at 3 kOhm), the whole settling budget. Worked by hand from RREF CF.
+     - low
+     - The switch opens four periods after the half-unit leg turns on.
+     - Rows calibrated_drop and its boundary and mismatch rows.

@@ -66,11 +66,14 @@ XM7 OUT NSINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=8 nf=20 ad=232 as=232
 XCK X NSINK sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * sink gate filter and its bypass, as for the tail
+* The bypass is weak (w 1, l 4), some hundreds of kOhm, so it charges NSINK within microseconds at
+* start-up but leaves the coupling from X at work during calibration. At w 80 it shunted NSINK and
+* the phase margin with the switch closed fell to 53.7 deg at ff_hot.
 XPK1 NBIAS TGATE SF1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPK2 SF1 TGATE SF2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPK3 SF2 TGATE SF3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPK4 SF3 TGATE NSINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XBYK NSINK SWB NBIAS NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=84.64 ps=84.64
+XBYK NSINK SWB NBIAS NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Miller capacitor, 223 pF, and nulling resistor (about 600 ohm)
 * CC grows with the tail current to hold GBW near 3 MHz at ff_hot. With the pushing sink the
@@ -114,8 +117,8 @@ XRREF5 REF4 VREFDAC VSS sky130_fd_pr__res_high_po w=5.73 l=86.99
 * The switch, the pseudo-resistor and its gate replica share one n-well tied to VREFDAC, so
 * every junction on VF sits near zero bias and nothing drains VF with the switch open.
 * The pseudo-resistor is eight PMOS in weak-inversion triode. Their gates sit one replica
-* VSG below VREFDAC, so the conductance is (I_rep/UT)(S/S_rep), about 5 GOhm, and VF tracks
-* VREFDAC with a time constant near 0.5 s at every corner. Bare diodes conduct less than gmin
+* VSG below VREFDAC, so the conductance is (I_rep/UT)(S/S_rep), about 2.3 GOhm at tt, and VF
+* tracks VREFDAC with a time constant of 0.3 to 0.8 s over the corners. Bare diodes conduct less than gmin
 * and would hold VF at its trim-temperature value.
 XPS1 VREFDAC PGATE PS1 VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPS2 PS1 PGATE PS2 VREFDAC sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -4,8 +4,8 @@
 // reset, the code steps to mid-scale. Each bit then takes TRIAL_CYCLES + 1 periods: the trial bit is set,
 // the comparator is strobed TRIAL_CYCLES periods later, and at the next edge the bit is cleared if the
 // sensor drop was above the target.
-// The edge that writes bit 0 also turns on the half-unit leg, and one period later the switch opens and
-// done rises. A start pulse runs the search again from mid-scale.
+// The edge that writes bit 0 also turns on the half-unit leg, and TRIAL_CYCLES periods later the switch
+// opens and done rises. A start pulse runs the search again from code zero, as after reset.
 `timescale 1ns / 1ps
 
 module sevlume_cal #(
@@ -29,6 +29,11 @@ module sevlume_cal #(
         RELEASE,
         HOLD
     } state_t;
+
+    // bit 7 is set while the settle count passes TRIAL_CYCLES, and both fit the 4-bit counter
+    if (SETTLE_CYCLES <= TRIAL_CYCLES || TRIAL_CYCLES < 1 || SETTLE_CYCLES > 15) begin : check_cycles
+        $error("sevlume_cal needs 1 <= TRIAL_CYCLES < SETTLE_CYCLES <= 15");
+    end
 
     state_t     state;
     logic [2:0] bit_index;
@@ -82,8 +87,9 @@ module sevlume_cal #(
                         code[bit_index] <= 1'b0;
                     end
                     if (bit_index == 3'd0) begin
-                        half  <= 1'b1;
-                        state <= RELEASE;
+                        half         <= 1'b1;
+                        settle_count <= 4'(TRIAL_CYCLES - 1);
+                        state        <= RELEASE;
                     end else begin
                         code[bit_index - 3'd1] <= 1'b1;
                         bit_index    <= bit_index - 3'd1;
@@ -92,11 +98,15 @@ module sevlume_cal #(
                     end
                 end
 
-                // reference settled for one period with the final code
+                // reference settles with the final code and the half-unit leg
                 RELEASE: begin
-                    rst_sw <= 1'b0;
-                    done   <= 1'b1;
-                    state  <= HOLD;
+                    if (settle_count == 4'd0) begin
+                        rst_sw <= 1'b0;
+                        done   <= 1'b1;
+                        state  <= HOLD;
+                    end else begin
+                        settle_count <= settle_count - 4'd1;
+                    end
                 end
 
                 default: begin

@@ -8,8 +8,8 @@ I = (VDD - VF)/RFB. An 8-bit NMOS current DAC pulls IDAC through RREF (25 kOhm, 
 same resistor unit), so I = 10 IDAC whatever the 5 V rail does. A PMOS pseudo-resistor and 200 pF to VDD
 filter the reference, and a PMOS reset switch across the pseudo-resistor lets it follow the DAC while the
 SAR logic searches for the code. The pseudo-resistor is a filter, not a hold: its PMOS string runs in
-weak-inversion triode with its gates biased from a replica, about 2.7 GOhm at tt, so after release VF
-keeps tracking VREFDAC with a time constant of 0.17 to 0.34 s as the temperature moves RFB and RREF
+weak-inversion triode with its gates biased from a replica, about 2.3 GOhm at tt, so after release VF
+keeps tracking VREFDAC with a time constant of 0.3 to 0.8 s as the temperature moves RFB and RREF
 together. The op-amp's tail and output-sink gates are filtered from their bias the same way.
 
 ```
@@ -57,8 +57,8 @@ the bias and the reference settle before the first strobe (at least 60 us, so a 
 rails come up never decides on a rising current), and four periods before that strobe the code steps to
 mid-scale. Each bit then takes five periods: the trial code is set, CMPCLK rises four periods later, since
 RREF CF is 5 us, and at the next edge the bit is cleared if CMPOUT is high. The edge that writes bit 0
-turns on the half-unit leg, so the result rounds rather than truncates, and one period later RSTSW falls
-and done rises, about 430 us after reset. A start pulse runs the search again.
+turns on the half-unit leg, so the result rounds rather than truncates, and four periods later, once the
+reference has settled with the half-unit leg, RSTSW falls and done rises, about 460 us after reset. A start pulse runs the search again.
 
 | Event | Period after reset |
 |---|---|
@@ -67,7 +67,7 @@ and done rises, about 430 us after reset. A start pulse runs the search again.
 | bit 7 written, bit 6 trial set | 8 |
 | bit k written | 8 + 5 (7 - k) |
 | bit 0 written, half-unit leg on | 43 |
-| RSTSW falls, done rises | 44 |
+| RSTSW falls, done rises | 47 |
 
 The search needs the 5 V rail. Reset must be held until both rails are good; if the 5 V rail comes up
 after reset is released, the search runs without it and ends wrong, and a start pulse once the rail is

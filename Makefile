@@ -9,7 +9,7 @@ VENV := build/venv
 LAYOUT_PYTHON := $(VENV)/bin/python
 GDS := build/layout/sevlume_core.gds
 
-.PHONY: calibrate rtl lint layout layout-png test plots clean
+.PHONY: calibrate rtl lint layout layout-png test crossings retemp plots clean
 
 # main job: calibrate a 2 kOhm sensor at typical
 calibrate: rtl
@@ -48,6 +48,17 @@ test: rtl lint layout
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# each block's shortest bench at the crossings of the ranges; long, so CI does not run it
+CROSSINGS := signoff/crossings/sevlume_crossings.toml
+crossings: rtl
+	$(SIGNOFF) run $(CROSSINGS) $(SIGNOFF_FLAGS)
+
+# trimmed at one temperature, run at another: VR while VF is held, after 2 s and after 10 s
+retemp:
+	@for temps in "125 27" "-40 27" "27 -40" "27 125"; do set -- $$temps; \
+		$(SIGNOFF) sim $(CROSSINGS) retemp --corner tt --at trim_temp=$$1 --at run_temp=$$2 | grep '^retemp'; \
+	done
 
 # datasheet plot; needs matplotlib, which CI does not install
 plots:

@@ -62,8 +62,8 @@ MIM_UNIT = 30.0
 # rails, left to right: net, width
 RAILS = [
     ("VDD", 8), ("VF", 2), ("VREFDAC", 2), ("PGATE", 2), ("SWB", 2), ("VS", 6), ("VG", 2),
-    ("OUT", 6), ("ZERO", 2), ("X", 2), ("DIODE", 2), ("TAIL", 4), ("NTAIL", 2), ("TGATE", 2),
-    ("NBIAS", 2), ("IBOP", 2), ("VSS", 8),
+    ("OUT", 6), ("ZERO", 2), ("X", 2), ("DIODE", 2), ("TAIL", 4), ("NTAIL", 2), ("NSINK", 2),
+    ("TGATE", 2), ("NBIAS", 2), ("IBOP", 2), ("VSS", 8),
 ]
 PORTS = ["VDD", "VSS", "VREFDAC", "OUT", "SWB", "IBOP"]
 RAIL_SPACE = 1.5
@@ -86,10 +86,11 @@ DEVICES = [
     ("XMNTA", "n", 20, 8, 40, ["VSS", "TAIL"], "NTAIL", "VSS", 8, None),
     ("XMNTB", "n", 20, 8, 40, ["VSS", "TAIL"], "NTAIL", "VSS", 4, None),
     ("XMNTC", "n", 20, 8, 40, ["VSS", "TAIL"], "NTAIL", "VSS", 4, None),
-    ("XM7", "n", 20, 8, 40, ["VSS", "VG"], "NBIAS", "VSS", 4, None),
+    ("XM7", "n", 20, 8, 40, ["VSS", "VG"], "NSINK", "VSS", 4, None),
     ("XMNB", "n", 20, 8, 2, ["VSS", "NBIAS"], "NBIAS", "VSS", 4, None),
     ("XPTR", "n", 19, 3, 2, ["NBIAS", "TGATE"], "TGATE", "VSS", 4, None),
     ("XPT", "n", 0.5, 3, 4, ["NBIAS"] + STRING + ["NTAIL"], "TGATE", "VSS", 4, None),
+    ("XPK", "n", 0.5, 3, 4, ["NBIAS"] + STRING + ["NSINK"], "TGATE", "VSS", 4, None),
     ("XPSS", "n", 0.5, 16, 8, ["VSS"] + 7 * [None] + ["PGATE"], "NBIAS", "VSS", 4, None),
     ("XM34A", "p", 25, 4, 64, ["VDD", "DIODE", "VDD", "X"], "DIODE", "VDD", 6, None),
     ("XM34B", "p", 25, 4, 64, ["VDD", "X", "VDD", "DIODE"], "DIODE", "VDD", 6, None),
@@ -98,7 +99,8 @@ DEVICES = [
     ("XMPB", "p", 20, 20, 1, ["VDD", "IBOP"], "IBOP", "VDD", 6, None),
     ("XMPM", "p", 20, 20, 1, ["VDD", "NBIAS"], "IBOP", "VDD", 6, None),
     ("XPTS", "p", 0.5, 16, 4, ["VDD"] + STRING + ["TGATE"], "IBOP", "VDD", 6, None),
-    ("XBYP", "p", 10, 0.5, 8, ["NBIAS", "NTAIL"], "SWB", "NBIAS", 6, None),
+    ("XBYP", "p", 10, 0.5, 8, ["NBIAS", "NTAIL"], "SWB", "NBIAS", 6, "NBIAS"),
+    ("XBYK", "p", 1, 4, 1, ["NBIAS", "NSINK"], "SWB", "NBIAS", 0, "NBIAS"),
     ("XPSR", "p", 24, 3, 15, ["VREFDAC", "PGATE"], "PGATE", "VREFDAC", 6, "VREFDAC"),
     ("XPS", "p", 0.5, 3, 8, ["VREFDAC"] + 7 * [None] + ["VF"], "PGATE", "VREFDAC", 0, "VREFDAC"),
     ("XSW", "p", 2, 0.5, 1, ["VREFDAC", "VF"], "SWB", "VREFDAC", 0, "VREFDAC"),
@@ -118,12 +120,13 @@ RESISTORS = [
     ("DUMMY2", "VDD", "VDD"),
 ]
 RESISTOR_PITCH = 8.0
-NULLING_RESISTOR = ("XRZ", 5.73, 7, "ZERO", "VG")
+NULLING_RESISTOR = ("XRZ", 5.73, 6, "ZERO", "VG")
 
 # MIM arrays over the transistors, bottom to top: name, top plate, bottom plate, units, columns
 CAPACITORS = [
-    ("XCF", "VF", "VDD", 55, 10),
+    ("XCF", "VF", "VDD", 111, 10),
     ("XCC", "X", "ZERO", 124, 10),
+    ("XCK", "X", "NSINK", 4, 4),
 ]
 CAP_SPACE = 4.0
 

@@ -507,3 +507,76 @@ Both rail orders at tt, 3 kOhm, read 1.43 mV in this run (at most 20 mV), met. T
 ff_hot_low_supply and 1 kOhm stays within the specification's 4.5 pA/rtHz by 0.03 pA/rtHz, and the
 phase margin there stays 3 deg short of the design target, so the crossings confirm finding R8 of the
 design review at low supply as well as at ff_hot.
+
+With the pushing sink and the 200 pF CF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``make crossings SIGNOFF_FLAGS="-j 3"`` on 2026-12-23 in a clean clone of the commit "Bench comments
+for the defined pseudo-resistor", schematic as above: the pushing sink, the 600 Ohm nulling resistor, CF
+200 pF and code 0 in reset had landed; the weak sink bypass and the release four periods after the
+half-unit leg (review F1, F7) had not. The rows took 11 min on three cores. Every row was met at every
+crossing; the run ended SIGNOFF FAIL only because the three pending rows of the misses above had
+nothing left under them, and they were removed. Worst figures over the six crossings (and tt for the
+rail orders):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - quiet_bias
+     - at most 4.5 pA/rtHz (design target 4.3)
+     - 4.27
+     - ff_hot_low_supply, 1 kOhm
+   * - stable_loop, switch open
+     - at least 50 deg (design target 55)
+     - 61.4
+     - ff_hot_low_supply, 1 kOhm
+   * - headroom
+     - at most 1 %
+     - 3.8e-5
+     - ff_hot_passives_high
+   * - dac_gain
+     - within 2.5 %
+     - -0.071
+     - ff_hot_low_supply
+   * - decision offset, sigma of 5 samples
+     - at most 2.5 mV
+     - 1.15
+     - ff_hot_low_supply
+   * - clean_release
+     - at most 0.5 %
+     - 0.024
+     - ss_cold_passives_low, 3 kOhm
+   * - hold_error
+     - at most 1 mV
+     - 3.7e-5
+     - ss_hot_headroom, 3 kOhm
+   * - startup
+     - at most 50 us
+     - 30.3
+     - ss_hot_headroom
+   * - calibrated_drop
+     - at most 20 mV
+     - 2.19
+     - ff_hot_low_supply, 3 kOhm
+   * - startup_peak, 3 kOhm
+     - at most 2.2 V
+     - 2.03
+     - ff_hot_low_supply
+   * - 5 V rail 200 us late, start pulse at 230 us
+     - at most 20 mV
+     - 0.72
+     - tt, 3 kOhm
+   * - 1.8 V rail and reset 200 us late
+     - at most 20 mV
+     - 0.72
+     - tt, 3 kOhm
+
+Outside the integration rule, with the 5 V rail 200 us late and no start pulse, a 3 kOhm part ends at
+code 224 with the half leg on and VR 1725 mV high (``signoff sim signoff/sevlume.toml calib --corner tt
+--at rsens=3000 --at vdd_delay=200e-6 --samples 0``); the same with a start pulse at 230 us ends at code
+11 and 0.72 mV. The 5 V rail then arrives while the switch is open on code 224, so VR also passes 2.2 V
+until the start pulse; the integration rule exists for this case.

@@ -578,5 +578,5 @@ rail orders):
 Outside the integration rule, with the 5 V rail 200 us late and no start pulse, a 3 kOhm part ends at
 code 224 with the half leg on and VR 1725 mV high (``signoff sim signoff/sevlume.toml calib --corner tt
 --at rsens=3000 --at vdd_delay=200e-6 --samples 0``); the same with a start pulse at 230 us ends at code
-11 and 0.72 mV. The 5 V rail then arrives while the switch is open on code 224, so VR also passes 2.2 V
-until the start pulse; the integration rule exists for this case.
+11 and 0.72 mV. The 5 V rail then arrives while the switch is open on code 224, so VR reaches 2.73 V
+before the start pulse (same run, 200 to 230 us); the integration rule exists for this case.

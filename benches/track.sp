@@ -19,7 +19,7 @@ vrstsw rstsw_source 0 0
 vclk cmpclk_source 0 0
 
 * charge steps, in the first microsecond
-* 2 pC on VF (CF 200 pF), 0.2 pC on the tail gate (20 pF) and 0.1 pC on the sink gate (7 pF)
+* 2 pC on VF (CF 200 pF), 0.2 pC on the tail gate (about 40 pF of gate) and 0.1 pC on the sink gate (7 pF)
 ivf 0 xtop.xcore.vf pwl(0 0 10n {2u*step_sign} 1u {2u*step_sign} 1.01u 0)
 itail 0 xtop.xcore.xopamp.ntail pwl(0 0 10n {0.2u*step_sign} 1u {0.2u*step_sign} 1.01u 0)
 isink 0 xtop.xcore.xopamp.nsink pwl(0 0 10n {0.1u*step_sign} 1u {0.1u*step_sign} 1.01u 0)

@@ -138,6 +138,40 @@ Recovery from a large temperature step
    saturates, so the return is slew-limited (about 50 mV/s on 200 pF) rather than exponential. A real
    temperature change moves VREFDAC by under 1 mV/K, far slower than that.
 
+Tail filter capacitor lost in the netlist
+   When the tail filter got its defined resistance, the edit of the core netlist dropped the line of the
+   20 pF tail-filter MIM (XCT). LVS of the drawn core found two MIM groups where the old schematic had
+   three. The filter works onto the tail device's own gate (about 40 pF with its Miller share), with a
+   time constant of 4 to 5 ms (track bench), so we left the MIM out and corrected the comments.
+
+Latch-up rules on wide fingers
+   Magic's LU.2, LU.2.1 and LU.3 flagged about 260 places in the first drawn core: with the schematic's 40
+   to 100 um fingers the middle of a finger lay more than 15 um from its guard ring. Fingers are now at
+   most 25 um, with the same total W and L; LVS merges the parallel fingers.
+
+Deep n-well ring
+   Magic's nwell.4 flagged the n-well ring around the input pair, first because its tap had no licon, then
+   because a tap on one side left the far parts of the 360 um ring untied. The ring now has a contacted
+   tap all round.
+
+Drawn resistor length
+   LVS read RZ as 7.12 um against 7. Magic counts a res_high_po 0.12 um longer than the generator's l, so
+   the script draws every resistor 0.12 um shorter and it extracts at the schematic length.
+
+Schematic wire capacitors refused by LVS
+   The core's estimated wire capacitors (ideal C elements) cannot be matched, so they were deleted once
+   the extracted core became the simulated view.
+
+Headroom sweep on the extracted core
+   On the extracted core every point of the headroom sweep went through gmin stepping, and the bench took
+   21 minutes at tt, about an hour of CI at three corners.
+
+MIM parasitics in Magic's extraction
+   Magic counts each MIM unit's met4 top plate over its met3 bottom plate as a parasitic on top of the
+   MIM device: 10.7 pF from X to ZERO under CC and 9.7 pF from VF to VDD under CF, plus 6.8 pF from TAIL
+   to VDD at the pair's p-well to deep n-well junction. The extracted rows still pass with them; we did
+   not raise this as a fault of the tool.
+
 Crossings
 ---------
 

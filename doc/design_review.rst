@@ -103,7 +103,7 @@ extracted. Each finding is held by a bench or a row in
        968 uA and the phase margin is 47 deg; at tt power is 7.1 mW.
      - high
      - NTAIL, and the new sink gate NSINK (S4), are fed from NBIAS through four NMOS in weak-inversion
-       triode biased from a replica one VGS above NBIAS, about 100 MOhm onto 20 pF and 7 pF. They return
+       triode biased from a replica one VGS above NBIAS, about 100 MOhm onto the tail's own gate capacitance (about 40 pF) and onto 7 pF plus M7's gate. They return
        with 2.4 to 5.1 ms, so the loop and power benches see the run temperature's bias.
      - Row track_tau takes the largest of the three time constants. ``make retemp`` starts NTAIL and NSINK
        at their trim-temperature values too, and the four cases end within 0.001 mV of the untrimmed run.

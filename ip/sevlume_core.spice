@@ -10,10 +10,10 @@ XMPM NBIAS IBOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.
 * NMOS diode, large area for flicker
 XMNB NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* tail filter, corner near 80 Hz
+* tail filter, corner near 40 Hz
 * The x60 tail mirror multiplies the bias chain's noise, and through the pair's gate
 * capacitance on the floating VF the tail's noise reaches the output, so the tail gate is
-* filtered onto 20 pF. The filter resistor is four NMOS in weak-inversion triode whose
+* filtered onto the tail device's own gate, about 40 pF. The filter resistor is four NMOS in weak-inversion triode whose
 * gates sit one replica VGS above NBIAS, so its conductance is (I_rep/UT)(S/S_rep), about
 * 100 MOhm, at every corner. A held tail gate would keep its trim-temperature voltage.
 XPT1 NBIAS TGATE TF1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -138,6 +138,40 @@ Recovery from a large temperature step
    saturates, so the return is slew-limited (about 50 mV/s on 200 pF) rather than exponential. A real
    temperature change moves VREFDAC by under 1 mV/K, far slower than that.
 
+Tail filter capacitor lost in the netlist
+   When the tail filter got its defined resistance, the edit of the core netlist dropped the line of the
+   20 pF tail-filter MIM (XCT). LVS of the drawn core found two MIM groups where the old schematic had
+   three. The filter works onto the tail device's own gate (about 40 pF with its Miller share), with a
+   time constant of 4 to 5 ms (track bench), so we left the MIM out and corrected the comments.
+
+Latch-up rules on wide fingers
+   Magic's LU.2, LU.2.1 and LU.3 flagged about 260 places in the first drawn core: with the schematic's 40
+   to 100 um fingers the middle of a finger lay more than 15 um from its guard ring. Fingers are now at
+   most 25 um, with the same total W and L; LVS merges the parallel fingers.
+
+Deep n-well ring
+   Magic's nwell.4 flagged the n-well ring around the input pair, first because its tap had no licon, then
+   because a tap on one side left the far parts of the 360 um ring untied. The ring now has a contacted
+   tap all round.
+
+Drawn resistor length
+   LVS read RZ as 7.12 um against 7. Magic counts a res_high_po 0.12 um longer than the generator's l, so
+   the script draws every resistor 0.12 um shorter and it extracts at the schematic length.
+
+Schematic wire capacitors refused by LVS
+   The core's estimated wire capacitors (ideal C elements) cannot be matched, so they were deleted once
+   the extracted core became the simulated view.
+
+Headroom sweep on the extracted core
+   On the extracted core every point of the headroom sweep went through gmin stepping, and the bench took
+   21 minutes at tt, about an hour of CI at three corners.
+
+MIM parasitics in Magic's extraction
+   Magic counts each MIM unit's met4 top plate over its met3 bottom plate as a parasitic on top of the
+   MIM device: 10.7 pF from X to ZERO under CC and 9.7 pF from VF to VDD under CF, plus 6.8 pF from TAIL
+   to VDD at the pair's p-well to deep n-well junction. The extracted rows still pass with them; we did
+   not raise this as a fault of the tool.
+
 Crossings
 ---------
 
@@ -508,13 +542,15 @@ ff_hot_low_supply and 1 kOhm stays within the specification's 4.5 pA/rtHz by 0.0
 phase margin there stays 3 deg short of the design target, so the crossings confirm finding R8 of the
 design review at low supply as well as at ff_hot.
 
-With the repaired circuit
-~~~~~~~~~~~~~~~~~~~~~~~~~
+With the pushing sink and the 200 pF CF
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Run: ``make crossings SIGNOFF_FLAGS="-j 2"`` on 2026-12-23, after CF of 200 pF, the pushing sink with the
-6 um nulling resistor and code 0 during the ramp had landed, schematic as above. It took 17 min on two
-cores (1947 s of CPU). Every row was met at every crossing. The verdict read SIGNOFF FAIL only because
-the three pending rows of the earlier misses had nothing left under them, and they were then removed.
+Run: ``make crossings SIGNOFF_FLAGS="-j 2"`` on 2026-12-23, on the circuit of the commit "Bench comments
+for the defined pseudo-resistor", schematic as above: the pushing sink, the 600 Ohm nulling resistor, CF
+200 pF and code 0 in reset had landed; the weak sink bypass and the release four periods after the
+half-unit leg (review F1, F7) had not. It took 17 min on two cores (1947 s of CPU). Every row was met at
+every crossing. The run ended SIGNOFF FAIL only because the three pending rows of the misses above had
+nothing left under them, and they were removed.
 
 .. list-table::
    :header-rows: 1
@@ -652,5 +688,10 @@ the three pending rows of the earlier misses had nothing left under them, and th
 
 Both rail orders at tt, 3 kOhm, read 0.72 mV in this run (at most 20 mV), met. The phase margin at
 ff_hot_low_supply (61.4 deg) is now the lowest of every corner and crossing, and the noise there
-(4.27 pA/rtHz) the highest. The late 5 V rail without a start pulse, run again on this circuit with
-``signoff sim`` as above, still ends wrong, at code 224 with the half leg on and VR at 2.73 V.
+(4.27 pA/rtHz) the highest.
+
+Outside the integration rule, with the 5 V rail 200 us late and no start pulse, a 3 kOhm part ends at
+code 224 with the half leg on and VR 1725 mV high (``signoff sim signoff/sevlume.toml calib --corner tt
+--at rsens=3000 --at vdd_delay=200e-6 --samples 0``); the same with a start pulse at 230 us ends at code
+11 and 0.72 mV. The 5 V rail then arrives while the switch is open on code 224, so VR reaches 2.73 V
+before the start pulse (same run, 200 to 230 us); the integration rule exists for this case.

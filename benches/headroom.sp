@@ -16,9 +16,12 @@ vrstsw rstsw_source 0 {vdd18}
 vclk cmpclk_source 0 0
 
 * sensor node forced
-* The reset switch is held closed: the DC result is the same as with it open (VF equals
-* VREFDAC either way), and the sweep then converges without gmin stepping at every point.
-vout out 0 1.0
+* A slow ramp rather than a DC sweep: on the extracted core every DC point needed gmin stepping
+* (21 minutes at tt), while the ramp takes under a minute. At 3.3 V/ms the loop (about 3 MHz) is
+* settled at every point, and the few nA of capacitive current on OUT are 1e-5 of the bias.
+* The reset switch is held closed: the result is the same as with it open (VF equals VREFDAC
+* either way).
+vout out 0 pwl(0 0 50u 0 1050u 3.3)
 
 * DUT
 xtop vdd vdd18 0 iref vcal out code0 code1 code2 code3 code4 code5 code6 code7 half rstsw cmpclk cmpout sevlume_top
@@ -26,13 +29,13 @@ cload cmpout 0 5f
 
 * control
 .control
-* The sweep starts at 0 V: with resistors high at 125 C and 4.5 V, VS is near 1.5 V, and a sweep
+* The ramp starts at 0 V: with resistors high at 125 C and 4.5 V, VS is near 1.5 V, and a sweep
 * from 0.3 V never reached VSD = 1.2 V.
-dc vout 0 3.3 0.01
+tran 0.5u 1050u 50u 1u
 let i_ma = i(vout) * 1000
 let vsd = v(xtop.xcore.vs) - v(out)
-meas dc i_12 find i_ma when vsd=1.2
-meas dc i_04 find i_ma when vsd=0.4
+meas tran i_12 find i_ma when vsd=1.2
+meas tran i_04 find i_ma when vsd=0.4
 let inside = (vsd ge 0.4) * (vsd le 1.2)
 let deviation = abs(i_ma - i_12) / i_12 * 100 * inside
 let delta_pct = vecmax(deviation)

@@ -164,7 +164,9 @@ Schematic wire capacitors refused by LVS
 
 Headroom sweep on the extracted core
    On the extracted core every point of the headroom sweep went through gmin stepping, and the bench took
-   21 minutes at tt, about an hour of CI at three corners.
+   21 minutes at tt, about an hour of CI at three corners; a larger itl2 and half the points did not
+   help. The forced sensor node now ramps from 0 to 3.3 V in 1 ms in a transient, which takes 46 s at tt
+   on the extracted core and reads 1.2e-4 % (``signoff sim`` on 2026-12-23).
 
 MIM parasitics in Magic's extraction
    Magic counts each MIM unit's met4 top plate over its met3 bottom plate as a parasitic on top of the

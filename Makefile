@@ -60,11 +60,11 @@ retemp:
 		$(SIGNOFF) sim $(CROSSINGS) retemp --corner tt --at trim_temp=$$1 --at run_temp=$$2 | grep '^retemp'; \
 	done
 
-# datasheet plot; needs matplotlib, which CI does not install
-plots:
-	$(SIGNOFF) sim signoff/sevlume.toml calib --corner tt --at rsens=3000 > build/plots.log
-	python3 doc/plots.py build/signoff/sevlume.sim.calib/spec/calib/tt_rsens_3000.0/calib_wave.txt \
-		doc/calibration_tt_3k.png "Calibration of a 3 kOhm sensor at tt on the schematic, made by doc/plots.py from: signoff sim signoff/sevlume.toml calib --corner tt --at rsens=3000"
+# datasheet plot; matplotlib comes with gdsfactory in the layout environment
+plots: rtl layout
+	$(SIGNOFF) sim signoff/sevlume.toml calib --corner tt --at rsens=3000 --samples 0 > build/plots.log
+	$(LAYOUT_PYTHON) doc/plots.py build/signoff/sevlume.sim.calib/spec/calib/tt_rsens_3000.0/calib_wave.txt \
+		doc/calibration_tt_3k.png "Calibration of a 3 kOhm sensor at tt with the extracted core, made by doc/plots.py from: signoff sim signoff/sevlume.toml calib --corner tt --at rsens=3000 --samples 0"
 
 clean:
 	rm -rf build

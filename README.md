@@ -123,12 +123,15 @@ signoff/sevlume.toml calib --corner tt,ss_cold,ff_hot --samples 10 --at rsens=10
 
 ## Use
 
-Three commands, from the project's root:
+From the project's root:
 
 ```
 make            # calibrates a 2 kOhm sensor at typical and prints the code, the drop and the current
-make test       # builds the logic, runs signoff on every configuration in signoff/, prints signoff/pending
+make test       # builds the logic and the core layout, runs signoff on every configuration in signoff/, prints signoff/pending
+make layout     # draws the core into build/layout/sevlume_core.gds (make layout-png renders doc/sevlume_core_layout.png)
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
+make retemp     # trims at one temperature and runs at another, a record outside CI
+make plots      # the calibration plot in doc/
 ```
 
 `make crossings` runs `signoff/crossings/sevlume_crossings.toml`, which CI leaves out because `make test`
@@ -136,11 +139,14 @@ reads only the configurations directly in `signoff/`. `SIGNOFF_FLAGS="-j 2"` lim
 Its last results are in `doc/design_notes.rst`.
 
 The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice (with d_cosim and
-Icarus support), Icarus Verilog, Verilator and the SKY130 kit under `PDK_ROOT`. Only a run whose last
+Icarus support), Icarus Verilog, Verilator, Magic, netgen, KLayout and the SKY130 kit under `PDK_ROOT`.
+The kit's KLayout device generators need gdsfactory 8.5.0, which `make layout` installs from PyPI into
+`build/venv`. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which `make test` prints, with the reason for each row.
 
 ## Documents
 
 - `doc/design_review.rst`: the findings of the plan's review, their fixes and the tests that hold them.
-- `doc/design_notes.rst`: design failures met while building, with cause and fix.
+- `doc/design_notes.rst`: design failures met while building, with cause and fix, and the crossings.
+- `layout/README.rst`: the drawn core, its floorplan, matching and wells.

@@ -8,6 +8,7 @@ VVP := build/rtl/sevlume_cal.vvp
 VENV := build/venv
 LAYOUT_PYTHON := $(VENV)/bin/python
 GDS := build/layout/sevlume_core.gds
+MERGED := build/layout/sevlume_core.spice
 
 .PHONY: calibrate rtl lint layout layout-png test crossings retemp plots clean
 
@@ -27,10 +28,15 @@ $(LAYOUT_PYTHON):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir -q gdsfactory==8.5.0
 
-layout: $(GDS)
+layout: $(GDS) $(MERGED)
 
 $(GDS): layout/sevlume_core.py | $(LAYOUT_PYTHON)
 	$(LAYOUT_PYTHON) layout/sevlume_core.py $@
+
+# Magic's extraction, as the sign-off writes it, with parallel fingers merged for the benches
+$(MERGED): $(GDS) ip/sevlume_core.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/sevlume_core.toml sevlume_core > build/layout/extract.log
+	python3 layout/merge_fingers.py build/extracted/sevlume_core.spice $@
 
 # picture of the drawn core for the documents
 layout-png: $(GDS)

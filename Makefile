@@ -10,7 +10,7 @@ LAYOUT_PYTHON := $(VENV)/bin/python
 GDS := build/layout/sevlume_core.gds
 MERGED := build/layout/sevlume_core.spice
 
-.PHONY: calibrate rtl lint layout layout-png test crossings retemp plots clean
+.PHONY: calibrate rtl lint layout extract layout-png test crossings retemp plots clean
 
 # main job: calibrate a 2 kOhm sensor at typical
 calibrate: rtl
@@ -28,12 +28,14 @@ $(LAYOUT_PYTHON):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir -q gdsfactory==8.5.0
 
-layout: $(GDS) $(MERGED)
+layout: $(GDS)
 
 $(GDS): layout/sevlume_core.py | $(LAYOUT_PYTHON)
 	$(LAYOUT_PYTHON) layout/sevlume_core.py $@
 
 # Magic's extraction, as the sign-off writes it, with parallel fingers merged for the benches
+extract: $(MERGED)
+
 $(MERGED): $(GDS) ip/sevlume_core.spice layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/sevlume_core.toml sevlume_core > build/layout/extract.log
 	python3 layout/merge_fingers.py build/extracted/sevlume_core.spice $@
@@ -47,7 +49,7 @@ lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/sevlume_cal.sv
 
 # every configuration, whole, then the open items
-test: rtl lint layout
+test: rtl lint layout extract
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
@@ -67,7 +69,7 @@ retemp:
 	done
 
 # datasheet plot; matplotlib comes with gdsfactory in the layout environment
-plots: rtl layout
+plots: rtl extract
 	$(SIGNOFF) sim signoff/sevlume.toml calib --corner tt --at rsens=3000 --samples 0 > build/plots.log
 	$(LAYOUT_PYTHON) doc/plots.py build/signoff/sevlume.sim.calib/spec/calib/tt_rsens_3000.0/calib_wave.txt \
 		doc/calibration_tt_3k.png "Calibration of a 3 kOhm sensor at tt with the extracted core, made by doc/plots.py from: signoff sim signoff/sevlume.toml calib --corner tt --at rsens=3000 --samples 0"

@@ -174,6 +174,16 @@ MIM parasitics in Magic's extraction
    to VDD at the pair's p-well to deep n-well junction. The extracted rows still pass with them; we did
    not raise this as a fault of the tool.
 
+Calibration runs slow on the extracted core
+   Magic writes every finger and MIM unit as a device of its own, 1,130 in the core against 56 in the
+   schematic, and one calibration run took 140 s at tt instead of about 10 s. With 78 calibration runs
+   (the mismatch samples and the boundary codes among them), CI took over 30 minutes. ``make extract``
+   now merges parallel fingers and units of equal size into one instance with m=
+   (``layout/merge_fingers.py``, 69 instances), and ``signoff/sevlume.toml`` simulates that netlist,
+   which keeps every wiring capacitor of the extraction. The calibration of a 1 kOhm part at tt took
+   11 s and gave the same code and a drop error of 1.443 mV, as before; noise (3.33 pA/rtHz) and phase
+   margin (89.6 deg) at tt were the same too (``signoff sim`` on 2026-12-23).
+
 Crossings
 ---------
 

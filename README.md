@@ -129,6 +129,7 @@ From the project's root:
 make            # calibrates a 2 kOhm sensor at typical and prints the code, the drop and the current
 make test       # builds the logic and the core layout, runs signoff on every configuration in signoff/, prints signoff/pending
 make layout     # draws the core into build/layout/sevlume_core.gds (make layout-png renders doc/sevlume_core_layout.png)
+make extract    # extracts the drawn core and merges its parallel fingers into the netlist the benches simulate
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
 make retemp     # trims at one temperature and runs at another, a record outside CI
 make plots      # the calibration plot in doc/

@@ -77,49 +77,53 @@ up reruns it and finds the right code (calib bench with the 5 V rail 200 us late
 
 ## Results
 
-The figures below come from `make test` on 2026-12-22 (`signoff run signoff/sevlume.toml` in a clean
-clone), on the schematic with junction areas and estimated wire loads. No block is drawn yet, so no figure
-is from an extracted layout. Each is the worst over the corners tt, ss_cold and ff_hot and the sensors
-listed; the verdict of that run was SIGNOFF OPEN, with the open items in `signoff/pending`.
+The figures below come from one run of `.ci/run` in a clean clone of commit "Extraction as its own make
+target, so a layout fault that LVS refuses still builds", on 2026-12-23 (`make test`, which runs
+`signoff run` on `signoff/sevlume.toml` and `signoff/sevlume_core.toml`). It took 29 minutes on the 8
+cores while three other jobs shared them; the run before it, alone on the machine, took 15 minutes.
+Its verdicts were SIGNOFF OPEN for sevlume, with the open items in `signoff/pending`, and SIGNOFF PASS
+for sevlume_core.
 
-| Row | Limit | Worst figure | Where | Trim state |
-|---|---|---|---|---|
-| quiet_bias | at most 4.5 pA/rtHz | 4.45 | ff_hot, 1 kOhm | nominal code, switch open, sensor noise excluded |
-| quiet_bias_typical (stretch) | at most 3.5 pA/rtHz | 3.45 | tt, 1 kOhm | as above |
-| calibrated_drop | at most 20 mV | 2.94 | tt, 2 kOhm (1, 2, 3 kOhm) | calibrated, 100 us after release |
-| function_typical | at most 20 mV | 2.94 | tt, 2 kOhm | calibrated, logic in d_cosim |
-| untrimmed_drop (stretch) | none | -323.6 to +1030 mV | 1 to 3 kOhm | code 0x80 |
-| decision_offset | sigma at most 2.5 mV | 1.25 | ff_hot, 30 samples | untrimmed |
-| stable_loop | at least 50 deg | 51.1 | ff_hot, 1 kOhm | nominal code |
-| headroom | at most 1 % | 9e-6 | ff_hot | nominal code for 1.0 mA |
-| clean_release | at most 0.5 % | 0.029 | ff_hot, 3 kOhm | nominal code |
-| startup | at most 50 us | 28.3 | ss_cold | reset state, code 0x80 |
-| power | at most 6 mW | 5.37 | tt | 1.0 mA, comparator clocked |
-| model_agreement, logic and flow rows | | not built | | |
+In every bench the core (sevlume_core) is its extracted layout, Magic's capacitance extraction with the
+parallel fingers merged (`make extract`), and the other blocks are schematics with junction areas and
+estimated wire loads. The Source column says which view the row's own block is in. Each figure is the
+worst over tt, ss_cold and ff_hot and the sensors listed.
 
-Our own rows, in `signoff/sevlume.toml`:
-
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.0016 | ss_cold, 3 kOhm |
-| supply_step (VR after a 0.1 V step of VDD) | at most 20 mV | 0.42 | ff_hot, 3 kOhm |
-| settle_before_search | at least 60 us | 63.0 | every corner |
-| calibrated_drop_boundaries | at most 20 mV | 3.23 | ff_hot, 2875 Ohm |
-| dac_gain | within 2.5 % | -0.069 | ff_hot |
-
-The planted fault switch_well_on_vdd (the switch's n-well on VDD) was caught by hold_error in the same
-run. The plot above predates the start-up fix: there VR reaches about 2.7 V for about a microsecond while
-the rails ramp. Our row startup_peak (calib bench, 3 kOhm, at most 2.2 V at every corner) bounds it for the
-sensor's own rating, and our row calibrated_drop_mismatch holds the calibrated drop within 20 mV on each
-of ten mismatch samples at 1 and 3 kOhm and the three corners. The figures below are from `signoff sim
-signoff/sevlume.toml calib --corner tt,ss_cold,ff_hot --samples 10 --at rsens=1000,3000 -j 2` on
-2026-12-23, on the circuit with the start-up fix and CF of 200 pF. The 60 samples took 770 s of CPU.
-
-| Row | Limit | tt | ss_cold | ff_hot | State |
+| Row | Limit | Worst figure | Where | Source | Trim state |
 |---|---|---|---|---|---|
-| startup_peak, 3 kOhm | at most 2.2 V | 2.03 | 2.03 | 2.03 | met |
-| calibrated_drop_mismatch, worst of 10 samples | at most 20 mV | 4.60 | 4.14 | 3.79 | met, worst at 3 kOhm |
+| quiet_bias | at most 4.5 pA/rtHz | 4.25 | ff_hot, 1 kOhm | extracted core | nominal code, switch open, sensor noise excluded |
+| quiet_bias_typical (stretch) | at most 3.5 pA/rtHz | 3.33 | tt, 1 kOhm | extracted core | as above |
+| calibrated_drop | at most 20 mV | 2.90 | tt, 2 kOhm (1, 2, 3 kOhm) | whole circuit, extracted core | calibrated, 100 us after release |
+| function_typical | at most 20 mV | 2.90 | tt, 2 kOhm | whole circuit, extracted core | calibrated, logic in d_cosim |
+| untrimmed_drop (stretch) | none | -325.7 to +1029.7 mV | 1 to 3 kOhm | whole circuit, extracted core | code 0x80 |
+| decision_offset | sigma at most 2.5 mV | 1.25 | ff_hot, 30 samples | schematic (preamp, comparator) | untrimmed |
+| stable_loop | at least 50 deg | 61.4 | ff_hot, 1 kOhm | extracted core | nominal code, switch open |
+| headroom | at most 1 % | 0.00032 | ff_hot | extracted core | nominal code for 1.0 mA |
+| clean_release | at most 0.5 % | 0.013 | ff_hot, 3 kOhm | extracted core | nominal code, switch opening |
+| startup | at most 50 us | 26.1 | ss_cold | extracted core | reset state |
+| power | at most 6 mW | 5.39 | tt | extracted core | 1.0 mA, comparator clocked |
+| model_agreement, logic and flow rows | | not built | | | |
 
+Our own rows, in `signoff/sevlume.toml`, from the same run:
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.000011 | ss_cold, 3 kOhm | extracted core |
+| supply_step (VR after a 0.1 V step of VDD) | at most 20 mV | 0.98 | ff_hot, 3 kOhm | extracted core |
+| track_tau (VF and tail gate after a 10 mV offset) | at most 10 s | 0.80 | ff_hot, 1 kOhm | extracted core |
+| stable_loop_calibrating (switch closed) | at least 50 deg | 61.9 | ff_hot, 1 kOhm | extracted core |
+| dac_gain | within 2.5 % | -0.069 | ff_hot | schematic (DAC) |
+| settle_before_search | at least 60 us | 63.0 | every corner | whole circuit, extracted core |
+| startup_peak | at most 2.2 V | 2.03 | ff_hot, 3 kOhm | whole circuit, extracted core |
+| calibrated_drop_mismatch | at most 20 mV, every sample | 5.78 | ss_cold, 3 kOhm, sample 2 of 10 | whole circuit, extracted core |
+| calibrated_drop_boundaries | at most 20 mV | 3.22 | ff_hot, 2875 Ohm | whole circuit, extracted core |
+
+The core alone (`signoff/sevlume_core.toml`, same run) passed the kit's KLayout DRC deck and Magic's
+full rules with no error and matched in LVS. Its area is 426,190 um2, and its row core_gain (the core's
+output current against ten times its reference) read at worst 0.0026 % against 2.5 %. The planted
+faults were caught: switch_well_on_vdd (the switch's n-well on VDD) by hold_error, and mcs_well_on_vdd
+(MCS's well strapped to VDD in the drawn core) by LVS. The plot above is from `make plots` on the
+extracted core.
 
 ## Use
 

@@ -1,0 +1,262 @@
+Sevlume datasheet
+=================
+
+Sevlume biases a tunnel magnetoresistive sensor of 1 to 3 kOhm with a quiet current of 0.33 to 1.0 mA
+on SKY130, and trims the sensor's drop to 1.0 V at start-up. The current is set by the drop across a
+2.5 kOhm feedback resistor RFB, I = (VDD - VF)/RFB, which a two-stage op-amp holds by driving the PMOS
+MCS. The reference VF comes from an 8-bit NMOS current DAC pulling IDAC through RREF (25 kOhm), so
+I = IDAC RREF/RFB = 10 IDAC whatever the 5 V rail does. A PMOS pseudo-resistor and CF (200 pF to VDD)
+filter the reference far below 10 kHz, and a reset switch across the pseudo-resistor lets VF follow the
+DAC while the SAR logic searches. After release the pseudo-resistor keeps VF tracking VREFDAC with a
+time constant under a second, so the trim holds as the temperature moves RFB and RREF together.
+
+The noise at 10 kHz is RFB's thermal noise plus the op-amp's input noise over RFB, about 3.3 pA/rtHz
+at typical. MCS's own noise is divided by the loop gain, which is at least 250 (48 dB) at 10 kHz in the loop bench on the extracted core.
+
+Pins and rails
+--------------
+
+=================  =========  ==================  ============================================
+Pin                Direction  Level               Function
+=================  =========  ==================  ============================================
+VDD                supply     4.5 to 5.5 V        5 V rail: core, DAC, preamp, level shifter
+VDD18              supply     1.62 to 1.98 V      1.8 V rail: comparator, logic, code buffers
+VSS                supply     0 V                 ground
+IREF               input      10 uA               reference current, sunk into the IP
+VCAL               input      1.0 V               target of the sensor drop
+OUT                output     0.30 to 1.05 mA     bias current into the sensor
+CODE0..CODE7       input      1.8 V logic         DAC code from sevlume_cal
+HALF               input      1.8 V logic         half-unit leg from sevlume_cal
+RSTSW              input      1.8 V logic         high closes the reset switch
+CMPCLK             input      1.8 V logic         comparator strobe, rising edge
+CMPOUT             output     1.8 V logic         high when VR > VCAL at the last strobe
+=================  =========  ==================  ============================================
+
+The calibration logic sevlume_cal (``rtl/sevlume_cal.sv``) drives CODE, HALF, RSTSW and CMPCLK from
+CMPOUT. Its own pins are clk (100 kHz), rst_n, start, cmp, code[7:0], half, rst_sw, cmp_clk and done.
+
+Operating conditions
+--------------------
+
+=========================  ========================================
+Quantity                   Range
+=========================  ========================================
+5 V rail                   4.5 to 5.5 V
+1.8 V rail                 1.62 to 1.98 V
+Temperature                -40 to 125 C
+Sensor                     1 to 3 kOhm, with 20 pF in parallel
+Calibration clock          100 kHz
+IREF                       10 uA, from the platform
+VCAL                       1.0 V through about 1 kOhm, from the platform
+=========================  ========================================
+
+The current follows the DAC law IDAC = (102 + code + half/2) Iu with Iu = 75 uA/255, so the output
+LSB is 2.94 uA, 2.9 mV of drop on 1 kOhm and 8.8 mV on 3 kOhm. The nominal codes are 238 for 1 kOhm,
+68 for 2 kOhm and 11 for 3 kOhm.
+
+Calibration
+-----------
+
+In reset the switch is closed, the code is 0 (the smallest current) and the half-unit leg is off. For
+seven periods after reset the bias settles, and four periods before the first strobe the code steps
+to mid-scale. Each bit then takes five periods: the trial bit is set, CMPCLK rises four periods later,
+and at the next edge the bit is cleared if CMPOUT is high. The edge that writes bit 0 turns on the
+half-unit leg, so the result rounds rather than truncates. Four periods later RSTSW falls and done
+rises, and the code holds until the next reset or start pulse.
+
+=================================  =======================  ===================
+Event                              Clock edge after reset   Time after reset
+=================================  =======================  ===================
+code steps to mid-scale            3
+first strobe (bit 7)               7                        63 us
+bit k written                      8 + 5 (7 - k)
+bit 0 written, half-unit leg on    43
+RSTSW falls, done rises            47                       463 us
+=================================  =======================  ===================
+
+The times are those of the calib bench at tt (``signoff sim signoff/sevlume.toml calib --corner tt
+--at rsens=1000``, 2026-12-23), where reset ends 12 us after the rails start and 3 us before a clock
+edge. They move by up to one period with the phase of reset against the clock.
+
+.. image:: calibration_tt_3k.png
+
+Figures
+-------
+
+Every figure below is the worst over the corners tt (27 C, 5.0 V, 1.8 V), ss_cold (-40 C, 4.5 V,
+1.62 V, resistors and capacitors high) and ff_hot (125 C, 5.5 V, 1.98 V, resistors and capacitors low)
+and over the sensors named, unless the row names one corner. The source says which view simulated
+the row's block: in every bench the core is its extracted layout (Magic's capacitance extraction with
+parallel fingers merged), and the DAC, preamp, comparator and level shifter are schematics with
+junction areas and estimated wire loads. Run A is one ``.ci/run`` in a clean clone of commit "Extraction
+as its own make target, so a layout fault that LVS refuses still builds" on 2026-12-23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Where
+     - Source
+     - Trim state
+     - Run
+   * - Current noise at 10 kHz (quiet_bias)
+     - at most 4.5 pA/rtHz
+     - 4.25 pA/rtHz
+     - ff_hot, 1 kOhm
+     - extracted core
+     - nominal code, switch open, sensor noise excluded
+     - A
+   * - Current noise at 10 kHz, typical (stretch)
+     - at most 3.5 pA/rtHz
+     - 3.33 pA/rtHz
+     - tt, 1 kOhm
+     - extracted core
+     - as above
+     - A
+   * - Calibrated drop error, 1, 2 and 3 kOhm
+     - at most 20 mV
+     - 2.90 mV
+     - tt, 2 kOhm
+     - whole circuit on transistors, extracted core, logic in d_cosim
+     - calibrated, 100 us after release
+     - A
+   * - Untrimmed drop error at code 0x80 (stretch)
+     - none
+     - -325.7 to +1029.7 mV
+     - 1 to 3 kOhm
+     - as above
+     - untrimmed, mid-code
+     - A
+   * - Decision offset, sigma of 30 samples
+     - at most 2.5 mV
+     - 1.25 mV
+     - ff_hot
+     - schematic (preamp and comparator)
+     - untrimmed
+     - A
+   * - Phase margin, 0.33 and 1.0 mA
+     - at least 50 deg
+     - 61.4 deg
+     - ff_hot, 1 kOhm
+     - extracted core
+     - nominal code, switch open
+     - A
+   * - Headroom, current change as VSD goes from 1.2 to 0.4 V
+     - at most 1 %
+     - 0.00032 %
+     - ff_hot
+     - extracted core
+     - nominal code for 1.0 mA
+     - A
+   * - Clean release, current change 100 us after the switch opens
+     - at most 0.5 %
+     - 0.013 %
+     - ff_hot, 3 kOhm
+     - extracted core
+     - nominal code
+     - A
+   * - Start-up, bias within 1 % after both rails are up
+     - at most 50 us
+     - 26.1 us
+     - ss_cold
+     - extracted core
+     - reset state
+     - A
+   * - Power less the sensor current's share of the 5 V rail
+     - at most 6 mW
+     - 5.39 mW
+     - tt
+     - extracted core, other blocks schematic
+     - 1.0 mA, comparator clocked
+     - A
+   * - Highest drop while the rails ramp, 3 kOhm
+     - at most 2.2 V
+     - 2.03 V
+     - ff_hot
+     - whole circuit, extracted core
+     - reset, then first trial
+     - A
+   * - Calibrated drop error with mismatch, 10 samples a corner, 1 and 3 kOhm
+     - at most 20 mV, every sample
+     - 5.78 mV
+     - ss_cold, 3 kOhm
+     - whole circuit, extracted core
+     - calibrated, 100 us after release
+     - A
+   * - Calibrated drop error beside the major code transitions
+     - at most 20 mV
+     - 3.22 mV
+     - ff_hot, 2875 Ohm
+     - whole circuit, extracted core
+     - calibrated
+     - A
+   * - VF tracking time constant after release
+     - at most 10 s
+     - 0.80 s
+     - ff_hot, 1 kOhm
+     - extracted core
+     - released
+     - A
+   * - Drop change after a 0.1 V step of the 5 V rail
+     - at most 20 mV
+     - 0.98 mV
+     - ff_hot, 3 kOhm
+     - extracted core
+     - calibrated code, released
+     - A
+   * - DAC full-scale gain error
+     - within 2.5 %
+     - -0.069 %
+     - ff_hot
+     - schematic (DAC)
+     - every code
+     - A
+
+The drawn core passed the kit's KLayout DRC deck and Magic's full rules with no error and matched in
+LVS (run A). It measures 452 by 943 um.
+
+Curves
+------
+
+.. image:: noise_spectrum.png
+
+.. image:: current_code_tt.png
+
+.. image:: phase_margin.png
+
+.. image:: sevlume_core_layout.png
+
+``make plots`` makes these from ``signoff sim`` runs of the extracted core, and each title names its
+run. Below 10 kHz the noise rises with the input pair's flicker noise: at ff_hot it reaches 4.5
+pA/rtHz near 6.3 kHz, and at tt near 2 kHz.
+
+Integration notes
+-----------------
+
+Rail order and reset
+   Hold rst_n low until both rails are good. The logic's reset follows the 1.8 V rail, so a late 1.8 V
+   rail only starts the search later. A search that runs before the 5 V rail is up ends on a wrong code
+   (in the calib bench, with the 5 V rail 200 us late, a 3 kOhm part ended at code 224 and a drop of
+   2.7 V). A start pulse once both rails are up runs the search again and finds the right code.
+
+IREF and VCAL
+   The platform provides IREF (10 uA) and VCAL (1.0 V). The trimmed current is set by VCAL and the
+   sensor, so IREF's accuracy only moves the code. An IREF more than about 4.8 % low leaves a 1 kOhm
+   sensor out of range, and one more than 11 % high a 3 kOhm sensor.
+
+Sensor noise
+   The noise figures exclude the sensor's own noise: the benches make the bench sensor noiseless and
+   divide the noise at OUT by |Rs || 20 pF|.
+
+RFB self-heating
+   RFB dissipates 2.5 mW at 1.0 mA, which ngspice does not heat. Over its 1,000 um2 of poly on about
+   0.35 um of oxide (1.4 W/m/K), with no spreading, the rise is at most about 0.6 K, or +0.03 % of RFB
+   at +0.05 %/K. The calibration runs at the final current, so it trims this out. What is left is the
+   small change of heating between a trial and the final code, and the untrimmed current.
+
+Start-up peak
+   While the rails ramp and during the first trial, the drop on a 3 kOhm sensor reaches 2.03 V at
+   every corner (run A), within the 2.2 V we hold it to. A sensor rated below that needs its own
+   clamp.

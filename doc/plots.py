@@ -31,6 +31,14 @@ def titled(axes, title):
     axes.set_title("\n".join(textwrap.wrap(title, 80)), fontsize=8)
 
 
+def finish(axes, xlabel, ylabel, title):
+    if xlabel:
+        axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(fontsize=7)
+    titled(axes, title)
+
+
 def plot_calib(inputs, title):
     rows = read_columns(inputs[0], 6)
     time = [row[0] * 1e6 for row in rows]
@@ -58,10 +66,7 @@ def plot_noise(inputs, title):
         axes.loglog([row[0] for row in rows], [row[1] for row in rows], linewidth=0.8, label=corner)
     axes.axvline(10e3, color="grey", linewidth=0.5, linestyle="--")
     axes.axhline(4.5, color="red", linewidth=0.5, linestyle="--", label="limit at 10 kHz")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("current noise (pA/rtHz)")
-    axes.legend(fontsize=7)
-    titled(axes, title)
+    finish(axes, "frequency (Hz)", "current noise (pA/rtHz)", title)
     return figure
 
 
@@ -83,10 +88,7 @@ def plot_code(inputs, title):
     axes.plot(codes, currents, linewidth=0.8, label="1 kOhm sensor")
     axes.plot(codes, [10 * (102 + code) * 75e-6 / 255 * 1e3 for code in codes], linewidth=0.5,
               linestyle="--", color="grey", label="nominal law")
-    axes.set_xlabel("code")
-    axes.set_ylabel("bias current (mA)")
-    axes.legend(fontsize=7)
-    titled(axes, title)
+    finish(axes, "code", "bias current (mA)", title)
     return figure
 
 
@@ -109,9 +111,7 @@ def plot_margin(inputs, title):
                  label=f"{sensor / 1000:g} kOhm")
     axes.axhline(50, color="red", linewidth=0.5, linestyle="--", label="limit")
     axes.set_xticks([index + width * (len(sensors) - 1) / 2 for index in range(len(CORNERS))], CORNERS)
-    axes.set_ylabel("phase margin (deg)")
-    axes.legend(fontsize=7)
-    titled(axes, title)
+    finish(axes, None, "phase margin (deg)", title)
     return figure
 
 

@@ -76,3 +76,23 @@ plots: rtl extract
 
 clean:
 	rm -rf build
+
+# calibration logic: the bench with the reset test, the OpenROAD flow and its routed picture
+.PHONY: logic flow flow-png
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+ROUTED_GDS := build/flow/results/sky130hd/sevlume_cal/base/6_final.gds
+
+logic:
+	@mkdir -p build/logic
+	SIGNOFF_DIR=build/logic bash benches/logic.sh | tee build/logic/figures.log
+	@! grep -q -E '^(failures|unknown_outputs) = [1-9]' build/logic/figures.log
+
+flow:
+	bash flow/run.sh
+
+$(ROUTED_GDS): $(RTL) flow/config.mk flow/sevlume_cal.sdc flow/run.sh flow/reports.py
+	bash flow/run.sh
+
+flow-png: $(ROUTED_GDS)
+	$(KLAYOUT_PYTHON) flow/render.py $(ROUTED_GDS) doc/sevlume_cal_routed.png \
+		"sevlume_cal, stock OpenROAD flow, sky130hd, rendered by flow/render.py (make flow-png)"

@@ -112,6 +112,7 @@ module logic_tb;
     int    failures;
     int    results;
     int    reported;
+    real   worst_law_lsb = 0.0;
 
     // Icarus returns an empty string from a conditional expression of strings, hence the if.
     function automatic string joined(input string notes, input string note);
@@ -242,6 +243,14 @@ module logic_tb;
         if (timing_misses != 0) begin
             passed = 1'b0;
             detail = joined(detail, timing_note);
+        end
+
+        // the model's current against the nominal law, a note for the offset and gain this bench assumes
+        if (done === 1'b1 && !$isunknown(code)) begin
+            real deviation;
+            deviation = (i_out - GAIN * (102.5 + code) * UNIT_A) / (GAIN * UNIT_A);
+            if (deviation < 0.0) deviation = -deviation;
+            if (deviation > worst_law_lsb) worst_law_lsb = deviation;
         end
 
         // the code holds and the comparator rests
@@ -391,6 +400,7 @@ module logic_tb;
         finish_search(resistance, "1 kOhm search rerun by a start pulse");
 
         // figures
+        $display("model current at done against the nominal law: worst %.4f LSB", worst_law_lsb);
         $display("results = %0d", results);
         $display("failures = %0d", failures);
         begin

@@ -84,7 +84,8 @@ ROUTED_GDS := build/flow/results/sky130hd/sevlume_cal/base/6_final.gds
 
 logic:
 	@mkdir -p build/logic
-	SIGNOFF_DIR=build/logic bash benches/logic.sh | tee build/logic/figures.log
+	SIGNOFF_DIR=build/logic bash benches/logic.sh > build/logic/figures.log; \
+		status=$$?; cat build/logic/figures.log; exit $$status
 	@! grep -q -E '^(failures|unknown_outputs) = [1-9]' build/logic/figures.log
 
 flow:

@@ -48,8 +48,13 @@ layout-png: $(GDS)
 lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/sevlume_cal.sv
 
+# the benches' own measurements on decks of known answer, in ngspice alone
+.PHONY: measure-tests
+measure-tests:
+	python3 -m unittest discover -s tests/cases -t .
+
 # every configuration, whole, then the open items
-test: rtl lint layout extract
+test: measure-tests rtl lint layout extract
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \

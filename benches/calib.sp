@@ -66,30 +66,11 @@ rdone done 0 1meg
 .control
 save out vdd18 rst_n rstsw cmpclk done code0 code1 code2 code3 code4 code5 code6 code7 half xtop.vrefdac xtop.xcore.vf
 tran 20n $&tstop 0 100n
-meas tran t_release when v(rstsw)=0.9 fall=last
-meas tran t_first_strobe when v(cmpclk)=0.9 rise=1
-meas tran t_reset when v(rst_n)=0.9 rise=1
-let t_untrimmed = t_first_strobe - 1u
-let t_first_trial_end = t_first_strobe + tclk
-let t_check = t_release + 100u
-meas tran vr_untrimmed find v(out) at=$&t_untrimmed
-meas tran startup_peak_v max v(out) from=0 to=$&t_first_trial_end
-meas tran vr_final find v(out) at=$&t_check
-meas tran vf_release find v(xtop.xcore.vf) at=$&t_release
-meas tran vrefdac_release find v(xtop.vrefdac) at=$&t_release
-let code_word = v(code7)*128 + v(code6)*64 + v(code5)*32 + v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0)
-meas tran code_bits find code_word at=$&t_check
-meas tran half_bit find v(half) at=$&t_check
-meas tran logic_high find v(vdd18) at=$&t_check
-let vr_error_mv = abs(vr_final - 1.0) * 1000
-let vr_untrimmed_mv = (vr_untrimmed - 1.0) * 1000
-let vf_minus_vrefdac_mv = (vf_release - vrefdac_release) * 1000
-let code = floor(code_bits / logic_high + 0.5)
-let half_on = floor(half_bit / logic_high + 0.5)
-let i_ma = vr_final / @rsensor[resistance] * 1000
-let t_release_us = t_release * 1e6
-let strobe_after_reset_us = (t_first_strobe - t_reset) * 1e6
+let vr_wave = v(out)
+let vf_wave = v(xtop.xcore.vf)
+let vrefdac_wave = v(xtop.vrefdac)
+let rs_ohm = @rsensor[resistance]
+.include measure/calib.sp
 * waveform for the datasheet plot
 wrdata calib_wave.txt v(out) code_word v(rstsw)
-print vr_error_mv vr_untrimmed_mv vf_minus_vrefdac_mv code half_on i_ma t_release_us strobe_after_reset_us startup_peak_v
 .endc

@@ -34,22 +34,5 @@ cload cmpout 0 5f
 tran 0.5u 1050u 50u 1u
 let i_ma = i(vout) * 1000
 let vsd = v(xtop.xcore.vs) - v(out)
-meas tran i_12 find i_ma when vsd=1.2
-meas tran i_04 find i_ma when vsd=0.4
-let inside = (vsd ge 0.4) * (vsd le 1.2)
-let deviation = abs(i_ma - i_12) / i_12 * 100 * inside
-let delta_pct = vecmax(deviation)
-let i_error_pct = abs(i_12 - 1) * 100
-let points = mean(inside) * length(inside)
-let i_ma = i_12
-print i_ma i_04 points
-if i_error_pct > 1
-  echo "error: the bench ran more than 1% away from 1.0 mA, so no delta_pct is given"
-else
-  if points < 20
-    echo "error: too few sweep points between VSD 0.4 and 1.2 V, so no delta_pct is given"
-  else
-    print delta_pct
-  end
-end
+.include measure/headroom.sp
 .endc

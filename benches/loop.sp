@@ -36,22 +36,10 @@ cload cmpout 0 5f
 .control
 op
 let rs_ohm = @rsensor[resistance]
-let i_ma = v(out) / rs_ohm * 1000
-let i_target_ma = 1 / rs_ohm * 1000
-let i_error_pct = abs(i_ma / i_target_ma - 1) * 100
-print i_ma i_error_pct
+.include measure/bias.sp
 ac dec 40 1e3 1e9
-let h = v(xtop.xcore.vs) / v(xtop.xcore.vf)
-let t = h / (1 - h)
-let t_db = db(t)
-let t_phase = 180 / pi * cph(t)
-meas ac t_10k_db find t_db at=10e3
-meas ac f_unity when t_db=0 fall=1
-meas ac phase_unity find t_phase when t_db=0 fall=1
-let pm_deg = 180 + phase_unity
-if op1.i_error_pct > 1
-  echo "error: the bench ran more than 1% away from 1.0 V/rsens, so no pm_deg is given"
-else
-  print f_unity t_10k_db pm_deg
-end
+let follower_in = v(xtop.xcore.vf)
+let follower_out = v(xtop.xcore.vs)
+let bias_error_pct = op1.i_error_pct
+.include measure/loop.sp
 .endc

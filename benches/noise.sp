@@ -28,17 +28,10 @@ cload cmpout 0 5f
 alter @iref[acmag] = 1
 op
 let rs_ohm = @rsensor[resistance]
-let i_ma = v(out) / rs_ohm * 1000
-let i_target_ma = 1 / rs_ohm * 1000
-let i_error_pct = abs(i_ma / i_target_ma - 1) * 100
-let zs = rs_ohm / sqrt(1 + (2 * pi * 10e3 * rs_ohm * 20e-12)^2)
-print i_ma i_error_pct
+.include measure/bias.sp
 noise v(out) iref lin 2 10e3 10.01e3 1
 setplot noise1
-let in_pa = onoise_spectrum[0] / op1.zs * 1e12
-if op1.i_error_pct > 1
-  echo "error: the bench ran more than 1% away from 1.0 V/rsens, so no in_pa is given"
-else
-  print in_pa
-end
+let rs_ohm = op1.rs_ohm
+let bias_error_pct = op1.i_error_pct
+.include measure/noise.sp
 .endc

@@ -43,74 +43,7 @@ XOUTBUF cmpout 0 0 vdd18 vdd18 cmpbuf sky130_fd_sc_hd__buf_2
 CWIRE cmpbuf 0 10f
 
 * control
-* Each trial sees two settled decisions, one after a 3.2 V overdrive and one after a 0.05 V one.
-* The search follows the first, and a trial whose two decisions differ is counted as a recovery miss.
 .control
-setplot const
-let lo = -0.032
-let hi = 0.032
-let trials = 0
-let decisions = 0
-let misses = 0
-let broken = 0
-let bracket = 0
-let step = 0
-
-while step < 13
-  if step = 0
-    let vin = lo
-  else
-    if step = 1
-      let vin = hi
-    else
-      let vin = (lo + hi) / 2
-    end
-  end
-  alter vtrial dc = $&vin
-  tran 2n 26u
-  let logic_half = 0.5 * v(vdd18)[0]
-  meas tran dech find v(cmpbuf) at=1.9u
-  meas tran deca find v(cmpbuf) at=12.9u
-  meas tran decl find v(cmpbuf) at=14.9u
-  meas tran decb find v(cmpbuf) at=25.9u
-  let const.trials = trials + 1
-  let const.decisions = decisions + 4
-  if dech < logic_half
-    let const.broken = broken + 1
-  end
-  if decl > logic_half
-    let const.broken = broken + 1
-  end
-  if (deca > logic_half) ne (decb > logic_half)
-    let const.misses = misses + 1
-  end
-  if step = 0
-    if deca < logic_half
-      let const.bracket = bracket + 1
-    end
-  else
-    if step = 1
-      if deca > logic_half
-        let const.bracket = bracket + 1
-      end
-    else
-      if deca > logic_half
-        let const.hi = vin
-      else
-        let const.lo = vin
-      end
-    end
-  end
-  destroy all
-  let const.step = step + 1
-end
-
-if broken = 0 and bracket = 2
-  let vos_mv = 1000 * (lo + hi) / 2
-  let resolution_mv = 1000 * (hi - lo)
-  print vos_mv resolution_mv decisions misses
-else
-  echo offset search failed: broken $&broken, bracket $&bracket
-end
+.include measure/offset.sp
 .endc
 .end

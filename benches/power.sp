@@ -23,14 +23,6 @@ cload cmpout 0 5f
 .control
 save vdd vdd18 out vdd#branch vdd18#branch
 tran 10n 60u 0 50n
-let p5_wave = -v(vdd) * i(vdd)
-let p18_wave = -v(vdd18) * i(vdd18)
-meas tran p5 avg p5_wave from=20u to=60u
-meas tran p18 avg p18_wave from=20u to=60u
-meas tran vr avg v(out) from=20u to=60u
 let rs_ohm = @rsensor[resistance]
-let p_sensor_share = v(vdd)[0] * vr / rs_ohm
-let total_mw = (p5 + p18 - p_sensor_share) * 1000
-let i_ma = vr / rs_ohm * 1000
-print total_mw i_ma
+.include measure/power.sp
 .endc

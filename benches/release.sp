@@ -6,6 +6,7 @@ Sevlume clean release: current drift after the reset switch opens, and the held 
 * parameters
 .param rsens=1000
 .param trelease=60u
+.csparam trelease={trelease}
 
 * force
 .include top_pins.sp
@@ -24,17 +25,15 @@ cload cmpout 0 5f
 .control
 save out rstsw xtop.vrefdac xtop.xcore.vf
 tran 10n 170u 0 50n
-meas tran vr_release find v(out) at=59.9u
-meas tran vr_after find v(out) at=160u
-let drift_pct = abs(vr_after / vr_release - 1) * 100
+let vr_wave = v(out)
+.include measure/drift.sp
 let i_ma = vr_release / @rsensor[resistance] * 1000
-print drift_pct i_ma
+print i_ma
 
 * hold error: operating point with the switch held open
 delete all
 op
-let hold_error_mv = abs(v(xtop.xcore.vf) - v(xtop.vrefdac)) * 1000
-let code = floor((v(code7)*128 + v(code6)*64 + v(code5)*32 + v(code4)*16 + v(code3)*8 + v(code2)*4 + v(code1)*2 + v(code0)) / v(vdd18) + 0.5)
-let half_on = floor(v(half) / v(vdd18) + 0.5)
-print hold_error_mv code half_on
+let vf_held = v(xtop.xcore.vf)
+let vrefdac_held = v(xtop.vrefdac)
+.include measure/hold.sp
 .endc

@@ -36,10 +36,8 @@ cload cmpout 0 5f
 .control
 save out
 tran 10n 150u 0 50n
-meas tran vr_final avg v(out) from=140u to=150u
-let outside = abs(v(out) / vr_final - 1) gt 0.01
-let last_outside = vecmax(outside * time)
-let settle_us = (last_outside - 10u) * 1e6
+let vr_wave = v(out)
+.include measure/settle.sp
 let i_ma = vr_final / 2k * 1000
-print settle_us i_ma
+print i_ma
 .endc

@@ -8,6 +8,7 @@ Sevlume supply step after release: the trimmed drop must not follow the 5 V rail
 .param trelease=20u
 .param tstep=60u
 .param vstep={vdd >= 5.45 ? -0.1 : 0.1}
+.csparam tstep={tstep}
 
 * force
 .include top_pins.sp
@@ -29,9 +30,8 @@ cload cmpout 0 5f
 .control
 save out
 tran 10n 160u 0 50n
-meas tran vr_before find v(out) at=59u
-meas tran vr_after find v(out) at=160u
-let vr_shift_mv = abs(vr_after - vr_before) * 1000
+let vr_wave = v(out)
+.include measure/step.sp
 let i_ma = vr_before / @rsensor[resistance] * 1000
-print vr_shift_mv i_ma
+print i_ma
 .endc

@@ -45,21 +45,5 @@ tran 1n 30 0 100m
 let vf_offset = v(xtop.xcore.vf) - v(xtop.vrefdac) - op1.vf_offset_op_mv / 1000
 let tail_offset = v(xtop.xcore.xopamp.ntail) - v(xtop.xcore.nbias) - op1.tail_offset_op_mv / 1000
 let sink_offset = v(xtop.xcore.xopamp.nsink) - v(xtop.xcore.nbias) - op1.sink_offset_op_mv / 1000
-meas tran vf_step find vf_offset at=2u
-meas tran sink_step find sink_offset at=2u
-meas tran tail_step find tail_offset at=2u
-let vf_mark = vf_step / exp(1)
-let tail_mark = tail_step / exp(1)
-let sink_mark = sink_step / exp(1)
-meas tran t_vf when vf_offset=$&vf_mark cross=1 from=2u
-meas tran t_tail when tail_offset=$&tail_mark cross=1 from=2u
-meas tran t_sink when sink_offset=$&sink_mark cross=1 from=2u
-let vf_step_mv = vf_step * 1000
-let tail_step_mv = tail_step * 1000
-let sink_step_mv = sink_step * 1000
-let tau_vf_s = t_vf - 1u
-let tau_tail_s = t_tail - 1u
-let tau_sink_s = t_sink - 1u
-let tau_s = max(tau_vf_s, max(tau_tail_s, tau_sink_s))
-print vf_step_mv tail_step_mv sink_step_mv tau_vf_s tau_tail_s tau_sink_s tau_s
+.include measure/track.sp
 .endc

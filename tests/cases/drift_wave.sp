@@ -1,0 +1,23 @@
+Known drop waves around a release at trelease
+
+* parameters
+.param trelease=60u
+.param tstop=170u
+.param garble=0
+.csparam trelease={trelease}
+.csparam tstop={tstop}
+.csparam garble={garble}
+
+* drop: a piecewise-linear wave that each case replaces
+vwave out 0 pwl(0 1.0 60u 1.0 160u 1.01 170u 1.01)
+
+.control
+set num_threads=1
+tran 10n $&tstop 0 50n
+let vr_wave = v(out)
+if garble = 1
+  let vr_wave = vr_wave + log(0) - log(0)
+end
+.include ../../benches/measure/drift.sp
+.endc
+.end

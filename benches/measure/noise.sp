@@ -10,7 +10,7 @@ let in_pa = onoise_spectrum[0] / zs * 1e12
 let at_10k = abs(frequency[0] / 10e3 - 1) lt 1e-3
 let noise_ok = (in_pa gt 0) * (in_pa lt 1e300) * at_10k
 
-* A NaN bias error compares false both ways, so the test is written to refuse it.
+* A NaN bias error compares false both ways, so only a number of at most 1 lets in_pa through.
 if bias_error_pct le 1
   if noise_ok
     print in_pa

@@ -1,5 +1,5 @@
 * Settling time: the last time vr_wave is more than 1% from its final value, counted from the
-* end of a 10 us ramp; the final value is the average from 140 to 150 us
+* end of a 10 us ramp, with the final value averaged from 140 to 150 us
 * needs vr_wave in the tran plot
 
 let missing = log(0) - log(0)

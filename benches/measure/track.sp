@@ -1,5 +1,5 @@
 * Tracking time constants: each offset wave's return to 1/e of its value at 2 us, counted from
-* the end of the 1 us charge pulse; tau_s is the slowest of the three
+* the end of the 1 us charge pulse, and tau_s, the slowest of the three
 * needs vf_offset, tail_offset and sink_offset in the tran plot, each taken from its operating point
 
 * steps

@@ -37,6 +37,7 @@ vvrefdac vrefdac 0 1.5
 
 .control
 set num_threads=1
+set rndseed=1
 tran 20n $&tstop 0 100n
 let vr_wave = v(out)
 let vf_wave = v(vf)

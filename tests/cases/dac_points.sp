@@ -24,6 +24,7 @@ rnothing nothing 0 1
 
 .control
 set num_threads=1
+set rndseed=1
 op
 setplot const
 let unit = 75u/255

@@ -22,6 +22,7 @@ bsource vs out i = 1m
 
 .control
 set num_threads=1
+set rndseed=1
 tran 0.5u 1050u 50u $&tmax
 let i_ma = i(vout) * 1000
 let vsd = v(vs) - v(out)

@@ -33,6 +33,7 @@ vhalf half 0 {half*logic}
 
 .control
 set num_threads=1
+set rndseed=1
 op
 let vf_held = v(vf)
 let vrefdac_held = v(vrefdac)

@@ -39,6 +39,7 @@ bsum vs 0 v = v(second) + v(top)
 
 .control
 set num_threads=1
+set rndseed=1
 ac dec 40 1e3 1e9
 let follower_in = v(vf)
 * garble 1 reads a node that is not there, as a renamed net would

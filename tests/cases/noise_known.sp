@@ -20,6 +20,7 @@ cblock block 0 1
 
 .control
 set num_threads=1
+set rndseed=1
 op
 let rs_ohm = @rsensor[resistance]
 .include ../../benches/measure/bias.sp

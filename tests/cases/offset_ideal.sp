@@ -24,6 +24,7 @@ bcompare cmpbuf 0 v = 1.8*u(v(lag) - v(inn) - {vos})
 
 .control
 set num_threads=1
+set rndseed=1
 .include ../../benches/measure/offset.sp
 .endc
 .end

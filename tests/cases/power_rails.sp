@@ -26,6 +26,7 @@ rsensor out 0 {rsens}
 
 .control
 set num_threads=1
+set rndseed=1
 tran 10n 60u 0 50n
 let rs_ohm = rsens
 if garble = 1

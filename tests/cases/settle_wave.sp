@@ -9,6 +9,7 @@ vwave out 0 pwl(0 0 10u 0 20u 1.05 30u 1.0 150u 1.0)
 
 .control
 set num_threads=1
+set rndseed=1
 tran 10n 150u 0 50n
 let vr_wave = v(out)
 if garble = 1

@@ -13,6 +13,7 @@ vwave out 0 pwl(0 1.0 60u 1.0 61u 1.005 160u 1.005)
 
 .control
 set num_threads=1
+set rndseed=1
 tran 10n $&tstop 0 50n
 let vr_wave = v(out)
 if garble = 1

@@ -24,6 +24,7 @@ rsink sink 0 {tau_sink/1n}
 
 .control
 set num_threads=1
+set rndseed=1
 tran 1n 30 0 100m
 let vf_offset = v(vf)
 let tail_offset = v(tail)

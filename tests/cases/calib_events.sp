@@ -27,9 +27,9 @@ vc1 code1 0 0
 vc0 code0 0 0
 vhalf half 0 1.8
 
-* drop: start-up peak 1.6 V at 20 us, 1.05 V while untrimmed, 2 V after the first trial,
-* 1.012 V 100 us after the last release and 1.2 V after that
-vout out 0 pwl(0 0 20u 1.6 40u 1.05 95u 1.05 110u 2.0 130u 1.0 350u 1.0 380u 1.012 420u 1.012 450u 1.2)
+* drop: start-up peak 1.6 V at 20 us, 1.05 V until the first strobe and 1.3 V after it, 2 V after
+* the first trial, 1.012 V 100 us after the last release and 1.2 V after that
+vout out 0 pwl(0 0 20u 1.6 40u 1.05 89.5u 1.05 90.5u 1.3 95u 1.3 110u 2.0 130u 1.0 350u 1.0 380u 1.012 420u 1.012 450u 1.2)
 
 * filter: VF 3 mV above VREFDAC at release
 vvf vf 0 pwl(0 1.5 290u 1.5 300u 1.503 500u 1.503)

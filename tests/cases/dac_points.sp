@@ -37,7 +37,7 @@ let idac[0] = idac[0] * zero_scale
 let idac[15] = idac[15] * full_scale
 let idac[17] = (idac[15] + unit*(1 + gain)/2) * (1 + compliance)
 let vidac = 5 - idac * 25k
-compose vds values 0.9 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.2 1.0 1.0
+compose vds values 1.0 1.0 1.0 1.0 1.0 0.9 1.0 1.0 1.0 1.0 1.2 1.0 1.0
 let ibop = 10u
 let ibpa = 9.5u
 let run = runs

@@ -6,6 +6,7 @@ Held VF, VREFDAC and logic pins at known levels
 .param logic=1.62
 .param code=181
 .param half=1
+.param half_level=1
 .param bit7={floor(code/128) - 2*floor(code/256)}
 .param bit6={floor(code/64) - 2*floor(code/128)}
 .param bit5={floor(code/32) - 2*floor(code/64)}
@@ -29,7 +30,7 @@ vc3 code3 0 {bit3*logic}
 vc2 code2 0 {bit2*logic}
 vc1 code1 0 {bit1*logic}
 vc0 code0 0 {bit0*logic}
-vhalf half 0 {half*logic}
+vhalf half 0 {half*half_level*logic}
 
 .control
 set num_threads=1

@@ -4,8 +4,8 @@ import unittest
 
 from tests.cases.ngspice_deck import DeckTest, run
 
-BASE_DROP = [(0, 0), ("20u", 1.6), ("40u", 1.05), ("95u", 1.05), ("110u", 2.0), ("130u", 1.0),
-             ("350u", 1.0), ("380u", 1.012), ("420u", 1.012), ("450u", 1.2)]
+BASE_DROP = [(0, 0), ("20u", 1.6), ("40u", 1.05), ("89.5u", 1.05), ("90.5u", 1.3), ("95u", 1.3), ("110u", 2.0),
+             ("130u", 1.0), ("350u", 1.0), ("380u", 1.012), ("420u", 1.012), ("450u", 1.2)]
 
 
 def drop(points):
@@ -89,6 +89,11 @@ class HeldState(DeckTest):
                 result = run("hold_pins.sp", {"code": code, "half": half})
                 self.assertFigure(result, "code", code, 0)
                 self.assertFigure(result, "half_on", half, 0)
+
+    def test_half_read_to_the_nearest_level(self):
+        for level, half_on in ((0.9, 1), (0.1, 0)):
+            with self.subTest(level=level):
+                self.assertFigure(run("hold_pins.sp", {"half_level": level}), "half_on", half_on, 0)
 
     def test_code_at_the_typical_logic_level(self):
         self.assertFigure(run("hold_pins.sp", {"logic": 1.8, "code": 238}), "code", 238, 0)

@@ -27,6 +27,7 @@ class DacFigures(DeckTest):
                 self.assertFigure(result, "err_code128_pct", gain_pct, 1e-4)
                 self.assertFigure(result, "err_max_pct", abs(gain_pct), 1e-4)
                 self.assertFigure(result, "dnl_max_lsb", 0.0, 1e-5)
+                self.assertFigure(result, "half_lsb", 0.5, 1e-5)
 
     def test_worst_transition_both_orders(self):
         for first, last in ((0.3, 0.2), (0.2, -0.3)):

@@ -34,6 +34,11 @@ class TrackingTimeConstant(DeckTest):
     def test_offset_not_a_number(self):
         self.assertRefused(run("track_rc.sp", {"garble": 2}), "tau_s")
 
+    def test_step_too_small(self):
+        # 10 nV, as a charge step onto a node that is not in the circuit gives
+        result = run("track_rc.sp", lines={"isink": "isink 0 sink pwl(0 0 10n 10p 1u 10p 1.01u 0)"})
+        self.assertRefused(result, "tau_s")
+
     def test_no_step(self):
         result = run("track_rc.sp", lines={"isink": "isink 0 sink 0"})
         self.assertRefused(result, "tau_s")

@@ -75,8 +75,10 @@ class ReleaseDrift(DeckTest):
         self.assertRefused(run("drift_wave.sp", {"tstop": "150u"}), "drift_pct")
 
     def test_no_drop_before_release(self):
-        self.assertRefused(run("drift_wave.sp", lines=wave([(0, 0), ("60u", 0), ("60.1u", 1.0), ("170u", 1.0)])),
-                           "drift_pct")
+        for before in (0, -1.0):
+            with self.subTest(before=before):
+                points = [(0, before), ("60u", before), ("60.1u", 1.0), ("170u", 1.0)]
+                self.assertRefused(run("drift_wave.sp", lines=wave(points)), "drift_pct")
 
     def test_wave_not_a_number(self):
         self.assertRefused(run("drift_wave.sp", {"garble": 1}), "drift_pct")

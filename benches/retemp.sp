@@ -29,8 +29,8 @@ vholdvf holdvf 0 0
 vholdtail holdtail 0 0
 vholdsink holdsink 0 0
 svf holdvf xtop.xcore.vf ctl 0 hold
-stail holdtail xtop.xcore.xopamp.ntail ctl 0 hold
-ssink holdsink xtop.xcore.xopamp.nsink ctl 0 hold
+stail holdtail xtop.xcore.ntail ctl 0 hold
+ssink holdsink xtop.xcore.nsink ctl 0 hold
 
 * sensor: bench resistor with 20 pF
 rsensor out 0 {rsens}
@@ -42,7 +42,7 @@ cload cmpout 0 5f
 
 * control
 .control
-save out xtop.xcore.vf xtop.vrefdac xtop.xcore.xopamp.ntail xtop.xcore.xopamp.nsink
+save out xtop.xcore.vf xtop.vrefdac xtop.xcore.ntail xtop.xcore.nsink
 
 * operating point at the run temperature with nothing held
 option temp=$&run_temp
@@ -53,8 +53,8 @@ let vr_run = v(out)
 option temp=$&trim_temp
 op
 let vf_trim = v(xtop.xcore.vf)
-let tail_trim = v(xtop.xcore.xopamp.ntail)
-let sink_trim = v(xtop.xcore.xopamp.nsink)
+let tail_trim = v(xtop.xcore.ntail)
+let sink_trim = v(xtop.xcore.nsink)
 alter vholdvf dc = $&vf_trim
 alter vholdtail dc = $&tail_trim
 alter vholdsink dc = $&sink_trim

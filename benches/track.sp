@@ -21,8 +21,8 @@ vclk cmpclk_source 0 0
 * charge steps, in the first microsecond
 * 2 pC on VF (CF 200 pF), 0.2 pC on the tail gate (about 40 pF of gate) and 0.1 pC on the sink gate (7 pF)
 ivf 0 xtop.xcore.vf pwl(0 0 10n {2u*step_sign} 1u {2u*step_sign} 1.01u 0)
-itail 0 xtop.xcore.xopamp.ntail pwl(0 0 10n {0.2u*step_sign} 1u {0.2u*step_sign} 1.01u 0)
-isink 0 xtop.xcore.xopamp.nsink pwl(0 0 10n {0.1u*step_sign} 1u {0.1u*step_sign} 1.01u 0)
+itail 0 xtop.xcore.ntail pwl(0 0 10n {0.2u*step_sign} 1u {0.2u*step_sign} 1.01u 0)
+isink 0 xtop.xcore.nsink pwl(0 0 10n {0.1u*step_sign} 1u {0.1u*step_sign} 1.01u 0)
 
 * sensor: bench resistor with 20 pF
 rsensor out 0 {rsens}
@@ -34,16 +34,16 @@ cload cmpout 0 5f
 
 * control
 .control
-save xtop.xcore.vf xtop.vrefdac xtop.xcore.xopamp.ntail xtop.xcore.xopamp.nsink xtop.xcore.nbias out
+save xtop.xcore.vf xtop.vrefdac xtop.xcore.ntail xtop.xcore.nsink xtop.xcore.nbias out
 op
 let i_ma = v(out) / @rsensor[resistance] * 1000
 let vf_offset_op_mv = (v(xtop.xcore.vf) - v(xtop.vrefdac)) * 1000
-let tail_offset_op_mv = (v(xtop.xcore.xopamp.ntail) - v(xtop.xcore.nbias)) * 1000
-let sink_offset_op_mv = (v(xtop.xcore.xopamp.nsink) - v(xtop.xcore.nbias)) * 1000
+let tail_offset_op_mv = (v(xtop.xcore.ntail) - v(xtop.xcore.nbias)) * 1000
+let sink_offset_op_mv = (v(xtop.xcore.nsink) - v(xtop.xcore.nbias)) * 1000
 print i_ma vf_offset_op_mv tail_offset_op_mv sink_offset_op_mv
 tran 1n 30 0 100m
 let vf_offset = v(xtop.xcore.vf) - v(xtop.vrefdac) - op1.vf_offset_op_mv / 1000
-let tail_offset = v(xtop.xcore.xopamp.ntail) - v(xtop.xcore.nbias) - op1.tail_offset_op_mv / 1000
-let sink_offset = v(xtop.xcore.xopamp.nsink) - v(xtop.xcore.nbias) - op1.sink_offset_op_mv / 1000
+let tail_offset = v(xtop.xcore.ntail) - v(xtop.xcore.nbias) - op1.tail_offset_op_mv / 1000
+let sink_offset = v(xtop.xcore.nsink) - v(xtop.xcore.nbias) - op1.sink_offset_op_mv / 1000
 .include measure/track.sp
 .endc

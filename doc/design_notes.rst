@@ -142,7 +142,7 @@ Tail filter capacitor lost in the netlist
    When the tail filter got its defined resistance, the edit of the core netlist dropped the line of the
    20 pF tail-filter MIM (XCT). LVS of the drawn core found two MIM groups where the old schematic had
    three. The filter works onto the tail device's own gate (about 40 pF with its Miller share), with a
-   time constant of 4 to 5 ms (track bench), so we left the MIM out and corrected the comments.
+   time constant of 4 to 5 ms (track bench on the schematic), so we left the MIM out and corrected the comments.
 
 Latch-up rules on wide fingers
    Magic's LU.2, LU.2.1 and LU.3 flagged about 260 places in the first drawn core: with the schematic's 40
@@ -183,6 +183,17 @@ Calibration runs slow on the extracted core
    which keeps every wiring capacitor of the extraction. The calibration of a 1 kOhm part at tt took
    11 s and gave the same code and a drop error of 1.443 mV, as before; noise (3.33 pA/rtHz) and phase
    margin (89.6 deg) at tt were the same too (``signoff sim`` on 2026-12-23).
+
+Tail and sink gates out of the track bench's reach on the extracted core
+   The track bench stepped and read the op-amp's filtered gates as xtop.xcore.xopamp.ntail and
+   .nsink, as in the schematic. The flat extracted core names them xopamp_ntail and xopamp_nsink, so
+   on the extracted core the two current steps landed on floating bench nodes, and tau_s was VF's
+   alone; the tail and sink time constants of about 5 us printed there were numerical noise. The
+   measurement include now refuses a step under 0.1 mV. The op-amp is now written out inside
+   sevlume_core instead of as a subcircuit, so NTAIL and NSINK carry the same names in both views. On
+   the extracted core the tail gate returns with 4.1 to 5.2 ms and the sink gate with 2.5 to 3.6 ms,
+   and VF with 0.34 to 0.83 s (``signoff sim signoff/sevlume.toml track --corner tt``, then
+   ``--corner ss_cold,ff_hot``, 2026-12-23).
 
 Crossings
 ---------

@@ -1,7 +1,11 @@
 * Sevlume current-source core
 
-* two-stage Miller op-amp, NMOS input, bias mirrored from IBOP
-.subckt sevlume_opamp VDD VSS INP INN OUT IBOP SWB NBIAS
+.subckt sevlume_core VDD VSS VREFDAC OUT SWB IBOP
+
+* op-amp: two stages, NMOS input, (+) on VF, (-) on VS, output VG
+* The op-amp is written out in the core rather than as a subcircuit, so its inner nets (NTAIL,
+* NSINK) have the same names in the schematic and in the flat extracted core, where the benches
+* reach them.
 
 * bias reference, 10 uA sunk by the DAC
 XMPB IBOP IBOP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -45,8 +49,8 @@ XMNT TAIL NTAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2400 l=8 nf=60 ad=696 as=
 * Each device sits in its own p-well over deep n-well, and the p-well is tied to TAIL.
 * With the body on the substrate the gate-to-body capacitance would load VF to ground
 * against CF (which returns to VDD), so the current after release would move with VDD.
-XM1 DIODE INN TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=5000 l=3 nf=50 ad=1450 as=1450 pd=10029 ps=10029
-XM2 X INP TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=5000 l=3 nf=50 ad=1450 as=1450 pd=10029 ps=10029
+XM1 DIODE VS TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=5000 l=3 nf=50 ad=1450 as=1450 pd=10029 ps=10029
+XM2 X VF TAIL TAIL sky130_fd_pr__nfet_g5v0d10v5 w=5000 l=3 nf=50 ad=1450 as=1450 pd=10029 ps=10029
 
 * mirror load
 * L 4 um at the W/L of the former 2 um load: the same VSG, so the pair keeps its drain
@@ -55,14 +59,14 @@ XM3 DIODE DIODE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=4 nf=32 ad=464 as=
 XM4 X DIODE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=4 nf=32 ad=464 as=464 pd=3218.56 ps=3218.56
 
 * second stage, 200 uA, the size of M3 (X sits 45 mV above DIODE, 0.1 mV of offset)
-XM6 OUT X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=4 nf=32 ad=464 as=464 pd=3218.56 ps=3218.56
+XM6 VG X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1600 l=4 nf=32 ad=464 as=464 pd=3218.56 ps=3218.56
 
 * output sink, 20 units, low overdrive so that OUT reaches 0.25 V
 * Its gate NSINK is fed from NBIAS through a filter like the tail's and driven from X through
 * CK, so the sink pushes when M6 lets go. With a fixed 200 uA sink, a fast step of VF cut M6 off
 * and CC dragged OUT the wrong way: VR reached 2.26 V at 3 kOhm on the first trial and 2.2 V
 * while the rails ramped.
-XM7 OUT NSINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=8 nf=20 ad=232 as=232 pd=1611.6 ps=1611.6
+XM7 VG NSINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=8 nf=20 ad=232 as=232 pd=1611.6 ps=1611.6
 XCK X NSINK sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * sink gate filter and its bypass, as for the tail
@@ -80,15 +84,7 @@ XBYK NSINK SWB NBIAS NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=
 * second stage's transconductance is higher, so RZ is shorter than before; at 700 ohm the zero
 * fell low enough at ss_cold to lift the loop gain into a plateau near 0 dB.
 XCC X ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=124
-XRZ ZERO OUT VSS sky130_fd_pr__res_high_po w=5.73 l=6
-
-.ends sevlume_opamp
-
-
-.subckt sevlume_core VDD VSS VREFDAC OUT SWB IBOP
-
-* op-amp, (+) on the filtered reference, (-) on the source of MCS
-XOPAMP VDD VSS VF VS VG IBOP SWB NBIAS sevlume_opamp
+XRZ ZERO VG VSS sky130_fd_pr__res_high_po w=5.73 l=6
 
 * current source MCS, n-well on VS
 * gate stays near 0.4 V at 1.05 mA, VSD 0.4 V, ss_cold

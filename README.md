@@ -130,28 +130,37 @@ extracted core.
 From the project's root:
 
 ```
-make            # calibrates a 2 kOhm sensor at typical and prints the code, the drop and the current
-make test       # builds the logic and the core layout, runs signoff on every configuration in signoff/, prints signoff/pending
-make layout     # draws the core into build/layout/sevlume_core.gds (make layout-png renders doc/sevlume_core_layout.png)
-make extract    # extracts the drawn core and merges its parallel fingers into the netlist the benches simulate
-make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
-make retemp     # trims at one temperature and runs at another, a record outside CI
-make plots      # the calibration plot in doc/
+make               # calibrates a 2 kOhm sensor at typical and prints the code, the drop and the current
+make test          # runs the measurement tests, builds the logic and the core layout, runs signoff on every configuration in signoff/, prints signoff/pending
+make measure-tests # the short tests of the benches' own measurements (tests/README.rst)
+make layout        # draws the core into build/layout/sevlume_core.gds (make layout-png renders doc/sevlume_core_layout.png)
+make extract       # extracts the drawn core and merges its parallel fingers into the netlist the benches simulate
+make logic         # the calibration logic's self-checking bench and reset test, around the model
+make flow          # the stock OpenROAD flow of sevlume_cal (make flow-png renders doc/sevlume_cal_routed.png)
+make model-sweep   # the model over the sensor range and mismatch draws, a record outside CI
+make crossings     # each block's shortest bench at the crossings of the ranges, outside CI
+make retemp        # trims at one temperature and runs at another, a record outside CI
+make plots         # the datasheet curves in doc/
 ```
 
-`make crossings` runs `signoff/crossings/sevlume_crossings.toml`, which CI leaves out because `make test`
-reads only the configurations directly in `signoff/`. `SIGNOFF_FLAGS="-j 2"` limits the cores it uses.
-Its last results are in `doc/design_notes.rst`.
+`make crossings` runs `signoff/crossings/sevlume_crossings.toml` and `make plots` runs
+`signoff/records/sevlume_records.toml`, which CI leaves out because `make test` reads only the
+configurations directly in `signoff/`. `SIGNOFF_FLAGS="-j 2"` limits the cores they use. The last
+results of the crossings are in `doc/design_notes.rst`.
 
 The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice (with d_cosim and
-Icarus support), Icarus Verilog, Verilator, Magic, netgen, KLayout and the SKY130 kit under `PDK_ROOT`.
-The kit's KLayout device generators need gdsfactory 8.5.0, which `make layout` installs from PyPI into
-`build/venv`. Only a run whose last
-line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+Icarus support), Icarus Verilog, Verilator, Magic, netgen, KLayout, OpenROAD-flow-scripts under
+`FLOW_HOME` and the SKY130 kit under `PDK_ROOT`. The kit's KLayout device generators need gdsfactory
+8.5.0, which `make layout` installs from PyPI into `build/venv`. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which `make test` prints, with the reason for each row.
 
 ## Documents
 
+- `doc/datasheet.rst`: the IP as the platform sees it, with every figure, its source and trim state.
 - `doc/design_review.rst`: the findings of the plan's review, their fixes and the tests that hold them.
 - `doc/design_notes.rst`: design failures met while building, with cause and fix, and the crossings.
 - `layout/README.rst`: the drawn core, its floorplan, matching and wells.
+- `model/README.rst`: the real-number model, its equations and parameters.
+- `flow/README.rst`: the OpenROAD flow of the calibration logic.
+- `tests/README.rst`: the tests of the benches' own measurements.

@@ -102,7 +102,11 @@ def sensor_parameters(figures, rsens):
 def write_parameters(parameters, path):
     """The model's parameter list as an include file, one parameter a line"""
     lines = [f"// model parameters from block runs at {os.environ.get('SIGNOFF_CORNER', 'no corner')}, written by model/model_bench.py"]
-    names = [name for name, _, _ in PARAMETERS if name in parameters]
+    known = [name for name, _, _ in PARAMETERS]
+    unknown = sorted(set(parameters) - set(known))
+    if unknown:
+        raise spice.SimulationError(f"the model has no parameter {', '.join(unknown)}")
+    names = [name for name in known if name in parameters]
     for index, name in enumerate(names):
         unit, about = next((unit, about) for key, unit, about in PARAMETERS if key == name)
         comma = "," if index < len(names) - 1 else ""

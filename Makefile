@@ -76,3 +76,12 @@ plots: rtl extract
 
 clean:
 	rm -rf build
+
+# calibrated drop in the model over the sensor range and mismatch draws; long, so CI does not run it
+MODEL_SAMPLES ?= 30
+MODEL_CORNERS ?= tt,ss_cold,ff_hot
+MODEL_STEP ?= 5
+.PHONY: model-sweep
+model-sweep: rtl extract | $(LAYOUT_PYTHON)
+	SIGNOFF="$(SIGNOFF)" $(LAYOUT_PYTHON) model/sweep.py --samples $(MODEL_SAMPLES) --corners $(MODEL_CORNERS) \
+		--step $(MODEL_STEP) --png doc/model_sweep.png

@@ -16,6 +16,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -168,7 +169,7 @@ def plot(results, path, title):
     axes.set_ylabel("calibrations")
     axes.set_yscale("log")
     axes.legend(fontsize=8)
-    axes.set_title(title, fontsize=7, loc="left")
+    axes.set_title("\n".join(textwrap.wrap(title, 110)), fontsize=7, loc="left")
     figure.tight_layout()
     figure.savefig(path, dpi=100)
 
@@ -216,7 +217,7 @@ def main():
     if arguments.png and any(results.values()):
         plot({corner: errors for corner, errors in results.items() if errors}, ROOT / arguments.png,
              f"Calibrated drop in the real-number model, {arguments.samples} mismatch draws x "
-             f"{len(sensors)} sensors a corner.\nMade by model/sweep.py ({command}) on {stamp}")
+             f"{len(sensors)} sensors a corner, made by model/sweep.py ({command}) on {stamp}")
     sys.exit(1 if failed else 0)
 
 

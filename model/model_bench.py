@@ -75,6 +75,7 @@ def agreement_jobs():
 def run_jobs(jobs):
     """Every job's figures by name; any failed run raises once all have stopped"""
     header, netlist, folder = spice.corner()
+    spice.kit_cells(folder)
 
     def run(job):
         path = spice.prepare(job.deck, job.name, folder, header, netlist, job.params, job.appended)

@@ -49,7 +49,9 @@ def kit_cells(folder):
         if not match:
             raise SimulationError(f"{library} has no {cell}")
         blocks.append(match.group(0))
-    path.write_text("* kit buffers, from " + str(library) + "\n" + "\n".join(blocks) + "\n")
+    partial = path.with_suffix(".partial")
+    partial.write_text("* kit buffers, from " + str(library) + "\n" + "\n".join(blocks) + "\n")
+    partial.replace(path)
     return path
 
 

@@ -1,6 +1,7 @@
 """Calibrated drop over the sensor range and mismatch draws, in the model: make model-sweep
 
     python model/sweep.py [--samples N] [--corners tt,ss_cold,ff_hot] [--step OHM] [--png doc/model_sweep.png]
+    python model/sweep.py --replot [--png doc/model_sweep.png]
 
 At each corner the model bench runs once for the nominal parameters, and the model_law and offset benches
 run N mismatch samples each. Draw k takes the leg steps of DAC sample k and the decision offset of offset
@@ -169,9 +170,26 @@ def plot(results, path, title):
     axes.set_ylabel("calibrations")
     axes.set_yscale("log")
     axes.legend(fontsize=8)
-    axes.set_title("\n".join(textwrap.wrap(title, 110)), fontsize=7, loc="left")
+    axes.set_title("\n".join(textwrap.wrap(title, 88)), fontsize=7, loc="left")
     figure.tight_layout()
     figure.savefig(path, dpi=100)
+
+
+def replot(png):
+    """The histogram again from the last sweep's drops.csv and summary.txt"""
+    summary = (OUT / "summary.txt").read_text().splitlines()
+    match = re.match(r"Model sweep of (.*): (make .*)$", summary[0]) if summary else None
+    if not match:
+        sys.exit(f"{OUT / 'summary.txt'}: no sweep header")
+    results = {}
+    for corner in re.search(r"MODEL_CORNERS=(\S+)", match.group(2)).group(1).split(","):
+        with open(OUT / corner / "drops.csv", newline="") as handle:
+            results[corner] = {(row["draw"], row["rsens_ohm"]): float(row["drop_error_mv"])
+                               for row in csv.DictReader(handle)}
+    draws = len({key[0] for errors in results.values() for key in errors})
+    sensors = len({key[1] for errors in results.values() for key in errors})
+    plot(results, ROOT / png, f"Calibrated drop in the real-number model, {draws} mismatch draws x {sensors} "
+         f"sensors a corner, made by model/sweep.py from {match.group(2)}, finished {match.group(1)}")
 
 
 def main():
@@ -181,7 +199,11 @@ def main():
     parser.add_argument("--step", type=int, default=5)
     parser.add_argument("--seed", type=int, default=0)
     parser.add_argument("--png", default="")
+    parser.add_argument("--replot", action="store_true", help="only redraw the PNG from the last sweep")
     arguments = parser.parse_args()
+    if arguments.replot:
+        replot(arguments.png or "doc/model_sweep.png")
+        return
     if arguments.samples < 1 or arguments.step < 1:
         sys.exit("need at least one sample and a step of at least 1 Ohm")
 
@@ -217,7 +239,7 @@ def main():
     if arguments.png and any(results.values()):
         plot({corner: errors for corner, errors in results.items() if errors}, ROOT / arguments.png,
              f"Calibrated drop in the real-number model, {arguments.samples} mismatch draws x "
-             f"{len(sensors)} sensors a corner, made by model/sweep.py ({command}) on {stamp}")
+             f"{len(sensors)} sensors a corner, made by model/sweep.py from {command}, finished {stamp}")
     sys.exit(1 if failed else 0)
 
 

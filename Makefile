@@ -113,3 +113,12 @@ $(ROUTED_GDS): $(RTL) flow/config.mk flow/sevlume_cal.sdc flow/run.sh flow/repor
 flow-png: $(ROUTED_GDS)
 	$(KLAYOUT_PYTHON) flow/render.py $(ROUTED_GDS) doc/sevlume_cal_routed.png \
 		"sevlume_cal, stock OpenROAD flow, sky130hd, rendered by flow/render.py (make flow-png)"
+
+# calibrated drop in the model over the sensor range and mismatch draws; long, so CI does not run it
+MODEL_SAMPLES ?= 30
+MODEL_CORNERS ?= tt,ss_cold,ff_hot
+MODEL_STEP ?= 5
+.PHONY: model-sweep
+model-sweep: rtl extract | $(LAYOUT_PYTHON)
+	SIGNOFF="$(SIGNOFF)" $(LAYOUT_PYTHON) model/sweep.py --samples $(MODEL_SAMPLES) --corners $(MODEL_CORNERS) \
+		--step $(MODEL_STEP) --png doc/model_sweep.png

@@ -89,7 +89,9 @@ and over the sensors named, unless the row names one corner. The source says whi
 the row's block: in every bench the core is its extracted layout (Magic's capacitance extraction with
 parallel fingers merged), and the DAC, preamp, comparator and level shifter are schematics with
 junction areas and estimated wire loads. Run A is one ``.ci/run`` in a clean clone of commit "Extraction
-as its own make target, so a layout fault that LVS refuses still builds" on 2026-12-23.
+as its own make target, so a layout fault that LVS refuses still builds" on 2026-12-23. Run B is
+``make logic``, ``make flow``, ``signoff sim signoff/sevlume.toml model --corner tt,ss_cold,ff_hot``
+and ``model_law`` at the same corners, on 2026-12-23, after the model and the logic bench had landed.
 
 .. list-table::
    :header-rows: 1
@@ -213,9 +215,76 @@ as its own make target, so a layout fault that LVS refuses still builds" on 2026
      - schematic (DAC)
      - every code
      - A
+   * - Model against transistors, calibrated sensor current, 1 and 3 kOhm (model_agreement)
+     - at most 2 %
+     - 0.0038 %
+     - ff_hot
+     - model, with parameters from the block benches, against the whole circuit on transistors
+     - calibrated
+     - B
+   * - Worst DNL of the DAC law the model takes (our row)
+     - at most 0.5 LSB
+     - 0.0099 LSB
+     - ff_hot
+     - schematic (DAC)
+     - every code
+     - B
+   * - Logic bench failures, 666 searches (logic_bench)
+     - 0
+     - 0
+     - no corner
+     - RTL and model in Icarus
+     - every code, both halves, start and reset cases
+     - B
+   * - Unknown outputs after reset (logic_reset)
+     - 0
+     - 0
+     - no corner
+     - RTL and model in Icarus
+     - from reset on
+     - B
+   * - Routed logic, DRC and routing violations
+     - 0
+     - 0
+     - slow and fast Liberty
+     - stock OpenROAD flow, sky130hd
+     -
+     - B
+   * - Routed logic, worst setup slack, 5 % derate
+     - at least 0 ns
+     - 7995 ns
+     - slow and fast Liberty
+     - stock OpenROAD flow
+     - 100 kHz clock
+     - B
+   * - Routed logic, worst hold slack, 5 % derate
+     - at least 0 ns
+     - 0.185 ns
+     - slow and fast Liberty
+     - stock OpenROAD flow
+     - 100 kHz clock
+     - B
 
 The drawn core passed the kit's KLayout DRC deck and Magic's full rules with no error and matched in
 LVS (run A). It measures 452 by 943 um.
+
+Calibration over the sensor range
+---------------------------------
+
+The model calibrates far more parts than the transistors can in CI. ``make model-sweep`` ran it on
+2026-12-23 for every sensor from 1 to 3 kOhm in 5 Ohm steps, over 30 draws of the DAC leg steps and
+the decision offset taken from sampled block runs at each corner, 12,030 calibrations a corner. No
+run failed and no drop error passed 20 mV.
+
+=========  ============================  ====================  ======================
+Corner     Worst abs(VR - 1 V)           Where                 Worst DNL of the draws
+=========  ============================  ====================  ======================
+tt         7.10 mV                       draw 10, 2725 Ohm     0.40 LSB
+ss_cold    7.22 mV                       draw 10, 2910 Ohm     0.47 LSB
+ff_hot     7.70 mV                       draw 10, 2985 Ohm     0.33 LSB
+=========  ============================  ====================  ======================
+
+.. image:: model_sweep.png
 
 Curves
 ------
@@ -228,9 +297,12 @@ Curves
 
 .. image:: sevlume_core_layout.png
 
-``make plots`` makes these from ``signoff sim`` runs of the extracted core, and each title names its
-run. Below 10 kHz the noise rises with the input pair's flicker noise: at ff_hot it reaches 4.5
-pA/rtHz near 6.3 kHz, and at tt near 2 kHz.
+.. image:: sevlume_cal_routed.png
+
+``make plots`` makes the first three from ``signoff sim`` runs of the extracted core, ``make layout-png``
+and ``make flow-png`` render the drawn core and the routed logic, and each title names its run. Below
+10 kHz the noise rises with the input pair's flicker noise: at ff_hot it reaches 4.5 pA/rtHz near
+6.3 kHz, and at tt near 2 kHz.
 
 Integration notes
 -----------------

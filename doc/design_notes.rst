@@ -195,6 +195,35 @@ Tail and sink gates out of the track bench's reach on the extracted core
    and VF with 0.34 to 0.83 s (``signoff sim signoff/sevlume.toml track --corner tt``, then
    ``--corner ss_cold,ff_hot``, 2026-12-23).
 
+Measurements that could pass on a bad input
+   Moving the benches' measurements into ``benches/measure/`` and testing them with known signals
+   showed ways the old code could pass without a figure: ngspice's vecmax and comparisons skip NaN, an
+   ``if`` on a missing vector is false with only a warning, a failed let or meas keeps its old value,
+   and the headroom bench printed delta_pct even where the sweep never reached VSD = 0.4 V. None of
+   these was hit at any corner. Every measure now starts as NaN, each figure is checked to be finite,
+   and a bench prints an error and no figure on a bad input. ``$&`` prints 7 digits, and ``160u``
+   parses one rounding step below ``1.6e-4``, so a ``meas at=`` on a run's last point failed; the
+   includes pass such times as microsecond text. Meas results keep 7 significant digits, which is
+   why one mismatch sample of calibrated_drop_mismatch reads 0.0 mV (VR was 1.0000004 V).
+
+Release step sign
+   The plan says the opening switch raises VF, so the current falls. The release bench shows the
+   opposite at all three corners: VF falls by 0.06 to 0.13 mV and the current rises about 0.01 %
+   (model bench, 2026-12-23). It is well inside the 2 mV budget, and the model takes the signed step.
+
+A DAC slip the locked rows do not see
+   With one unit taken out of the bit 6 leg (63 units instead of 64), both the model and the transistors
+   moved to code 239.5 at 1 kOhm, with drop errors of 1.44 and 1.34 mV, and agree_pct stayed at
+   0.0019 %: the calibration trims the slip out at the sensors the rows use. Our row model_dac_dnl
+   (worst DNL of the DAC law the model takes, at most 0.5 LSB) reads 1.01 to 1.02 LSB on it and
+   catches it. With mismatch the DNL reaches 0.47 LSB at ss_cold (``make model-sweep``), so a sampled
+   version of that row would sit near its limit.
+
+Logic bench races and an Icarus string bug
+   A strobe or RSTSW check on the same clock edge as a code change could miss it, so both checks look
+   1 ns after the edge. Icarus 13 returns an empty string from a conditional expression of strings in a
+   function; the bench uses if and else there.
+
 Crossings
 ---------
 

@@ -49,15 +49,16 @@ extracted. Each finding is held by a bench or a row in
      - medium
      - A half-unit DAC leg turns on after the last bit, so the result rounds (4.4 mV at 3 kOhm), and the
        release step is held to 2 mV. Budget 17.9 mV.
-     - Row calibrated_drop at 1, 2 and 3 kOhm (calib bench). Met at the nine points, 0.91 to 2.94 mV (``make test`` on 2026-12-22). The model bench with sampled decision offset is not built yet.
+     - Row calibrated_drop at 1, 2 and 3 kOhm (calib bench). Met at the nine points, 0.91 to 2.94 mV (``make test`` on 2026-12-22). ``make model-sweep`` (2026-12-23) ran the model over 1 to 3 kOhm in 5 Ohm steps with 30 draws of the DAC steps and decision offset from sampled block runs at each corner: worst 7.70 mV at ff_hot, no draw over 20 mV.
    * - R5
      - The switch opens on the edge that writes bit 0. When bit 0 is cleared VREFDAC steps 7.35 mV but
        VF keeps the rejected code, one LSB high.
      - medium
      - The half-unit leg turns on at the edge that writes bit 0, and RSTSW falls with done one period
        later, so VREFDAC has settled for 10 us when the switch opens.
-     - The calib bench prints VF - VREFDAC at release (vf_minus_vrefdac_mv). The logic bench that
-       checks the order of edges is not built yet. VF - VREFDAC at release was -0.08 to +0.03 mV over the nine calibrations (``make test`` on 2026-12-22).
+     - The calib bench prints VF - VREFDAC at release (vf_minus_vrefdac_mv). The logic bench
+       (``make logic``, 2026-12-23) checks on 666 searches that RSTSW falls at least one period after
+       the last change of code or half, with 0 failures. VF - VREFDAC at release was -0.08 to +0.03 mV over the nine calibrations (``make test`` on 2026-12-22).
    * - S1
      - The input pair's gate-to-body capacitance (6 to 10 pF in weak inversion) loads VF to a grounded
        body against CF's 20 pF to VDD. A 0.1 V step of VDD after release then moves VF by only 75 mV,
@@ -105,7 +106,9 @@ extracted. Each finding is held by a bench or a row in
      - NTAIL, and the new sink gate NSINK (S4), are fed from NBIAS through four NMOS in weak-inversion
        triode biased from a replica one VGS above NBIAS, about 100 MOhm onto the tail's own gate capacitance (about 40 pF) and onto 7 pF plus M7's gate. They return
        with 2.4 to 5.1 ms, so the loop and power benches see the run temperature's bias.
-     - Row track_tau takes the largest of the three time constants. ``make retemp`` starts NTAIL and NSINK
+     - Row track_tau takes the largest of the three time constants. On the extracted core its tail and
+       sink steps first missed their nets; with the op-amp written out in the core they return there with
+       4.1 to 5.2 ms and 2.5 to 3.6 ms (design notes, 2026-12-23). ``make retemp`` starts NTAIL and NSINK
        at their trim-temperature values too, and the four cases end within 0.001 mV of the untrimmed run.
        The loop and power benches were not rerun with a held tail, since the tail no longer holds.
    * - R8
@@ -173,7 +176,8 @@ extracted. Each finding is held by a bench or a row in
        and 1.00 s at ff_hot, against 0.21 and 0.45 s above.
      - low
      - The step is 2 pC, and the row runs both signs (step_sign). The documented figures are corrected.
-     - Row track_tau at both signs: worst 0.77 s, ff_hot, negative step.
+     - Row track_tau at both signs: worst 0.83 s, ff_hot, negative step, on the extracted core
+       (``signoff sim signoff/sevlume.toml track``, 2026-12-23).
    * - F4
      - With SETTLE_CYCLES not above TRIAL_CYCLES the logic never tries bit 7 (a 1 kOhm sensor would end
        325 mV low), and values over 15 wrap the 4-bit counter. The header said a start pulse reruns the
@@ -181,8 +185,8 @@ extracted. Each finding is held by a bench or a row in
      - low
      - An elaboration check fails on such parameters (Icarus stops with the message). The header is
        corrected.
-     - Built with SETTLE_CYCLES = 4 by hand: Icarus ends elaboration with the error. The logic bench is
-       not built yet.
+     - Built with SETTLE_CYCLES = 4 by hand: Icarus ends elaboration with the error. The logic bench runs
+       the default parameters only.
    * - F5
      - The loop bench's T = H/(1 - H) rises back through 0 dB at 40 to 84 MHz, where VF reaches VS through
        the pair's gate capacitance. It is not a loop crossing, but a last-crossing or gain-margin figure

@@ -88,10 +88,9 @@ Every figure below is the worst over the corners tt (27 C, 5.0 V, 1.8 V), ss_col
 and over the sensors named, unless the row names one corner. The source says which view simulated
 the row's block: in every bench the core is its extracted layout (Magic's capacitance extraction with
 parallel fingers merged), and the DAC, preamp, comparator and level shifter are schematics with
-junction areas and estimated wire loads. Run A is one ``.ci/run`` in a clean clone of commit "Extraction
-as its own make target, so a layout fault that LVS refuses still builds" on 2026-12-23. Run B is
-``make logic``, ``make flow``, ``signoff sim signoff/sevlume.toml model --corner tt,ss_cold,ff_hot``
-and ``model_law`` at the same corners, on 2026-12-23, after the model and the logic bench had landed.
+junction areas and estimated wire loads. Run A is one ``.ci/run`` in a clean clone of commit "Design
+notes and review from the model, logic and measurement work; datasheet with the model, logic and flow
+figures" on 2026-12-23, whose verdicts were SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -196,7 +195,7 @@ and ``model_law`` at the same corners, on 2026-12-23, after the model and the lo
      - A
    * - VF tracking time constant after release
      - at most 10 s
-     - 0.80 s
+     - 0.83 s
      - ff_hot, 1 kOhm
      - extracted core
      - released
@@ -221,49 +220,49 @@ and ``model_law`` at the same corners, on 2026-12-23, after the model and the lo
      - ff_hot
      - model, with parameters from the block benches, against the whole circuit on transistors
      - calibrated
-     - B
+     - A
    * - Worst DNL of the DAC law the model takes (our row)
      - at most 0.5 LSB
      - 0.0099 LSB
      - ff_hot
      - schematic (DAC)
      - every code
-     - B
+     - A
    * - Logic bench failures, 666 searches (logic_bench)
      - 0
      - 0
      - no corner
      - RTL and model in Icarus
      - every code, both halves, start and reset cases
-     - B
+     - A
    * - Unknown outputs after reset (logic_reset)
      - 0
      - 0
      - no corner
      - RTL and model in Icarus
      - from reset on
-     - B
+     - A
    * - Routed logic, DRC and routing violations
      - 0
      - 0
      - slow and fast Liberty
      - stock OpenROAD flow, sky130hd
      -
-     - B
+     - A
    * - Routed logic, worst setup slack, 5 % derate
      - at least 0 ns
      - 7995 ns
      - slow and fast Liberty
      - stock OpenROAD flow
      - 100 kHz clock
-     - B
+     - A
    * - Routed logic, worst hold slack, 5 % derate
      - at least 0 ns
      - 0.185 ns
      - slow and fast Liberty
      - stock OpenROAD flow
      - 100 kHz clock
-     - B
+     - A
 
 The drawn core passed the kit's KLayout DRC deck and Magic's full rules with no error and matched in
 LVS (run A). It measures 452 by 943 um.

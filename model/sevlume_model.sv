@@ -26,7 +26,7 @@ module sevlume_model #(
     parameter real CF_F     = 200.0e-12,
     parameter real TAU_FILTER_S = 0.5,   // pseudo-resistor onto CF, 0.3 to 0.8 s as built
 
-    // rise of VF as the switch opens, so the current falls
+    // rise of VF as the switch opens; the release bench gives a small negative step
     parameter real RELEASE_STEP_V = 0.0,
 
     // decision path

@@ -35,6 +35,7 @@ together. The op-amp's tail and output-sink gates are filtered from their bias t
 | sevlume_lvlshift | ip/sevlume_lvlshift.spice | 1.8 V to 5 V | drives the reset switch gate SWB |
 | sevlume_top | ip/sevlume_top.spice | both | the leaves, kit buffers on the logic pins, estimated wire loads |
 | sevlume_cal | rtl/sevlume_cal.sv | 1.8 V | SAR calibration, run in d_cosim under Icarus |
+| sevlume_model | model/sevlume_model.sv | | real-number model of the IP around sevlume_cal, for Icarus |
 
 ## Pins of sevlume_top
 
@@ -77,12 +78,11 @@ up reruns it and finds the right code (calib bench with the 5 V rail 200 us late
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit "Extraction as its own make
-target, so a layout fault that LVS refuses still builds", on 2026-12-23 (`make test`, which runs
-`signoff run` on `signoff/sevlume.toml` and `signoff/sevlume_core.toml`). It took 29 minutes on the 8
-cores while three other jobs shared them; the run before it, alone on the machine, took 15 minutes.
-Its verdicts were SIGNOFF OPEN for sevlume, with the open items in `signoff/pending`, and SIGNOFF PASS
-for sevlume_core.
+The figures below come from one run of `.ci/run` in a clean clone of commit "Design notes and review
+from the model, logic and measurement work; datasheet with the model, logic and flow figures", on
+2026-12-23 (`make test`: the 160 measurement tests, then `signoff run` on `signoff/sevlume.toml` and
+`signoff/sevlume_core.toml`). It took 19 minutes on the 8 cores. Both verdicts were SIGNOFF PASS, and
+`signoff/pending` was empty.
 
 In every bench the core (sevlume_core) is its extracted layout, Magic's capacitance extraction with the
 parallel fingers merged (`make extract`), and the other blocks are schematics with junction areas and
@@ -102,7 +102,12 @@ worst over tt, ss_cold and ff_hot and the sensors listed.
 | clean_release | at most 0.5 % | 0.013 | ff_hot, 3 kOhm | extracted core | nominal code, switch opening |
 | startup | at most 50 us | 26.1 | ss_cold | extracted core | reset state |
 | power | at most 6 mW | 5.39 | tt | extracted core | 1.0 mA, comparator clocked |
-| model_agreement, logic and flow rows | | not built | | | |
+| model_agreement (1 and 3 kOhm) | at most 2 % | 0.0038 | ff_hot | model against the whole circuit, extracted core | calibrated |
+| logic_bench | 0 failures | 0 | 666 searches | RTL and model in Icarus | every code, start and reset cases |
+| logic_reset | 0 unknown outputs | 0 | from reset on | RTL and model in Icarus | |
+| flow_violations | 0 | 0 | slow and fast Liberty | stock OpenROAD flow, sky130hd | |
+| flow_setup_slack | at least 0 ns | 7995 | slow and fast Liberty, 5 % derate | routed logic | 100 kHz clock |
+| flow_hold_slack | at least 0 ns | 0.185 | slow and fast Liberty, 5 % derate | routed logic | 100 kHz clock |
 
 Our own rows, in `signoff/sevlume.toml`, from the same run:
 
@@ -110,19 +115,21 @@ Our own rows, in `signoff/sevlume.toml`, from the same run:
 |---|---|---|---|---|
 | hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.000011 | ss_cold, 3 kOhm | extracted core |
 | supply_step (VR after a 0.1 V step of VDD) | at most 20 mV | 0.98 | ff_hot, 3 kOhm | extracted core |
-| track_tau (VF and tail gate after a 10 mV offset) | at most 10 s | 0.80 | ff_hot, 1 kOhm | extracted core |
+| track_tau (VF, tail and sink gates after a 10 mV offset) | at most 10 s | 0.83 | ff_hot, 1 kOhm | extracted core |
 | stable_loop_calibrating (switch closed) | at least 50 deg | 61.9 | ff_hot, 1 kOhm | extracted core |
 | dac_gain | within 2.5 % | -0.069 | ff_hot | schematic (DAC) |
 | settle_before_search | at least 60 us | 63.0 | every corner | whole circuit, extracted core |
 | startup_peak | at most 2.2 V | 2.03 | ff_hot, 3 kOhm | whole circuit, extracted core |
 | calibrated_drop_mismatch | at most 20 mV, every sample | 5.78 | ss_cold, 3 kOhm, sample 2 of 10 | whole circuit, extracted core |
 | calibrated_drop_boundaries | at most 20 mV | 3.22 | ff_hot, 2875 Ohm | whole circuit, extracted core |
+| model_dac_dnl (worst DNL of the DAC law the model takes) | at most 0.5 LSB | 0.0099 | ff_hot | schematic (DAC) |
 
 The core alone (`signoff/sevlume_core.toml`, same run) passed the kit's KLayout DRC deck and Magic's
 full rules with no error and matched in LVS. Its area is 426,190 um2, and its row core_gain (the core's
 output current against ten times its reference) read at worst 0.0026 % against 2.5 %. The planted
-faults were caught: switch_well_on_vdd (the switch's n-well on VDD) by hold_error, and mcs_well_on_vdd
-(MCS's well strapped to VDD in the drawn core) by LVS. The plot above is from `make plots` on the
+faults were caught: switch_well_on_vdd (the switch's n-well on VDD) by hold_error, mcs_well_on_vdd
+(MCS's well strapped to VDD in the drawn core) by LVS, dac_leg_one_unit_short (bit 6 of the DAC one
+unit short) by model_dac_dnl, and last_bit_index (the search stopping at bit 1) by logic_bench. The plot above is from `make plots` on the
 extracted core.
 
 ## Use

@@ -307,10 +307,12 @@ Integration notes
 -----------------
 
 Rail order and reset
-   Hold rst_n low until both rails are good. The logic's reset follows the 1.8 V rail, so a late 1.8 V
-   rail only starts the search later. A search that runs before the 5 V rail is up ends on a wrong code
-   (in the calib bench, with the 5 V rail 200 us late, a 3 kOhm part ended at code 224 and a drop of
-   2.7 V). A start pulse once both rails are up runs the search again and finds the right code.
+   Hold rst_n low until both rails are good, and bring the rails up together. With the 1.8 V rail
+   and reset 200 us behind the 5 V rail, the crossing run of 2026-12-23 found the loop swinging after
+   reset and a 3 kOhm part ending 146 mV high; this is open (design notes, crossings). A search that
+   runs before the 5 V rail is up ends on a wrong code (in the calib bench, with the 5 V rail 200 us
+   late, a 3 kOhm part ended at code 224 and a drop of 2.7 V). A start pulse once both rails are up
+   runs the search again and finds the right code.
 
 IREF and VCAL
    The platform provides IREF (10 uA) and VCAL (1.0 V). The trimmed current is set by VCAL and the

@@ -747,3 +747,25 @@ code 224 with the half leg on and VR 1725 mV high (``signoff sim signoff/sevlume
 --at rsens=3000 --at vdd_delay=200e-6 --samples 0``); the same with a start pulse at 230 us ends at code
 11 and 0.72 mV. The 5 V rail then arrives while the switch is open on code 224, so VR reaches 2.73 V
 before the start pulse (same run, 200 to 230 us); the integration rule exists for this case.
+
+On the circuit that signed off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``make crossings SIGNOFF_FLAGS="-j 6"`` on 2026-12-23, on the commit "README and datasheet figures
+from the clean CI run that signed off" (schematic core, with the sink bypass of review F1 and the
+four-period release of F7). It took 16 min on six cores and ended SIGNOFF FAIL on one row. Every
+other row was met at every crossing. The worst figures were: noise 4.27 pA/rtHz and phase margin
+61.6 deg at ff_hot_low_supply, 1 kOhm; headroom 0.00021 % at ff_hot_passives_high; dac gain error
+-0.071 %; offset sigma 1.15 mV; drift 0.018 %; hold error 0.000056 mV; start-up 28.7 us at
+ss_hot_headroom; calibrated drop 2.87 mV at ff_hot_passives_high, 3 kOhm; start-up peak 2.03 V; and
+with the 5 V rail 200 us late and a start pulse at 230 us, 1.39 mV.
+
+With the 1.8 V rail and reset 200 us late (tt, 3 kOhm), the drop error was 146 mV against 20 mV, where
+the run before F1 and F7 read 0.72 mV. After reset the loop no longer settles. VR swings between
+about 1.0 and 2.65 V within tens of microseconds while the code is held, and it keeps swinging after
+release (0.97 to 2.0 V from 680 to 800 us at code 65). The search therefore ends at code 65 instead
+of 11. The rails ramp together in every other calibration, and those pass. We suspect the weak
+sink bypass of F1 (w 1, l 4), which must charge NSINK from where it sat during the 200 us with the
+5 V rail up and the 1.8 V rail, the level shifter and the switch not working. This has not been
+shown. The row stays open in ``signoff/pending`` until it is mended.
+

@@ -135,7 +135,8 @@ extracted. Each finding is held by a bench or a row in
      - No 5 V-good circuit. The integration rule is that reset is held until both rails are good, and a
        start pulse after a late 5 V rail reruns the search; both are stated in the README.
      - The calib bench takes rail delays and a start pulse. The recorded runs at tt and 3 kOhm are in the
-       design notes (crossings, rail order).
+       design notes (crossings, rail order). The other order, the 1.8 V rail and reset 200 us late,
+       missed by 146 mV in the crossing run of 2026-12-23 and is open in ``signoff/pending``.
    * - S4
      - With a fixed second-stage sink, a fast fall of VF made the pair pull X up until M6 cut off, and CC
        then dragged the op-amp output up: VR dipped, then overshot to 2.26 V on the 0 to mid-scale step.

@@ -82,7 +82,9 @@ The figures below come from one run of `.ci/run` in a clean clone of commit "Des
 from the model, logic and measurement work; datasheet with the model, logic and flow figures", on
 2026-12-23 (`make test`: the 160 measurement tests, then `signoff run` on `signoff/sevlume.toml` and
 `signoff/sevlume_core.toml`). It took 19 minutes on the 8 cores. Both verdicts were SIGNOFF PASS, and
-`signoff/pending` was empty.
+`signoff/pending` was empty. A later `make crossings` run, outside CI, found one case open: with the
+1.8 V rail and reset 200 us behind the 5 V rail, a 3 kOhm part ends 146 mV high (design notes,
+crossings). It stands in `signoff/pending`.
 
 In every bench the core (sevlume_core) is its extracted layout, Magic's capacitance extraction with the
 parallel fingers merged (`make extract`), and the other blocks are schematics with junction areas and

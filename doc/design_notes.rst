@@ -764,8 +764,16 @@ With the 1.8 V rail and reset 200 us late (tt, 3 kOhm), the drop error was 146 m
 the run before F1 and F7 read 0.72 mV. After reset the loop no longer settles. VR swings between
 about 1.0 and 2.65 V within tens of microseconds while the code is held, and it keeps swinging after
 release (0.97 to 2.0 V from 680 to 800 us at code 65). The search therefore ends at code 65 instead
-of 11. The rails ramp together in every other calibration, and those pass. We suspect the weak
-sink bypass of F1 (w 1, l 4), which must charge NSINK from where it sat during the 200 us with the
-5 V rail up and the 1.8 V rail, the level shifter and the switch not working. This has not been
-shown. The row stays open in ``signoff/pending`` until it is mended.
+of 11. The rails ramp together in every other calibration, and those pass.
+
+We reran the crossing's deck with the inner nodes saved (ngspice on the run folder's deck, same
+day). While only the 5 V rail is up, the switch is closed (SWB at 0 V), NBIAS sits at 0.53 V, NTAIL
+at 0.34 V and NSINK at 0.82 V. Once the 1.8 V rail is up, NBIAS and NTAIL reach 0.98 V within a few
+microseconds through the tail bypass, but NSINK settles near 0.69 V, 0.3 V below NBIAS, with spikes
+to 1.1 V each time X swings from 3.7 to 4.85 V through CK. The sink therefore runs far below its
+200 uA and the second stage slews back and forth. Our reading is that the weak sink bypass of F1 (w 1,
+l 4, barely on with NBIAS under 1 V) cannot hold NSINK against the charge CK pumps into it, so the
+loop stays in a large-signal cycle that a joint ramp of the rails never enters. A sink bypass between
+w 1 and w 80, or a clamp of NSINK to NBIAS, has not been tried; either must keep the phase margin with
+the switch closed (review F1). The row stays open in ``signoff/pending`` until it is mended.
 

@@ -10,8 +10,10 @@ filter the reference far below 10 kHz, and a reset switch across the pseudo-resi
 DAC while the SAR logic searches. After release the pseudo-resistor keeps VF tracking VREFDAC with a
 time constant under a second, so the trim holds as the temperature moves RFB and RREF together.
 
-The noise at 10 kHz is RFB's thermal noise plus the op-amp's input noise over RFB, about 3.3 pA/rtHz
-at typical. MCS's own noise is divided by the loop gain, which is at least 250 (48 dB) at 10 kHz in the loop bench on the extracted core.
+The noise at 10 kHz is RFB's thermal noise plus the op-amp's input noise over RFB, 3.33 pA/rtHz at
+typical (run A below). MCS's own noise is divided by the loop gain, which is at least 250 (48 dB) at
+10 kHz on the extracted core (``signoff sim signoff/records/sevlume_records.toml loop --corner
+tt,ss_cold,ff_hot --at rsens=1000,3000``, 2026-12-23).
 
 Pins and rails
 --------------
@@ -301,7 +303,7 @@ Curves
 ``make plots`` makes the first three from ``signoff sim`` runs of the extracted core, ``make layout-png``
 and ``make flow-png`` render the drawn core and the routed logic, and each title names its run. Below
 10 kHz the noise rises with the input pair's flicker noise: at ff_hot it reaches 4.5 pA/rtHz near
-6.3 kHz, and at tt near 2 kHz.
+6.3 kHz, and at tt near 2 kHz (the noise_spectrum run named in the plot's title).
 
 Integration notes
 -----------------

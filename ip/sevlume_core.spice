@@ -70,14 +70,16 @@ XM7 VG NSINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=8 nf=20 ad=232 as=232 
 XCK X NSINK sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * sink gate filter and its bypass, as for the tail
-* The bypass is weak (w 1, l 4), some hundreds of kOhm, so it charges NSINK within microseconds at
-* start-up but leaves the coupling from X at work during calibration. At w 80 it shunted NSINK and
-* the phase margin with the switch closed fell to 53.7 deg at ff_hot.
+* The bypass is sized between two failures. At w 80 it shunted the coupling from X and the phase
+* margin with the switch closed fell to 53.7 deg at ff_hot. At w 1, l 4 and up to W/L 30 it could
+* not hold NSINK against the charge CK pumps in, and with the 1.8 V rail late the loop stayed in a
+* large swing through the search. Of the sizes tried, W/L 40 was the smallest that ran clean at tt;
+* w 40 doubles it.
 XPK1 NBIAS TGATE SF1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPK2 SF1 TGATE SF2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPK3 SF2 TGATE SF3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPK4 SF3 TGATE NSINK VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XBYK NSINK SWB NBIAS NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBYK NSINK SWB NBIAS NBIAS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=42.32
 
 * Miller capacitor, 223 pF, and nulling resistor (about 600 ohm)
 * CC grows with the tail current to hold GBW near 3 MHz at ff_hot. With the pushing sink the

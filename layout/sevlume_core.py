@@ -100,7 +100,7 @@ DEVICES = [
     ("XMPM", "p", 20, 20, 1, ["VDD", "NBIAS"], "IBOP", "VDD", 6, None),
     ("XPTS", "p", 0.5, 16, 4, ["VDD"] + STRING + ["TGATE"], "IBOP", "VDD", 6, None),
     ("XBYP", "p", 10, 0.5, 8, ["NBIAS", "NTAIL"], "SWB", "NBIAS", 6, "NBIAS"),
-    ("XBYK", "p", 1, 4, 1, ["NBIAS", "NSINK"], "SWB", "NBIAS", 0, "NBIAS"),
+    ("XBYK", "p", 10, 0.5, 4, ["NBIAS", "NSINK"], "SWB", "NBIAS", 0, "NBIAS"),
     ("XPSR", "p", 24, 3, 15, ["VREFDAC", "PGATE"], "PGATE", "VREFDAC", 6, "VREFDAC"),
     ("XPS", "p", 0.5, 3, 8, ["VREFDAC"] + 7 * [None] + ["VF"], "PGATE", "VREFDAC", 0, "VREFDAC"),
     ("XSW", "p", 2, 0.5, 1, ["VREFDAC", "VF"], "SWB", "VREFDAC", 0, "VREFDAC"),

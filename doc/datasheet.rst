@@ -90,9 +90,9 @@ Every figure below is the worst over the corners tt (27 C, 5.0 V, 1.8 V), ss_col
 and over the sensors named, unless the row names one corner. The source says which view simulated
 the row's block: in every bench the core is its extracted layout (Magic's capacitance extraction with
 parallel fingers merged), and the DAC, preamp, comparator and level shifter are schematics with
-junction areas and estimated wire loads. Run A is one ``.ci/run`` in a clean clone of commit "Design
-notes and review from the model, logic and measurement work; datasheet with the model, logic and flow
-figures" on 2026-12-23, whose verdicts were SIGNOFF PASS.
+junction areas and estimated wire loads. Run A is one ``.ci/run`` in a clean clone of commit "Sink
+bypass w 40, l 0.5: it holds NSINK with the 1.8 V rail late; row for that rail order" on 2026-12-23,
+whose verdicts were SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ figures" on 2026-12-23, whose verdicts were SIGNOFF PASS.
      - A
    * - Calibrated drop error, 1, 2 and 3 kOhm
      - at most 20 mV
-     - 2.90 mV
+     - 2.91 mV
      - tt, 2 kOhm
      - whole circuit on transistors, extracted core, logic in d_cosim
      - calibrated, 100 us after release
@@ -146,6 +146,13 @@ figures" on 2026-12-23, whose verdicts were SIGNOFF PASS.
      - extracted core
      - nominal code, switch open
      - A
+   * - Phase margin with the switch closed, as during calibration (our row)
+     - at least 50 deg
+     - 56.7 deg
+     - ff_hot, 1 kOhm
+     - extracted core
+     - nominal code, switch and bias bypasses closed
+     - A
    * - Headroom, current change as VSD goes from 1.2 to 0.4 V
      - at most 1 %
      - 0.00032 %
@@ -155,14 +162,14 @@ figures" on 2026-12-23, whose verdicts were SIGNOFF PASS.
      - A
    * - Clean release, current change 100 us after the switch opens
      - at most 0.5 %
-     - 0.013 %
+     - 0.017 %
      - ff_hot, 3 kOhm
      - extracted core
      - nominal code
      - A
    * - Start-up, bias within 1 % after both rails are up
      - at most 50 us
-     - 26.1 us
+     - 25.9 us
      - ss_cold
      - extracted core
      - reset state
@@ -181,16 +188,23 @@ figures" on 2026-12-23, whose verdicts were SIGNOFF PASS.
      - whole circuit, extracted core
      - reset, then first trial
      - A
+   * - Calibrated drop error, 1.8 V rail and reset 200 us late, 3 kOhm (our row)
+     - at most 20 mV
+     - 2.74 mV
+     - ff_hot
+     - whole circuit, extracted core
+     - calibrated, 100 us after release
+     - A
    * - Calibrated drop error with mismatch, 10 samples a corner, 1 and 3 kOhm
      - at most 20 mV, every sample
-     - 5.78 mV
-     - ss_cold, 3 kOhm
+     - 6.16 mV
+     - ff_hot, 3 kOhm
      - whole circuit, extracted core
      - calibrated, 100 us after release
      - A
    * - Calibrated drop error beside the major code transitions
      - at most 20 mV
-     - 3.22 mV
+     - 3.25 mV
      - ff_hot, 2875 Ohm
      - whole circuit, extracted core
      - calibrated
@@ -204,7 +218,7 @@ figures" on 2026-12-23, whose verdicts were SIGNOFF PASS.
      - A
    * - Drop change after a 0.1 V step of the 5 V rail
      - at most 20 mV
-     - 0.98 mV
+     - 0.985 mV
      - ff_hot, 3 kOhm
      - extracted core
      - calibrated code, released
@@ -309,12 +323,12 @@ Integration notes
 -----------------
 
 Rail order and reset
-   Hold rst_n low until both rails are good, and bring the rails up together. With the 1.8 V rail
-   and reset 200 us behind the 5 V rail, the crossing run of 2026-12-23 found the loop swinging after
-   reset and a 3 kOhm part ending 146 mV high; this is open (design notes, crossings). A search that
-   runs before the 5 V rail is up ends on a wrong code (in the calib bench, with the 5 V rail 200 us
-   late, a 3 kOhm part ended at code 224 and a drop of 2.7 V). A start pulse once both rails are up
-   runs the search again and finds the right code.
+   Hold rst_n low until both rails are good. The 1.8 V rail and reset may come up after the 5 V
+   rail: with them 200 us late a 3 kOhm part ends 1.21 to 2.74 mV from its target at the three
+   corners (row calibrated_drop_1v8_late in the table above, run A). A search that runs before the
+   5 V rail is up ends on a wrong code (in the calib bench, with the 5 V rail 200 us late, a 3 kOhm
+   part ended at code 224 and a drop of 2.7 V). A start pulse once both rails are up runs the search
+   again and finds the right code.
 
 IREF and VCAL
    The platform provides IREF (10 uA) and VCAL (1.0 V). The trimmed current is set by VCAL and the

@@ -224,6 +224,67 @@ Logic bench races and an Icarus string bug
    1 ns after the edge. Icarus 13 returns an empty string from a conditional expression of strings in a
    function; the bench uses if and else there.
 
+Sink bypass too weak with the 1.8 V rail late
+   With the 1.8 V rail and reset 200 us behind the 5 V rail, a 3 kOhm part at tt ended 146 mV high
+   (crossings, on the circuit that signed off). The bypass of review F1 (w 1, l 4) could not hold
+   NSINK against the charge CK pumps in: the bypass conducts harder when NSINK rises above NBIAS than
+   when it falls below, so a large swing of X drags NSINK down, the sink weakens and the swing goes on.
+   We tried eight sizes at l 0.5 or 1 (``signoff sim`` of the crossing case and of the loop with the
+   switch closed at ff_hot, schematic, 2026-12-23):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bypass
+        - W/L
+        - Drop error, 1.8 V late, tt, 3 kOhm
+        - Phase margin, switch closed, ff_hot, 1 kOhm
+      * - w 1, l 4
+        - 0.25
+        - 146 mV
+        - 62.4 deg
+      * - w 4, l 1
+        - 4
+        - 131 mV
+        - 62.8 deg
+      * - w 10, l 1
+        - 10
+        - 602 mV
+        - 63.0 deg
+      * - w 10, l 0.5
+        - 20
+        - 3.9 mV, VR swinging to 2.71 V before the search
+        - 62.9 deg
+      * - w 15, l 0.5
+        - 30
+        - 526 mV
+        - 62.0 deg
+      * - w 20, l 0.5
+        - 40
+        - 1.40 mV
+        - 61.0 deg
+      * - w 30, l 0.5
+        - 60
+        - 1.41 mV
+        - 58.8 deg
+      * - w 40, l 0.5
+        - 80
+        - 1.41 mV
+        - 57.3 deg
+      * - w 80, l 0.5
+        - 160
+        - 1.43 mV
+        - 53.8 deg
+
+   The failures below W/L 40 do not fall in order of size, so the cycle is a matter of the large
+   signal, not of a margin that shrinks smoothly. The bypass is now w 40, l 0.5 (four fingers), twice
+   the smallest clean size. It ran clean at tt with the 1.8 V rail 50, 100 and 400 us late and at 1, 2
+   and 3 kOhm, and at ss_cold and ff_hot with it 200 us late at 1 and 3 kOhm (W/L 60 alike). On the
+   extracted core the phase margin with the switch closed is 56.7 deg at ff_hot (62.4 before), and the
+   1.8 V rail 200 us late gives 1.21 to 2.74 mV at the three corners, where the old extracted core
+   read 929 mV at tt. Our row calibrated_drop_1v8_late in ``signoff/sevlume.toml`` now runs that case
+   at the three corners in CI.
+
 Crossings
 ---------
 
@@ -773,7 +834,18 @@ microseconds through the tail bypass, but NSINK settles near 0.69 V, 0.3 V below
 to 1.1 V each time X swings from 3.7 to 4.85 V through CK. The sink therefore runs far below its
 200 uA and the second stage slews back and forth. Our reading is that the weak sink bypass of F1 (w 1,
 l 4, barely on with NBIAS under 1 V) cannot hold NSINK against the charge CK pumps into it, so the
-loop stays in a large-signal cycle that a joint ramp of the rails never enters. A sink bypass between
-w 1 and w 80, or a clamp of NSINK to NBIAS, has not been tried; either must keep the phase margin with
-the switch closed (review F1). The row stays open in ``signoff/pending`` until it is mended.
+loop stays in a large-signal cycle that a joint ramp of the rails never enters. The sink bypass is
+now w 40, l 0.5 (the note "Sink bypass too weak with the 1.8 V rail late" above).
+
+With the sink bypass at w 40
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``make crossings SIGNOFF_FLAGS="-j 5"`` on 2026-12-23, on the commit "Sink bypass w 40, l 0.5: it
+holds NSINK with the 1.8 V rail late; row for that rail order" (schematic core). It took 5 min on five
+cores and ended SIGNOFF PASS: every row was met at every crossing. The worst figures were: noise 4.27
+pA/rtHz and phase margin 61.6 deg at ff_hot_low_supply, 1 kOhm; headroom 0.00021 % at
+ff_hot_passives_high; dac gain error -0.071 %; offset sigma 1.15 mV; drift 0.021 %; hold error
+0.000039 mV; start-up 28.4 us at ss_hot_headroom; calibrated drop 2.89 mV at ff_hot_passives_high, 3
+kOhm; start-up peak 2.03 V; and at tt, 3 kOhm, 1.41 mV with the 5 V rail 200 us late and a start pulse
+at 230 us, and 1.41 mV with the 1.8 V rail and reset 200 us late.
 

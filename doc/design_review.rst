@@ -136,7 +136,9 @@ extracted. Each finding is held by a bench or a row in
        start pulse after a late 5 V rail reruns the search; both are stated in the README.
      - The calib bench takes rail delays and a start pulse. The recorded runs at tt and 3 kOhm are in the
        design notes (crossings, rail order). The other order, the 1.8 V rail and reset 200 us late,
-       missed by 146 mV in the crossing run of 2026-12-23 and is open in ``signoff/pending``.
+       missed by 146 mV in a crossing run of 2026-12-23 with the weak sink bypass of F1; with the
+       bypass at w 40, l 0.5 our row calibrated_drop_1v8_late (calib bench, 3 kOhm, three corners)
+       reads 1.21 to 2.74 mV on the extracted core (``signoff sim`` on 2026-12-23).
    * - S4
      - With a fixed second-stage sink, a fast fall of VF made the pair pull X up until M6 cut off, and CC
        then dragged the op-amp output up: VR dipped, then overshot to 2.26 V on the 0 to mid-scale step.
@@ -163,9 +165,11 @@ extracted. Each finding is held by a bench or a row in
        deg at ff, 125 C, 4.5 V, against the plan's 55 deg: the sink's bypass (w 80) shunted the coupling
        from X. No row looked at the closed state.
      - medium
-     - The sink's bypass is w 1, l 4; it still charges NSINK within microseconds at start-up.
+     - The sink's bypass went to w 1, l 4. That left the loop in a large swing with the 1.8 V rail
+       late (R10), so it is now w 40, l 0.5, between the two failures (design notes, sink bypass).
      - Project row stable_loop_calibrating (loop bench with calibrating=1, at least 50 deg, the
-       specification's limit): 62.4 deg at ff_hot, 1 kOhm (``signoff sim`` on 2026-12-23).
+       specification's limit): 62.4 deg at ff_hot, 1 kOhm with w 1, l 4, and 56.7 deg with w 40, l 0.5,
+       extracted core (``signoff sim`` on 2026-12-23).
    * - F2
      - The startup bench held code 0x80 in reset, a state the logic no longer produces.
      - low

@@ -78,13 +78,12 @@ up reruns it and finds the right code (calib bench with the 5 V rail 200 us late
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit "Design notes and review
-from the model, logic and measurement work; datasheet with the model, logic and flow figures", on
-2026-12-23 (`make test`: the 160 measurement tests, then `signoff run` on `signoff/sevlume.toml` and
-`signoff/sevlume_core.toml`). It took 19 minutes on the 8 cores. Both verdicts were SIGNOFF PASS, and
-`signoff/pending` was empty. A later `make crossings` run, outside CI, found one case open: with the
-1.8 V rail and reset 200 us behind the 5 V rail, a 3 kOhm part ends 146 mV high (design notes,
-crossings). It stands in `signoff/pending`.
+The figures below come from one run of `.ci/run` in a clean clone of commit "Sink bypass w 40, l 0.5:
+it holds NSINK with the 1.8 V rail late; row for that rail order", on 2026-12-23 (`make test`: the 160
+measurement tests, then `signoff run` on `signoff/sevlume.toml` and `signoff/sevlume_core.toml`). It
+took 17 minutes on the 8 cores. Both verdicts were SIGNOFF PASS, and `signoff/pending` was empty. The
+crossings of the supply, temperature and passive ranges (`make crossings`, outside CI, schematic core)
+ran on the same commit and ended SIGNOFF PASS (design notes, crossings).
 
 In every bench the core (sevlume_core) is its extracted layout, Magic's capacitance extraction with the
 parallel fingers merged (`make extract`), and the other blocks are schematics with junction areas and
@@ -95,14 +94,14 @@ worst over tt, ss_cold and ff_hot and the sensors listed.
 |---|---|---|---|---|---|
 | quiet_bias | at most 4.5 pA/rtHz | 4.25 | ff_hot, 1 kOhm | extracted core | nominal code, switch open, sensor noise excluded |
 | quiet_bias_typical (stretch) | at most 3.5 pA/rtHz | 3.33 | tt, 1 kOhm | extracted core | as above |
-| calibrated_drop | at most 20 mV | 2.90 | tt, 2 kOhm (1, 2, 3 kOhm) | whole circuit, extracted core | calibrated, 100 us after release |
-| function_typical | at most 20 mV | 2.90 | tt, 2 kOhm | whole circuit, extracted core | calibrated, logic in d_cosim |
+| calibrated_drop | at most 20 mV | 2.91 | tt, 2 kOhm (1, 2, 3 kOhm) | whole circuit, extracted core | calibrated, 100 us after release |
+| function_typical | at most 20 mV | 2.91 | tt, 2 kOhm | whole circuit, extracted core | calibrated, logic in d_cosim |
 | untrimmed_drop (stretch) | none | -325.7 to +1029.7 mV | 1 to 3 kOhm | whole circuit, extracted core | code 0x80 |
 | decision_offset | sigma at most 2.5 mV | 1.25 | ff_hot, 30 samples | schematic (preamp, comparator) | untrimmed |
 | stable_loop | at least 50 deg | 61.4 | ff_hot, 1 kOhm | extracted core | nominal code, switch open |
 | headroom | at most 1 % | 0.00032 | ff_hot | extracted core | nominal code for 1.0 mA |
-| clean_release | at most 0.5 % | 0.013 | ff_hot, 3 kOhm | extracted core | nominal code, switch opening |
-| startup | at most 50 us | 26.1 | ss_cold | extracted core | reset state |
+| clean_release | at most 0.5 % | 0.017 | ff_hot, 3 kOhm | extracted core | nominal code, switch opening |
+| startup | at most 50 us | 25.9 | ss_cold | extracted core | reset state |
 | power | at most 6 mW | 5.39 | tt | extracted core | 1.0 mA, comparator clocked |
 | model_agreement (1 and 3 kOhm) | at most 2 % | 0.0038 | ff_hot | model against the whole circuit, extracted core | calibrated |
 | logic_bench | 0 failures | 0 | 666 searches | RTL and model in Icarus | every code, start and reset cases |
@@ -115,19 +114,20 @@ Our own rows, in `signoff/sevlume.toml`, from the same run:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.000011 | ss_cold, 3 kOhm | extracted core |
-| supply_step (VR after a 0.1 V step of VDD) | at most 20 mV | 0.98 | ff_hot, 3 kOhm | extracted core |
+| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.000027 | ff_hot, 3 kOhm | extracted core |
+| supply_step (VR after a 0.1 V step of VDD) | at most 20 mV | 0.985 | ff_hot, 3 kOhm | extracted core |
 | track_tau (VF, tail and sink gates after a 10 mV offset) | at most 10 s | 0.83 | ff_hot, 1 kOhm | extracted core |
-| stable_loop_calibrating (switch closed) | at least 50 deg | 61.9 | ff_hot, 1 kOhm | extracted core |
+| stable_loop_calibrating (switch closed) | at least 50 deg | 56.7 | ff_hot, 1 kOhm | extracted core |
 | dac_gain | within 2.5 % | -0.069 | ff_hot | schematic (DAC) |
 | settle_before_search | at least 60 us | 63.0 | every corner | whole circuit, extracted core |
 | startup_peak | at most 2.2 V | 2.03 | ff_hot, 3 kOhm | whole circuit, extracted core |
-| calibrated_drop_mismatch | at most 20 mV, every sample | 5.78 | ss_cold, 3 kOhm, sample 2 of 10 | whole circuit, extracted core |
-| calibrated_drop_boundaries | at most 20 mV | 3.22 | ff_hot, 2875 Ohm | whole circuit, extracted core |
+| calibrated_drop_1v8_late (1.8 V rail and reset 200 us late) | at most 20 mV | 2.74 | ff_hot, 3 kOhm | whole circuit, extracted core |
+| calibrated_drop_mismatch | at most 20 mV, every sample | 6.16 | ff_hot, 3 kOhm, sample 2 of 10 | whole circuit, extracted core |
+| calibrated_drop_boundaries | at most 20 mV | 3.25 | ff_hot, 2875 Ohm | whole circuit, extracted core |
 | model_dac_dnl (worst DNL of the DAC law the model takes) | at most 0.5 LSB | 0.0099 | ff_hot | schematic (DAC) |
 
 The core alone (`signoff/sevlume_core.toml`, same run) passed the kit's KLayout DRC deck and Magic's
-full rules with no error and matched in LVS. Its area is 426,190 um2, and its row core_gain (the core's
+full rules with no error and matched in LVS. Its area is 430,255 um2, and its row core_gain (the core's
 output current against ten times its reference) read at worst 0.0026 % against 2.5 %. The planted
 faults were caught: switch_well_on_vdd (the switch's n-well on VDD) by hold_error, mcs_well_on_vdd
 (MCS's well strapped to VDD in the drawn core) by LVS, dac_leg_one_unit_short (bit 6 of the DAC one

@@ -337,7 +337,7 @@ IREF and VCAL
 
 Sensor noise
    The noise figures exclude the sensor's own noise: the benches make the bench sensor noiseless and
-   divide the noise at OUT by |Rs || 20 pF|.
+   divide the noise at OUT by ``|Rs || 20 pF|``.
 
 RFB self-heating
    RFB dissipates 2.5 mW at 1.0 mA, which ngspice does not heat. Over its 1,000 um2 of poly on about

@@ -229,8 +229,9 @@ Sink bypass too weak with the 1.8 V rail late
    (crossings, on the circuit that signed off). The bypass of review F1 (w 1, l 4) could not hold
    NSINK against the charge CK pumps in: the bypass conducts harder when NSINK rises above NBIAS than
    when it falls below, so a large swing of X drags NSINK down, the sink weakens and the swing goes on.
-   We tried eight sizes at l 0.5 or 1 (``signoff sim`` of the crossing case and of the loop with the
-   switch closed at ff_hot, schematic, 2026-12-23):
+   We tried eight other sizes at l 0.5 or 1 (``signoff sim`` of the crossing case and of the loop with
+   the switch closed at ff_hot, schematic, 2026-12-23). The w 1, l 4 row comes from the crossing run
+   above and from the run of review F1:
 
    .. list-table::
       :header-rows: 1

@@ -281,10 +281,12 @@ Sink bypass too weak with the 1.8 V rail late
    signal, not of a margin that shrinks smoothly. The bypass is now w 40, l 0.5 (four fingers), twice
    the smallest clean size. It ran clean at tt with the 1.8 V rail 50, 100 and 400 us late and at 1, 2
    and 3 kOhm, and at ss_cold and ff_hot with it 200 us late at 1 and 3 kOhm (W/L 60 alike). On the
-   extracted core the phase margin with the switch closed is 56.7 deg at ff_hot (62.4 before), and the
-   1.8 V rail 200 us late gives 1.21 to 2.74 mV at the three corners, where the old extracted core
-   read 929 mV at tt. Our row calibrated_drop_1v8_late in ``signoff/sevlume.toml`` now runs that case
-   at the three corners in CI.
+   extracted core the phase margin with the switch closed is 56.7 deg at ff_hot, against 61.9 deg
+   with w 1, l 4 in the previous clean CI run, and the 1.8 V rail 200 us late gives 1.21 to 2.74 mV at
+   the three corners (both from the clean CI run named in the README). The extracted core of the
+   previous commit read 929 mV in that case at tt (``signoff sim signoff/sevlume.toml calib --corner
+   tt --at rsens=3000 --at vdd18_delay=200e-6 --samples 0``, 2026-12-23). Our row
+   calibrated_drop_1v8_late in ``signoff/sevlume.toml`` now runs that case at the three corners in CI.
 
 Crossings
 ---------
@@ -841,8 +843,9 @@ now w 40, l 0.5 (the note "Sink bypass too weak with the 1.8 V rail late" above)
 With the sink bypass at w 40
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Run: ``make crossings SIGNOFF_FLAGS="-j 5"`` on 2026-12-23, on the commit "Sink bypass w 40, l 0.5: it
-holds NSINK with the 1.8 V rail late; row for that rail order" (schematic core). It took 5 min on five
+Run: ``make crossings SIGNOFF_FLAGS="-j 5"`` on 2026-12-23, on the working tree then committed as "Sink
+bypass w 40, l 0.5: it holds NSINK with the 1.8 V rail late; row for that rail order" (schematic core);
+the commit adds only our CI row, which the crossings do not read. It took 5 min on five
 cores and ended SIGNOFF PASS: every row was met at every crossing. The worst figures were: noise 4.27
 pA/rtHz and phase margin 61.6 deg at ff_hot_low_supply, 1 kOhm; headroom 0.00021 % at
 ff_hot_passives_high; dac gain error -0.071 %; offset sigma 1.15 mV; drift 0.021 %; hold error

@@ -83,7 +83,7 @@ it holds NSINK with the 1.8 V rail late; row for that rail order", on 2026-12-23
 measurement tests, then `signoff run` on `signoff/sevlume.toml` and `signoff/sevlume_core.toml`). It
 took 17 minutes on the 8 cores. Both verdicts were SIGNOFF PASS, and `signoff/pending` was empty. The
 crossings of the supply, temperature and passive ranges (`make crossings`, outside CI, schematic core)
-ran on the same commit and ended SIGNOFF PASS (design notes, crossings).
+ran on the same circuit and ended SIGNOFF PASS (design notes, crossings).
 
 In every bench the core (sevlume_core) is its extracted layout, Magic's capacitance extraction with the
 parallel fingers merged (`make extract`), and the other blocks are schematics with junction areas and

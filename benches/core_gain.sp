@@ -27,7 +27,7 @@ rsensor out 0 {rsens}
 csensor out 0 20p
 
 * DUT
-xcore vdd 0 vrefdac out swb ibop sevlume_core
+xcore vdd 0 vrefdac out swb ibop x sevlume_core
 
 * control
 .control

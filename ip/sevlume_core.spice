@@ -1,8 +1,9 @@
 * Sevlume current-source core
 
-.subckt sevlume_core VDD VSS VREFDAC OUT SWB IBOP
+.subckt sevlume_core VDD VSS VREFDAC OUT SWB IBOP X
 
 * op-amp: two stages, NMOS input, (+) on VF, (-) on VS, output VG
+* X, the first stage's output, is a port for the sensor monitor's dropout sense.
 * The op-amp is written out in the core rather than as a subcircuit, so its inner nets (NTAIL,
 * NSINK) have the same names in the schematic and in the flat extracted core, where the benches
 * reach them.

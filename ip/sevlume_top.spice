@@ -2,7 +2,7 @@
 .subckt sevlume_top VDD VDD18 VSS IREF VCAL OUT CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 HALF RSTSW CMPCLK CMPOUT
 
 * current source core
-xcore VDD VSS VREFDAC OUT SWB IBOP sevlume_core
+xcore VDD VSS VREFDAC OUT SWB IBOP X sevlume_core
 
 * trim DAC and bias legs
 xdac VDD VDD18 VSS IREF B0 B1 B2 B3 B4 B5 B6 B7 BH VREFDAC IBOP IBPA sevlume_dac

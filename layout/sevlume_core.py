@@ -65,7 +65,7 @@ RAILS = [
     ("OUT", 6), ("ZERO", 2), ("X", 2), ("DIODE", 2), ("TAIL", 4), ("NTAIL", 2), ("NSINK", 2),
     ("TGATE", 2), ("NBIAS", 2), ("IBOP", 2), ("VSS", 8),
 ]
-PORTS = ["VDD", "VSS", "VREFDAC", "OUT", "SWB", "IBOP"]
+PORTS = ["VDD", "VSS", "VREFDAC", "OUT", "SWB", "IBOP", "X"]
 RAIL_SPACE = 1.5
 WIDE = {"VDD": 4, "VSS": 4, "VS": 4, "OUT": 4, "TAIL": 3}
 

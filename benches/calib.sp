@@ -14,7 +14,22 @@ Sevlume calibration of one sensor, whole circuit with the SAR logic in d_cosim
 .param tstart=0
 .param trst={vdd18_delay + tramp + 2u}
 .param start_level={tstart > 0 ? vdd18 : 0}
-.csparam tstop={max(trst, tstart) + 600u}
+
+* Fault sequence (sequence=1): the sensor opens at t_open for fault_length and shorts at t_short for
+* as long, and each drop is read a recovery time after its fault ends. A sensor of 100 kOhm or more,
+* or of 100 Ohm or less, is a fault from power-up, and the run goes on until its flag must be up.
+.param sequence=0
+.param fault_length=300u
+.param recovery=1m
+.param t_open={trst + 590u}
+.param t_short={t_open + fault_length + recovery + 50u}
+.param fault_start={(rsens >= 100e3) + (rsens <= 100)}
+.csparam tstop={sequence > 0 ? t_short + fault_length + recovery + 20u : max(trst, tstart) + 600u + 250u * fault_start}
+.csparam sequence={sequence}
+.csparam t_open={t_open}
+.csparam t_short={t_short}
+.csparam fault_length={fault_length}
+.csparam recovery={recovery}
 .csparam tclk={tclk}
 
 * force: rails ramp, reset released 2 us after the 1.8 V rail is up
@@ -30,9 +45,17 @@ rrst rst_source rst_n 50
 vstart start_source 0 pulse(0 {start_level} {tstart} 2n 2n {tclk} 1)
 rstart start_source start 50
 
-* sensor: bench resistor with 20 pF
-rsensor out 0 {rsens}
+* sensor: bench resistor with 20 pF, opened to 1 MOhm and shorted with 10 Ohm by bench switches
+rsensor out sensor_return {rsens}
 csensor out 0 20p
+sopen sensor_return 0 open_control 0 sensor_open_switch
+sshort out 0 short_control 0 sensor_short_switch
+vopen open_control 0 pwl(0 1 {t_open} 1 {t_open + 100n} {1 - sequence} {t_open + fault_length} {1 - sequence}
++ {t_open + fault_length + 100n} 1)
+vshort short_control 0 pwl(0 0 {t_short} 0 {t_short + 100n} {sequence} {t_short + fault_length} {sequence}
++ {t_short + fault_length + 100n} 0)
+.model sensor_open_switch sw vt=0.5 vh=0.1 ron=1m roff=1meg
+.model sensor_short_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 * DUT
 xtop vdd vdd18 0 iref vcal out code0 code1 code2 code3 code4 code5 code6 code7 half rstsw cmpclk cmpout sevlume_top

@@ -38,11 +38,13 @@ csensor out 0 20p
 xtop vdd vdd18 0 iref vcal out code0 code1 code2 code3 code4 code5 code6 code7 half rstsw cmpclk cmpout sevlume_top
 
 * logic in d_cosim; vectors are listed most significant bit first
-aadc [cmpout start rst_n clk] [d_cmp d_start d_rst d_clk] bridge_in
+* The monitor's inputs are tied low here.
+aadc [0 0 cmpout start rst_n clk] [d_monitor_short d_monitor_open d_cmp d_start d_rst d_clk] bridge_in
 * One threshold: a band between in_low and in_high reads as unknown, and Icarus takes 0->x as a
 * rising edge, so a slow clock edge would count twice.
 .model bridge_in adc_bridge in_low=0.8 in_high=0.8 rise_delay=1n fall_delay=1n
-acal [d_cmp d_start d_rst d_clk] [d_done d_cmpclk d_rstsw d_half d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] calibration
+acal [d_monitor_short d_monitor_open d_cmp d_start d_rst d_clk]
++ [d_sensor_short d_sensor_open d_done d_cmpclk d_rstsw d_half d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] calibration
 .model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevlume_cal.vvp"]
 adac [d_done d_cmpclk d_rstsw d_half d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 + [done cmpclk_drive rstsw_drive half_drive c7_drive c6_drive c5_drive c4_drive c3_drive c2_drive c1_drive c0_drive] bridge_out

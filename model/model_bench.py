@@ -3,6 +3,9 @@
     python3 model/model_bench.py agreement    the model bench (figure agree_pct)
     python3 model/model_bench.py law          the DAC law alone (figures law_*, leg steps)
 
+agreement --without-monitor leaves out the monitor's block runs, and the model keeps its default
+thresholds; it says so and prints no monitor figure. signoff's model bench runs without it.
+
 signoff runs either as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
 """
 
@@ -45,6 +48,13 @@ PARAMETERS = [
     ("NOISE_PA", "pA/rtHz", "output current noise at 10 kHz"),
 ]
 
+# The monitor's parameters come after; the search and the trimmed current do not depend on them.
+MONITOR_PARAMETERS = [
+    ("VDD_V", "V", "5 V rail of the corner"),
+    ("OPEN_VSD_V", "V", "VSD of MCS below which OPEN rises"),
+    ("SHORT_THRESHOLD_V", "V", "VR below which SHORT rises"),
+]
+
 
 class Job:
     """One bench deck at the corner, with its parameters and any control lines we add"""
@@ -57,8 +67,11 @@ def law_jobs():
     return [Job("dac", "benches/dac.sp", appended="model/dac_legs.control")]
 
 
-def agreement_jobs():
+def agreement_jobs(monitor=True):
     jobs = law_jobs() + [Job("offset", "benches/offset.sp")]
+    if monitor:
+        jobs.append(Job("monitor", "benches/monitor.sp"))
+        jobs += [Job(f"monitor_open_{rsens}", "benches/monitor_open.sp", {"rsens": rsens}) for rsens in SENSORS]
     for rsens in SENSORS:
         jobs += [
             Job(f"core_gain_{rsens}", "benches/core_gain.sp", {"rsens": rsens}, "model/core_rref.control"),
@@ -68,13 +81,16 @@ def agreement_jobs():
         ]
 
     # longest first, so two workers finish together
-    order = {"calib": 0, "offset": 1, "release": 2, "noise": 3}
+    order = {"calib": 0, "offset": 1, "release": 2, "noise": 3, "monitor": 4}
     return sorted(jobs, key=lambda job: order.get(job.name.split("_")[0], 4))
 
 
 def run_jobs(jobs):
     """Every job's figures by name; any failed run raises once all have stopped"""
     header, netlist, folder = spice.corner()
+    missing = sorted({job.deck for job in jobs if not (ROOT / job.deck).is_file()})
+    if missing:
+        raise spice.SimulationError(f"no deck {', '.join(missing)}")
     spice.kit_cells(folder)
 
     def run(job):
@@ -89,27 +105,35 @@ def run_jobs(jobs):
     return {name: future.result() for name, future in futures.items()}
 
 
-def sensor_parameters(figures, rsens):
-    """The model's parameters for one sensor from the block runs"""
+def sensor_parameters(figures, rsens, monitor=True):
+    """The model's parameters for one sensor from the block runs
+
+    The monitor's OPEN threshold is the one of the monitor_open run at the same sensor.
+    """
     parameters = measure.dac_parameters(figures["dac"])
     parameters.update(measure.core_parameters([figures[f"core_gain_{value}"] for value in SENSORS]))
     parameters["RELEASE_STEP_V"] = measure.release_step(figures[f"release_{rsens}"], parameters["GAIN"],
                                                         parameters["RREF_OHM"])
     parameters["DECISION_OFFSET_V"] = measure.decision_offset(figures["offset"])
     parameters["NOISE_PA"] = measure.noise_floor(figures[f"noise_{rsens}"])
+    if monitor:
+        parameters["VDD_V"] = measure.supply(os.environ)
+        parameters["OPEN_VSD_V"] = measure.open_vsd(figures[f"monitor_open_{rsens}"], parameters["VDD_V"])
+        parameters["SHORT_THRESHOLD_V"] = measure.short_threshold(figures["monitor"])
     return parameters
 
 
 def write_parameters(parameters, path):
     """The model's parameter list as an include file, one parameter a line"""
     lines = [f"// model parameters from block runs at {os.environ.get('SIGNOFF_CORNER', 'no corner')}, written by model/model_bench.py"]
-    known = [name for name, _, _ in PARAMETERS]
+    table = PARAMETERS + MONITOR_PARAMETERS
+    known = [name for name, _, _ in table]
     unknown = sorted(set(parameters) - set(known))
     if unknown:
         raise spice.SimulationError(f"the model has no parameter {', '.join(unknown)}")
     names = [name for name in known if name in parameters]
     for index, name in enumerate(names):
-        unit, about = next((unit, about) for key, unit, about in PARAMETERS if key == name)
+        unit, about = next((unit, about) for key, unit, about in table if key == name)
         comma = "," if index < len(names) - 1 else ""
         note = f"{about}, {unit}" if unit else about
         lines.append(f"    .{name}({parameters[name]:.9e}){comma}  // {note}")
@@ -158,13 +182,15 @@ def law():
     print_figures(law_figures(measure.dac_parameters(figures["dac"])))
 
 
-def agreement():
-    figures = run_jobs(agreement_jobs())
+def agreement(monitor=True):
+    figures = run_jobs(agreement_jobs(monitor))
     _, _, folder = spice.corner()
+    if not monitor:
+        print("monitor thresholds not read (--without-monitor): the model keeps its defaults")
     printed = {}
     pairs = {}
     for rsens in SENSORS:
-        parameters = sensor_parameters(figures, rsens)
+        parameters = sensor_parameters(figures, rsens, monitor)
         model = run_model(parameters, [rsens], folder, rsens)[float(rsens)]
         transistor = figures[f"calib_{rsens}"]
         transistor_current = measure.need(transistor, "i_ma", f"calib_{rsens}") * 1e-3
@@ -181,12 +207,16 @@ def agreement():
             f"release_step_mv_{rsens}": parameters["RELEASE_STEP_V"] * 1e3,
             f"noise_floor_pa_{rsens}": parameters["NOISE_PA"],
         })
+        if monitor:
+            printed[f"open_vsd_v_{rsens}"] = parameters["OPEN_VSD_V"]
     printed.update({
         "gain": parameters["GAIN"],
         "opamp_offset_mv": parameters["OFFSET_V"] * 1e3,
         "rref_kohm": parameters["RREF_OHM"] * 1e-3,
         "decision_offset_mv": parameters["DECISION_OFFSET_V"] * 1e3,
     })
+    if monitor:
+        printed.update({"vdd_v": parameters["VDD_V"], "short_threshold_v": parameters["SHORT_THRESHOLD_V"]})
     printed.update(law_figures(parameters))
     worst, where = measure.worst_agreement(pairs)
     printed["agree_worst_rsens"] = where
@@ -195,11 +225,16 @@ def agreement():
 
 
 def main():
-    modes = {"agreement": agreement, "law": law}
-    if len(sys.argv) != 2 or sys.argv[1] not in modes:
+    modes = {
+        ("agreement",): agreement,
+        ("agreement", "--without-monitor"): lambda: agreement(monitor=False),
+        ("law",): law,
+    }
+    mode = tuple(sys.argv[1:])
+    if mode not in modes:
         sys.exit(__doc__)
     try:
-        modes[sys.argv[1]]()
+        modes[mode]()
     except (spice.SimulationError, measure.MeasureError) as error:
         sys.exit(f"error: {error}")
 

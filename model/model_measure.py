@@ -147,6 +147,36 @@ def noise_floor(figures):
     return value
 
 
+def supply(environment):
+    """The corner's 5 V rail in V, from SIGNOFF_VDD"""
+    text = environment.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("corner: SIGNOFF_VDD is unset")
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise MeasureError(f"corner: SIGNOFF_VDD is {text!r}") from error
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"corner: SIGNOFF_VDD is {text!r}")
+    return value
+
+
+def short_threshold(figures):
+    """VR in V below which the monitor raises SHORT, from the monitor bench"""
+    value = need(figures, "short_threshold_v", "monitor")
+    if value <= 0:
+        raise MeasureError(f"monitor: short_threshold_v is {value}")
+    return value
+
+
+def open_vsd(figures, vdd):
+    """VSD of MCS in V below which the monitor raises OPEN, from the monitor_open bench at one sensor"""
+    value = need(figures, "open_vsd_v", "monitor_open")
+    if not 0 < value < vdd:
+        raise MeasureError(f"monitor_open: open_vsd_v is {value} against a {vdd} V rail")
+    return value
+
+
 def read_model_results(text):
     """Lines 'model rsens=R code=C half=H vr=V i_out=I' of the model bench, keyed by rsens"""
     results = {}

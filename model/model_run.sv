@@ -21,6 +21,10 @@ module model_run;
     logic       cmp_clk;
     logic       cmp;
     logic       done;
+    logic       monitor_open;
+    logic       monitor_short;
+    logic       sensor_open;
+    logic       sensor_short;
 
     string  sensors;
     integer file;
@@ -33,18 +37,22 @@ module model_run;
     sevlume_model #(
 `include "model_params.svh"
     ) dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .rsens   (rsens),
-        .vr      (vr),
-        .i_out   (i_out),
-        .code    (code),
-        .half    (half),
-        .rst_sw  (rst_sw),
-        .cmp_clk (cmp_clk),
-        .cmp     (cmp),
-        .done    (done)
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .start         (start),
+        .rsens         (rsens),
+        .vr            (vr),
+        .i_out         (i_out),
+        .code          (code),
+        .half          (half),
+        .rst_sw        (rst_sw),
+        .cmp_clk       (cmp_clk),
+        .cmp           (cmp),
+        .done          (done),
+        .monitor_open  (monitor_open),
+        .monitor_short (monitor_short),
+        .sensor_open   (sensor_open),
+        .sensor_short  (sensor_short)
     );
 
     initial begin
@@ -84,8 +92,8 @@ module model_run;
             @(posedge done);
             release_ns = $realtime;
             #(CHECK_AFTER_RELEASE_NS);
-            $display("model rsens=%0.4f code=%0d half=%0d vr=%0.9f i_out=%0.9e release_us=%0.3f",
-                     rsens, code, half, vr, i_out, release_ns / 1000.0);
+            $display("model rsens=%0.4f code=%0d half=%0d vr=%0.9f i_out=%0.9e release_us=%0.3f open=%0d short=%0d",
+                     rsens, code, half, vr, i_out, release_ns / 1000.0, sensor_open, sensor_short);
         end
         if (first) begin
             $fatal(1, "model_run found no sensor in %s", sensors);

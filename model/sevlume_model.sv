@@ -2,7 +2,9 @@
 // The DAC law sets the drop across RREF, and VF follows it through RREF CF while the switch is closed and
 // through the pseudo-resistor after release, with the release step added as the switch opens. The bias is
 // I = (VDD - VF - offset) GAIN/RREF, and the comparator decides VR > VCAL plus the decision offset at
-// each strobe. Every parameter defaults to its nominal value.
+// each strobe. MCS drops out once the sensor needs more than VS, so the current is then VDD/(RFB + rsens)
+// and an open sensor reads near VDD. The monitor raises OPEN when the sensor would leave MCS less than
+// OPEN_VSD_V and SHORT when VR is below SHORT_THRESHOLD_V. Every parameter defaults to its nominal value.
 `timescale 1ns / 1ps
 
 module sevlume_model #(
@@ -33,6 +35,13 @@ module sevlume_model #(
     parameter real VCAL_V = 1.0,
     parameter real DECISION_OFFSET_V = 0.0,
 
+    // 5 V rail, for the headroom of MCS
+    parameter real VDD_V = 5.0,
+
+    // monitor: OPEN below this VSD of MCS, SHORT below this VR
+    parameter real OPEN_VSD_V = 0.1,
+    parameter real SHORT_THRESHOLD_V = 0.3,
+
     // output current noise at 10 kHz after release, reported only
     parameter real NOISE_PA = 3.3,
 
@@ -49,7 +58,11 @@ module sevlume_model #(
     output logic       rst_sw,
     output logic       cmp_clk,
     output logic       cmp,
-    output logic       done
+    output logic       done,
+    output logic       monitor_open,
+    output logic       monitor_short,
+    output logic       sensor_open,
+    output logic       sensor_short
 );
 
     real idac;
@@ -61,15 +74,19 @@ module sevlume_model #(
 
     // calibration logic, as in the circuit
     sevlume_cal calibration (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .start   (start),
-        .cmp     (cmp),
-        .code    (code),
-        .half    (half),
-        .rst_sw  (rst_sw),
-        .cmp_clk (cmp_clk),
-        .done    (done)
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .start         (start),
+        .cmp           (cmp),
+        .monitor_open  (monitor_open),
+        .monitor_short (monitor_short),
+        .code          (code),
+        .half          (half),
+        .rst_sw        (rst_sw),
+        .cmp_clk       (cmp_clk),
+        .done          (done),
+        .sensor_open   (sensor_open),
+        .sensor_short  (sensor_short)
     );
 
     // DAC law
@@ -98,6 +115,8 @@ module sevlume_model #(
         vr    = 0.0;
         i_out = 0.0;
         cmp   = 1'b0;
+        monitor_open  = 1'b0;
+        monitor_short = 1'b1;
         forever begin
             #(TIME_STEP_NS);
             decay = (rst_sw === 1'b0) ? decay_open : decay_closed;
@@ -123,10 +142,24 @@ module sevlume_model #(
         cmp <= (vr > VCAL_V + DECISION_OFFSET_V);
     end
 
+    // the sensor acts at once, between the VF steps
+    always @(rsens) begin
+        update_outputs();
+    end
+
+    // Out of regulation MCS is a closed switch, so the sensor and RFB share the 5 V rail.
     task automatic update_outputs();
-        i_out = (drop - OFFSET_V) * GAIN / RREF_OHM;
-        if (i_out < 0.0) i_out = 0.0;
-        vr = i_out * rsens;
+        real regulated;
+        real dropout;
+        regulated = (drop - OFFSET_V) * GAIN / RREF_OHM;
+        if (regulated < 0.0) regulated = 0.0;
+        dropout = VDD_V / (RREF_OHM / GAIN + rsens);
+        i_out = (regulated < dropout) ? regulated : dropout;
+        vr    = i_out * rsens;
+
+        // monitor, continuous
+        monitor_open  = (VDD_V - regulated * (RREF_OHM / GAIN + rsens) < OPEN_VSD_V);
+        monitor_short = (vr < SHORT_THRESHOLD_V);
     endtask
 
 endmodule

@@ -58,6 +58,8 @@ def kit_cells(folder):
 def prepare(deck, name, folder, header, netlist, params=None, appended=None):
     """Write a bench deck as it runs under the corner, with parameters set and control lines added"""
     deck = ROOT / deck
+    if not deck.is_file():
+        raise SimulationError(f"{deck} is missing")
     lines = deck.read_text().splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}", f".include {kit_cells(folder)}"]
     for line in lines[1:]:

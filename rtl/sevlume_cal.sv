@@ -1,4 +1,4 @@
-// Start-up SAR calibration of the Sevlume bias current.
+// Start-up SAR calibration of the Sevlume bias current, with the sensor fault flags.
 // After reset the reset switch stays closed and the code sits at zero, the smallest current, while the
 // rails and the bias settle; TRIAL_CYCLES periods before the first strobe, SETTLE_CYCLES periods after
 // reset, the code steps to mid-scale. Each bit then takes TRIAL_CYCLES + 1 periods: the trial bit is set,
@@ -6,21 +6,29 @@
 // sensor drop was above the target.
 // The edge that writes bit 0 also turns on the half-unit leg, and TRIAL_CYCLES periods later the switch
 // opens and done rises. A start pulse runs the search again from code zero, as after reset.
+// The monitor's OPEN and SHORT come from a clockless analog block and pass two flip-flops each. Once done
+// is high, every edge takes the synchronised level, and FLAG_CYCLES high ones in a row set the flag, so
+// the search's trial codes and short glitches raise nothing. The flags hold until reset or a start pulse.
 `timescale 1ns / 1ps
 
 module sevlume_cal #(
     parameter int SETTLE_CYCLES = 7,
-    parameter int TRIAL_CYCLES  = 4
+    parameter int TRIAL_CYCLES  = 4,
+    parameter int FLAG_CYCLES   = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
     input  logic       cmp,
+    input  logic       monitor_open,
+    input  logic       monitor_short,
     output logic [7:0] code,
     output logic       half,
     output logic       rst_sw,
     output logic       cmp_clk,
-    output logic       done
+    output logic       done,
+    output logic       sensor_open,
+    output logic       sensor_short
 );
 
     typedef enum logic [1:0] {
@@ -33,6 +41,9 @@ module sevlume_cal #(
     // bit 7 is set while the settle count passes TRIAL_CYCLES, and both fit the 4-bit counter
     if (SETTLE_CYCLES <= TRIAL_CYCLES || TRIAL_CYCLES < 1 || SETTLE_CYCLES > 15) begin : check_cycles
         $error("sevlume_cal needs 1 <= TRIAL_CYCLES < SETTLE_CYCLES <= 15");
+    end
+    if (FLAG_CYCLES < 2 || FLAG_CYCLES > 16) begin : check_flag_cycles
+        $error("sevlume_cal needs 2 <= FLAG_CYCLES <= 16");
     end
 
     state_t     state;
@@ -114,6 +125,59 @@ module sevlume_cal #(
                 end
 
             endcase
+        end
+    end
+
+    // monitor inputs, two flip-flops each against metastability
+    logic [1:0] open_sync;
+    logic [1:0] short_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            open_sync  <= 2'b00;
+            short_sync <= 2'b00;
+        end else begin
+            open_sync  <= {open_sync[0], monitor_open};
+            short_sync <= {short_sync[0], monitor_short};
+        end
+    end
+
+    // fault filters: FLAG_CYCLES synchronised samples in a row while done is high
+    localparam logic [3:0] FLAG_LAST = 4'(FLAG_CYCLES - 1);
+
+    logic [3:0] open_count;
+    logic [3:0] short_count;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            open_count   <= 4'd0;
+            short_count  <= 4'd0;
+            sensor_open  <= 1'b0;
+            sensor_short <= 1'b0;
+        end else if (start) begin
+            open_count   <= 4'd0;
+            short_count  <= 4'd0;
+            sensor_open  <= 1'b0;
+            sensor_short <= 1'b0;
+        end else begin
+
+            // open sensor, or the loop out of regulation
+            if (!done || !open_sync[1]) begin
+                open_count <= 4'd0;
+            end else if (open_count == FLAG_LAST) begin
+                sensor_open <= 1'b1;
+            end else begin
+                open_count <= open_count + 4'd1;
+            end
+
+            // shorted sensor
+            if (!done || !short_sync[1]) begin
+                short_count <= 4'd0;
+            end else if (short_count == FLAG_LAST) begin
+                sensor_short <= 1'b1;
+            end else begin
+                short_count <= short_count + 4'd1;
+            end
         end
     end
 

@@ -1,11 +1,14 @@
 """Measurements of the model bench: leg steps, core gain, offsets, release step, agreement"""
 import math
+import os
 import sys
 import unittest
 from pathlib import Path
+from unittest import mock
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
 
+import model_bench  # noqa: E402
 import model_measure as measure  # noqa: E402
 
 UNIT = 75e-6 / 255
@@ -176,6 +179,86 @@ class BlockFigures(unittest.TestCase):
         for figures in ({}, {"in_pa": -3.33}, {"in_pa": math.nan}):
             with self.assertRaises(measure.MeasureError):
                 measure.noise_floor(figures)
+
+
+class MonitorFigures(unittest.TestCase):
+    """The monitor's thresholds on stand-in logs, since the model bench reads them by name"""
+
+    def test_short_threshold_from_log(self):
+        figures = measure.read_figures((CASES / "model_monitor_log.txt").read_text())
+        self.assertAlmostEqual(measure.short_threshold(figures), 0.3125, places=12)
+
+    def test_open_vsd_from_log(self):
+        figures = measure.read_figures((CASES / "model_monitor_open_log.txt").read_text())
+        self.assertAlmostEqual(measure.open_vsd(figures, 5.0), 0.0625, places=12)
+
+    def test_thresholds_not_swapped(self):
+        # each reader takes its own name only
+        for reader, text in ((measure.short_threshold, "open_vsd_v = 0.0625\n"),
+                             (lambda figures: measure.open_vsd(figures, 5.0), "short_threshold_v = 0.3125\n")):
+            with self.assertRaises(measure.MeasureError):
+                reader(measure.read_figures(text))
+
+    def test_missing_or_garbled(self):
+        for text in ("", "short_threshold_v = 0.3.1\n", "short_threshold_v = nan\n", "short_threshold_v = 0\n",
+                     "short_threshold_v = -0.3\n"):
+            with self.assertRaises(measure.MeasureError):
+                measure.short_threshold(measure.read_figures(text))
+        for text in ("", "open_vsd_v = 6.2e-2e\n", "open_vsd_v = nan\n", "open_vsd_v = 0\n", "open_vsd_v = 5.5\n"):
+            with self.assertRaises(measure.MeasureError):
+                measure.open_vsd(measure.read_figures(text), 5.0)
+
+    def test_supply(self):
+        self.assertEqual(measure.supply({"SIGNOFF_VDD": "4.5"}), 4.5)
+        for environment in ({}, {"SIGNOFF_VDD": ""}, {"SIGNOFF_VDD": "5 V"}, {"SIGNOFF_VDD": "nan"},
+                            {"SIGNOFF_VDD": "-5"}):
+            with self.assertRaises(measure.MeasureError):
+                measure.supply(environment)
+
+
+class SensorParameters(unittest.TestCase):
+    """The model bench takes the OPEN threshold of the monitor_open run at its own sensor"""
+
+    def figures(self):
+        core = CoreParameters.point
+        figures = {
+            "dac": measure.read_figures(dac_log()),
+            "core_gain_1000": core(100e-6), "core_gain_3000": core(33.3e-6),
+            "offset": {"vos_mv": 0.2},
+            "monitor": measure.read_figures((CASES / "model_monitor_log.txt").read_text()),
+            "monitor_open_1000": {"open_vsd_v": 0.07},
+            "monitor_open_3000": {"open_vsd_v": 0.05},
+        }
+        for rsens in (1000, 3000):
+            figures[f"release_{rsens}"] = {"release_vr_before": 1.0, "release_vr_after": 1.0,
+                                           "release_rsens": float(rsens)}
+            figures[f"noise_{rsens}"] = {"in_pa": 3.3}
+        return figures
+
+    def test_each_sensor_its_own(self):
+        with mock.patch.dict(os.environ, {"SIGNOFF_VDD": "5.5"}):
+            low = model_bench.sensor_parameters(self.figures(), 1000)
+            high = model_bench.sensor_parameters(self.figures(), 3000)
+        self.assertEqual((low["OPEN_VSD_V"], high["OPEN_VSD_V"]), (0.07, 0.05))
+        self.assertEqual((low["SHORT_THRESHOLD_V"], low["VDD_V"]), (0.3125, 5.5))
+
+    def test_missing_threshold_fails(self):
+        figures = self.figures()
+        figures["monitor"] = measure.read_figures("offset search failed\n")
+        with mock.patch.dict(os.environ, {"SIGNOFF_VDD": "5.0"}):
+            with self.assertRaises(measure.MeasureError):
+                model_bench.sensor_parameters(figures, 1000)
+
+    def test_missing_supply_fails(self):
+        with mock.patch.dict(os.environ, {}, clear=True):
+            with self.assertRaises(measure.MeasureError):
+                model_bench.sensor_parameters(self.figures(), 3000)
+
+    def test_monitor_decks_in_the_jobs(self):
+        decks = {job.name: (job.deck, job.params) for job in model_bench.agreement_jobs()}
+        self.assertEqual(decks["monitor"], ("benches/monitor.sp", None))
+        self.assertEqual(decks["monitor_open_3000"], ("benches/monitor_open.sp", {"rsens": 3000}))
+        self.assertNotIn("monitor", {job.name for job in model_bench.agreement_jobs(monitor=False)})
 
 
 class ModelResults(unittest.TestCase):

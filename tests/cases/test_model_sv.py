@@ -68,6 +68,28 @@ class Model(unittest.TestCase):
         self.assertEqual(calibrate([1010])[1010.0]["code"], 234)
         self.assertEqual(calibrate([1010], STEP7_A=127 * UNIT)[1010.0]["code"], 235)
 
+    def test_open_sensor(self):
+        # dropout: 5 V across RFB and the sensor, the search ends at code 0, OPEN flagged 80 us after done
+        result = calibrate([1e6])[1e6]
+        self.assertEqual((result["code"], result["open"], result["short"]), (0, 1, 0))
+        self.assertAlmostEqual(result["vr"], 5.0 * 1e6 / (1e6 + 2500), places=6)
+
+    def test_shorted_sensor(self):
+        result = calibrate([10])[10.0]
+        self.assertEqual((result["code"], result["open"], result["short"]), (255, 0, 1))
+        self.assertAlmostEqual(result["vr"], nominal_current(357.5) * 10, places=7)
+
+    def test_open_threshold(self):
+        # trimmed 3 kOhm: VS = 5 - 0.3338 mA * 2.5 kOhm = 4.166 V and VR = 1.001 V leave MCS 3.164 V
+        self.assertEqual(calibrate([3000], OPEN_VSD_V=3.20)[3000.0]["open"], 1)
+        self.assertEqual(calibrate([3000], OPEN_VSD_V=3.13)[3000.0]["open"], 0)
+        self.assertEqual(calibrate([3000], OPEN_VSD_V=3.13, VDD_V=5.05)[3000.0]["open"], 0)
+        self.assertEqual(calibrate([3000], OPEN_VSD_V=3.13, VDD_V=4.95)[3000.0]["open"], 1)
+
+    def test_short_threshold(self):
+        self.assertEqual(calibrate([3000], SHORT_THRESHOLD_V=1.01)[3000.0]["short"], 1)
+        self.assertEqual(calibrate([3000], SHORT_THRESHOLD_V=0.99)[3000.0]["short"], 0)
+
     def test_unknown_parameter(self):
         with self.assertRaises(spice.SimulationError):
             calibrate([3000], NO_SUCH_PARAMETER=1.0)

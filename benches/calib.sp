@@ -64,6 +64,7 @@ rdone done 0 1meg
 
 * control
 .control
+.include measure/device_save.sp
 save out vdd18 rst_n rstsw cmpclk done code0 code1 code2 code3 code4 code5 code6 code7 half xtop.vrefdac xtop.xcore.vf
 tran 20n $&tstop 0 100n
 let vr_wave = v(out)
@@ -73,4 +74,7 @@ let rs_ohm = @rsensor[resistance]
 .include measure/calib.sp
 * waveform for the datasheet plot
 wrdata calib_wave.txt v(out) code_word v(rstsw)
+
+* device voltages over the whole run, rail ramp included
+.include measure/device_excess.sp
 .endc

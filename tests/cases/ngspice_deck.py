@@ -10,6 +10,7 @@ import unittest
 from pathlib import Path
 
 CASES = Path(__file__).resolve().parent
+ROOT = CASES.parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$|^[-+]?(nan|inf)$", re.I)
 TIMEOUT_S = 60
@@ -35,7 +36,8 @@ def run(deck, params=None, lines=None):
 
     params sets the value of a .param line that the deck already has, and lines
     replaces the line that starts with an element name. Relative includes are made
-    absolute, so the run can take place in a folder of its own.
+    absolute, so the run can take place in a folder of its own, and $ROOT becomes the
+    project's root, as signoff writes it into a bench.
     """
     path = CASES / deck
     text = path.read_text()
@@ -51,6 +53,7 @@ def run(deck, params=None, lines=None):
         text = pattern.sub(lambda _: line, text, count=1)
     text = re.sub(r"(?im)^(\s*\.include\s+)(\S+)",
                   lambda match: match[1] + str((path.parent / match[2]).resolve()), text)
+    text = text.replace("$ROOT", str(ROOT))
 
     ngspice = shutil.which("ngspice")
     if ngspice is None:

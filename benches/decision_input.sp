@@ -1,0 +1,85 @@
+Sevlume decision path input bound: preamp outputs over the sensor range and on the rail ramp
+
+* include
+.include ../ip/sevlume_preamp.spice
+.include ../ip/sevlume_comp.spice
+.include ../ip/sevlume_dac.spice
+
+* options
+.option method=gear
+
+* parameters
+* The reference current comes up with the rail, as a reference on the same supply would.
+.param tramp=10u
+.csparam rail={vdd}
+
+* force
+VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+VDD18 vdd18 0 dc {vdd18} pwl(0 0 {tramp} {vdd18})
+IREF vdd iref dc 10u pwl(0 0 {tramp} 10u)
+VCAL cal_source 0 dc 1.0 pwl(0 0 {tramp} 1.0)
+RCAL cal_source inn 1k
+
+* sensor side through 1 kOhm, swept from 0 V to VDD
+VSWEEP sens 0 dc 0
+RSRC sens inp 1k
+CSENS inp 0 20p
+
+* second path for the ramp, its sensor node on the 5 V rail through 1 kOhm (an open sensor)
+RSRCO vdd inpo 1k
+CSENSO inpo 0 20p
+
+* clock, strobing every 10 us as the logic does
+VCLK clksrc 0 pulse(0 {vdd18} 5u 2n 2n 5u 10u)
+RCLK clksrc clkin 100
+XCLKBUF clkin 0 0 vdd18 vdd18 clk sky130_fd_sc_hd__buf_2
+
+* DUT: the DAC's bias leg feeds IBPA, code 0 as in reset
+XDAC vdd vdd18 0 iref 0 0 0 0 0 0 0 0 0 vrefdac ibop ibpa sevlume_dac
+RVREF vdd vrefdac 25k
+RIBOP vdd ibop 100k
+CWIBPA ibpa 0 60f
+XPRE vdd 0 inp inn outp outn ibpa sevlume_preamp
+CWP outp 0 20f
+CWN outn 0 20f
+XCMP vdd18 0 outp outn clk cmpout sevlume_comp
+XOUTBUF cmpout 0 0 vdd18 vdd18 cmpbuf sky130_fd_sc_hd__buf_2
+CWIRE cmpbuf 0 10f
+XDACO vdd vdd18 0 irefo 0 0 0 0 0 0 0 0 0 vrefdaco ibopo ibpao sevlume_dac
+IREFO vdd irefo dc 10u pwl(0 0 {tramp} 10u)
+RVREFO vdd vrefdaco 25k
+RIBOPO vdd ibopo 100k
+CWIBPAO ibpao 0 60f
+XPREO vdd 0 inpo inn outpo outno ibpao sevlume_preamp
+CWPO outpo 0 20f
+CWNO outno 0 20f
+XCMPO vdd18 0 outpo outno clk cmpouto sevlume_comp
+XOUTBUFO cmpouto 0 0 vdd18 vdd18 cmpbufo sky130_fd_sc_hd__buf_2
+CWIREO cmpbufo 0 10f
+
+* control
+.control
+set num_threads=1
+
+* the sensor input swept from 0 V to VDD, clock low
+dc vsweep 0 $&rail 0.02
+let swept_wave = v(inp)
+let rail_level = rail
+let out_a = v(outp)
+let out_b = v(outn)
+let out_c = v(outp)
+let out_d = v(outn)
+.include measure/input_max.sp
+
+* both rails ramped in 10 us, one sensor node at 0 V and one on the rail
+alter vsweep dc = 0
+tran 5n 30u
+let swept_wave = v(vdd)
+let rail_level = rail
+let out_a = v(outp)
+let out_b = v(outn)
+let out_c = v(outpo)
+let out_d = v(outno)
+.include measure/ramp_max.sp
+.endc
+.end

@@ -26,6 +26,13 @@ XMPO OUTB SHB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
 XMNO OUTB SHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* edge capacitors
+* About 0.39 pF on each side divides the charge that a pull-down's gate-drain capacitance
+* couples in as it turns off. Without them SHA dipped to -0.65 V on each release edge and put
+* 5.66 V on XMPB's gate (6.0 V on a 5.5 V rail).
+XCSA SHA VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCSB SHB VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
 * wire
 CWO OUTB VSS 20f
 .ends sevlume_lvlshift

@@ -26,12 +26,12 @@ XMPB OUTP INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=240 l=1 nf=16
 XRA OUTN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=77
 XRB OUTP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=77
 
-* output clamp reference, CLAMP about 1.3 times the output common mode
-* One unit of the diode (10 uA), less the 2.5 uA that MR carries, into eight load units' length (one resistor), so that
+* output clamp reference, CLAMP about 1.25 times the output common mode
+* One unit of the diode (10 uA), less the 2.5 uA that MR carries, into seven load units' length (one resistor), so that
 * CLAMP follows the loads and the tail over corners. MR sits a VSG below CLAMP on CGATE.
 XMPC CLAMP IBPA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRC CLAMP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=616
+XRC CLAMP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=540
 XMR CGATE CGATE CLAMP CLAMP sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -35,7 +35,7 @@ rsensor out 0 {rsens}
 csensor out 0 20p
 
 * DUT
-xtop vdd vdd18 0 iref vcal out code0 code1 code2 code3 code4 code5 code6 code7 half rstsw cmpclk cmpout sevlume_top
+xtop vdd vdd18 0 iref vcal out code0 code1 code2 code3 code4 code5 code6 code7 half rstsw cmpclk cmpout open short sevlume_top
 
 * logic in d_cosim; vectors are listed most significant bit first
 aadc [cmpout start rst_n clk] [d_cmp d_start d_rst d_clk] bridge_in

@@ -52,9 +52,12 @@ Vop vdd vop 0
 XPop ibop ibop vop vop sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vpa vdd vpa 0
 XPpa ibpa ibpa vpa vpa sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the monitor's bias diode
+Vmon vdd vmon 0
+XPmon ibmon ibmon vmon vmon sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * device under test
-Xdac vdd vdd18 0 iref b0 b1 b2 b3 b4 b5 b6 b7 bh idac ibop ibpa sevlume_dac
+Xdac vdd vdd18 0 iref b0 b1 b2 b3 b4 b5 b6 b7 bh idac ibop ibpa ibmon sevlume_dac
 
 .control
 * Runs 0 to 15 hold the full scale and the lower halves of every major
@@ -93,6 +96,7 @@ let idac = vector(21)
 let vidac = vector(21)
 let ibop = 0
 let ibpa = 0
+let ibmon = 0
 let vds = vector(13)
 let run = 0
 
@@ -114,6 +118,7 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   if const.run = 15
     let const.ibop = i(vop)
     let const.ibpa = i(vpa)
+    let const.ibmon = i(vmon)
   end
   if const.run = 17
     let const.vds[0] = v(xdac.dref)
@@ -137,6 +142,8 @@ end
 
 * figures
 .include measure/dac.sp
+let ibmon_ua = ibmon * 1e6
+print ibmon_ua
 .endc
 
 .end

@@ -29,8 +29,10 @@ csensor out 0 20p
 iinject 0 xtop.xcore.vf dc 0 ac 1u
 
 * DUT
-xtop vdd vdd18 0 iref vcal out code0 code1 code2 code3 code4 code5 code6 code7 half rstsw cmpclk cmpout sevlume_top
+xtop vdd vdd18 0 iref vcal out code0 code1 code2 code3 code4 code5 code6 code7 half rstsw cmpclk cmpout open short sevlume_top
 cload cmpout 0 5f
+cload_open open 0 5f
+cload_short short 0 5f
 
 * control
 .control

@@ -10,7 +10,7 @@
 * then drops from the model. 0.8 / 16 keeps the ratio and stays valid.
 * The code legs sum on SUM, under one shield cascode to IDAC.
 
-.subckt sevlume_dac VDD VDD18 VSS IREF B0 B1 B2 B3 B4 B5 B6 B7 BH IDAC IBOP IBPA
+.subckt sevlume_dac VDD VDD18 VSS IREF B0 B1 B2 B3 B4 B5 B6 B7 BH IDAC IBOP IBPA IBMON
 
 * reference leg, 34 units
 * The mirror gate is not tied to IREF directly. At ff_hot a cascode held
@@ -122,6 +122,12 @@ XMO2 sop gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 m=34 mult=34 ad=0.
 XCP IBPA VDD18 dpa VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=34 mult=34 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP1 dpa gate spa VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 m=34 mult=34 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMP2 spa gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 m=34 mult=34 ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+* sensor monitor bias leg, 4 units (1.18 uA)
+* The monitor mirrors it 1:1 into five legs, so four units keep its whole draw near 6 uA.
+XCM IBMON VDD18 dmon VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMM1 dmon gate smon VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 m=4 mult=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMM2 smon gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 m=4 mult=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * wire
 Csum SUM VSS 100f

@@ -26,8 +26,11 @@ XMPB SMIRROR VREFS TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 a
 XMNA SCOMP SMIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB SMIRROR SMIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* gain stage, the mirror diode's size so that it balances MPL's 1.18 uA
-XMNS DSHORT SCOMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gain stage, the mirror diode's W/L so that it balances MPL's 1.18 uA
+* An eighth of the diode's area. When OUT falls fast (a sensor that shorts) SCOMP rises within
+* 100 ns, and the channel charge of a w 2, l 8 device pulled DSHORT 12 mV above a 5.5 V rail,
+* past the gate rating of the stage behind it.
+XMNS DSHORT SCOMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * dropout sense, a 1/100 replica of M6 on X against an eighth of IBMON
 * In regulation the replica would carry about 2 uA, fourteen times the sink, so it sits in
@@ -37,23 +40,15 @@ XMRO DOPEN X VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 nf=1 ad=4.64 as=4.64 
 XMNN NDIODE NDIODE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNO DOPEN NDIODE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* 5 V inverters, long channels to limit the crossbar current near a threshold
-XMPO1 OPEN1 DOPEN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNO1 OPEN1 DOPEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPO2 OPEN2 OPEN1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNO2 OPEN2 OPEN1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPS1 SHORT1 DSHORT VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNS1 SHORT1 DSHORT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMPS2 SHORT2 SHORT1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNS2 SHORT2 SHORT1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* down-shift, 5 V devices on the 1.8 V rail
+* down-shift, 5 V devices on the 1.8 V rail, straight from DOPEN and DSHORT
 * Thick oxide takes the 0 to 5.5 V gate, and the drains never leave 0 to VDD18, so the
 * kit buffer behind sees 1.8 V logic. The PMOS is wide for VSG = 1.62 V at ss_cold.
-XMPO3 OPEN OPEN2 VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNO3 OPEN OPEN2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPS3 SHORT SHORT2 VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNS3 SHORT SHORT2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* There is no 5 V inverter between: each one's channel charge, as its input switched, lifted
+* the node before it a few mV above a 5.5 V rail.
+XMPOS OPEN DOPEN VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNOS OPEN DOPEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPSS SHORT DSHORT VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNSS SHORT DSHORT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire
 CWD DOPEN VSS 5f

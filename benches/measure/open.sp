@@ -16,7 +16,7 @@ if open_ok
   meas tran vsg_at_open find vsg_wave at=$&t_open
 end
 
-* VDD - X must be falling where the flag rises.
+* The flag must rise below the VDD - X it started from, as X rises.
 if (vsg_at_open gt -1e300) * (vsg_at_open lt 1e300) * open_ok
   let vsg_start = vsg_wave[0]
   if vsg_at_open lt vsg_start

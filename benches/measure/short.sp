@@ -16,7 +16,7 @@ if short_ok
   meas tran vr_at_short find vr_wave at=$&t_short
 end
 
-* The drop must be falling where the flag rises.
+* The flag must rise below the drop it started from, on the way down.
 if (vr_at_short gt -1e300) * (vr_at_short lt 1e300) * short_ok
   let vr_start = vr_wave[0]
   if vr_at_short lt vr_start

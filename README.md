@@ -33,6 +33,7 @@ together. The op-amp's tail and output-sink gates are filtered from their bias t
 | sevlume_preamp | ip/sevlume_preamp.spice | 5 V | PMOS pair with grounded res_high_po loads, 0.9 V output common mode |
 | sevlume_comp | ip/sevlume_comp.spice | 1.8 V | StrongARM with SR latch |
 | sevlume_lvlshift | ip/sevlume_lvlshift.spice | 1.8 V to 5 V | drives the reset switch gate SWB |
+| sevlume_monitor | ip/sevlume_monitor.spice | 5 V, 1.8 V outputs | replica of the second-stage PMOS on X for loop dropout (OPEN), PMOS comparator of OUT against 0.3 V for a short (SHORT), no clock |
 | sevlume_top | ip/sevlume_top.spice | both | the leaves, kit buffers on the logic pins, estimated wire loads |
 | sevlume_cal | rtl/sevlume_cal.sv | 1.8 V | SAR calibration, run in d_cosim under Icarus |
 | sevlume_model | model/sevlume_model.sv | | real-number model of the IP around sevlume_cal, for Icarus |
@@ -49,6 +50,8 @@ together. The op-amp's tail and output-sink gates are filtered from their bias t
 | RSTSW | input | 1.8 V logic | high closes the reset switch |
 | CMPCLK | input | 1.8 V logic | comparator strobe, rising edge |
 | CMPOUT | output | 1.8 V logic | high when VR > VCAL at the last strobe |
+| OPEN | output | 1.8 V logic | high while the current loop is out of regulation (sensor open), continuous |
+| SHORT | output | 1.8 V logic | high while VR is below about 0.3 V (sensor shorted), continuous |
 
 ## Calibration
 

@@ -58,7 +58,7 @@ vshort short_control 0 pwl(0 0 {t_short} 0 {t_short + 100n} {sequence} {t_short 
 .model sensor_short_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 * DUT
-xtop vdd vdd18 0 iref vcal out code0 code1 code2 code3 code4 code5 code6 code7 half rstsw cmpclk cmpout sevlume_top
+xtop vdd vdd18 0 iref vcal out code0 code1 code2 code3 code4 code5 code6 code7 half rstsw cmpclk cmpout open short sevlume_top
 
 * logic in d_cosim; vectors are listed most significant bit first
 * The monitor's inputs are tied low here.

@@ -23,10 +23,11 @@ $(VVP): $(RTL) $(COSIM)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(COSIM) $(RTL)
 
-# the kit's device generators run with gdsfactory 8.5.0 in our own environment
+# the kit's device generators (gdsfactory 8.5.0) and the device voltage measurement (numpy) run
+# in our own environment
 $(LAYOUT_PYTHON):
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir -q gdsfactory==8.5.0
+	$(VENV)/bin/pip install --no-cache-dir -q gdsfactory==8.5.0 numpy
 
 layout: $(GDS)
 
@@ -50,7 +51,7 @@ lint:
 
 # the benches' own measurements on decks of known answer, in ngspice alone
 .PHONY: measure-tests
-measure-tests:
+measure-tests: | $(LAYOUT_PYTHON)
 	python3 -m unittest discover -s tests/cases -t .
 
 # every configuration, whole, then the open items

@@ -61,16 +61,15 @@ vshort short_control 0 pwl(0 0 {t_short} 0 {t_short + 100n} {sequence} {t_short 
 xtop vdd vdd18 0 iref vcal out code0 code1 code2 code3 code4 code5 code6 code7 half rstsw cmpclk cmpout open short sevlume_top
 
 * logic in d_cosim; vectors are listed most significant bit first
-* The monitor's inputs are tied low here.
-aadc [0 0 cmpout start rst_n clk] [d_monitor_short d_monitor_open d_cmp d_start d_rst d_clk] bridge_in
+aadc [short open cmpout start rst_n clk] [d_monitor_short d_monitor_open d_cmp d_start d_rst d_clk] bridge_in
 * One threshold: a band between in_low and in_high reads as unknown, and Icarus takes 0->x as a
 * rising edge, so a slow clock edge would count twice.
 .model bridge_in adc_bridge in_low=0.8 in_high=0.8 rise_delay=1n fall_delay=1n
 acal [d_monitor_short d_monitor_open d_cmp d_start d_rst d_clk]
 + [d_sensor_short d_sensor_open d_done d_cmpclk d_rstsw d_half d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] calibration
 .model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sevlume_cal.vvp"]
-adac [d_done d_cmpclk d_rstsw d_half d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
-+ [done cmpclk_drive rstsw_drive half_drive c7_drive c6_drive c5_drive c4_drive c3_drive c2_drive c1_drive c0_drive] bridge_out
+adac [d_sensor_short d_sensor_open d_done d_cmpclk d_rstsw d_half d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
++ [sensor_short sensor_open done cmpclk_drive rstsw_drive half_drive c7_drive c6_drive c5_drive c4_drive c3_drive c2_drive c1_drive c0_drive] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd18} t_rise=1n t_fall=1n input_load=1e-12
 
 * logic outputs reach the pins through a driver's resistance
@@ -86,17 +85,23 @@ rd_c2 c2_drive code2 200
 rd_c1 c1_drive code1 200
 rd_c0 c0_drive code0 200
 rdone done 0 1meg
+rflag_open sensor_open 0 1meg
+rflag_short sensor_short 0 1meg
 
 * control
 .control
 .include measure/device_save.sp
-save out vdd18 rst_n rstsw cmpclk done code0 code1 code2 code3 code4 code5 code6 code7 half xtop.vrefdac xtop.xcore.vf
+save out vdd18 rst_n rstsw cmpclk done open short sensor_open sensor_short code0 code1 code2 code3 code4 code5 code6 code7 half xtop.vrefdac xtop.xcore.vf
 tran 20n $&tstop 0 100n
 let vr_wave = v(out)
 let vf_wave = v(xtop.xcore.vf)
 let vrefdac_wave = v(xtop.vrefdac)
 let rs_ohm = @rsensor[resistance]
 .include measure/calib.sp
+let done_wave = v(done)
+let open_flag_wave = v(sensor_open)
+let short_flag_wave = v(sensor_short)
+.include measure/flags.sp
 * waveform for the datasheet plot
 wrdata calib_wave.txt v(out) code_word v(rstsw)
 

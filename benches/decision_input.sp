@@ -35,9 +35,10 @@ RCLK clksrc clkin 100
 XCLKBUF clkin 0 0 vdd18 vdd18 clk sky130_fd_sc_hd__buf_2
 
 * DUT: the DAC's bias leg feeds IBPA, code 0 as in reset
-XDAC vdd vdd18 0 iref 0 0 0 0 0 0 0 0 0 vrefdac ibop ibpa sevlume_dac
+XDAC vdd vdd18 0 iref 0 0 0 0 0 0 0 0 0 vrefdac ibop ibpa ibmon sevlume_dac
 RVREF vdd vrefdac 25k
 RIBOP vdd ibop 100k
+RIBMON vdd ibmon 1meg
 CWIBPA ibpa 0 60f
 XPRE vdd 0 inp inn outp outn ibpa sevlume_preamp
 CWP outp 0 20f
@@ -45,10 +46,11 @@ CWN outn 0 20f
 XCMP vdd18 0 outp outn clk cmpout sevlume_comp
 XOUTBUF cmpout 0 0 vdd18 vdd18 cmpbuf sky130_fd_sc_hd__buf_2
 CWIRE cmpbuf 0 10f
-XDACO vdd vdd18 0 irefo 0 0 0 0 0 0 0 0 0 vrefdaco ibopo ibpao sevlume_dac
+XDACO vdd vdd18 0 irefo 0 0 0 0 0 0 0 0 0 vrefdaco ibopo ibpao ibmono sevlume_dac
 IREFO vdd irefo dc 10u pwl(0 0 {tramp} 10u)
 RVREFO vdd vrefdaco 25k
 RIBOPO vdd ibopo 100k
+RIBMONO vdd ibmono 1meg
 CWIBPAO ibpao 0 60f
 XPREO vdd 0 inpo inn outpo outno ibpao sevlume_preamp
 CWPO outpo 0 20f

@@ -35,7 +35,10 @@ Sevlume calibration of one sensor, whole circuit with the SAR logic in d_cosim
 * force: rails ramp, reset released 2 us after the 1.8 V rail is up
 vdd vdd 0 pulse(0 {vdd} {vdd_delay} {tramp} 1n 1 2)
 vdd18 vdd18 0 pulse(0 {vdd18} {vdd18_delay} {tramp} 1n 1 2)
-iref vdd iref 10u
+* The reference is a 10 uA source from the 5 V rail with a PMOS mirror's compliance: its current
+* falls to zero as IREF comes within 0.2 V of VDD. An ideal source drove the DAC's reference node
+* to 80 V while the rails were down or the 1.8 V rail was late.
+biref vdd iref i = 10u * min(1, max(0, v(vdd, iref) / 0.2))
 vcal vcal_source 0 pwl(0 0 {tramp} 1.0)
 rcal vcal_source vcal 1k
 vclk clk_source 0 pulse(0 {vdd18} 5u 2n 2n {tclk/2} {tclk})

@@ -17,9 +17,14 @@ let logic_half = logic_high / 2
 let t_done = missing
 let t_open_flag = missing
 let t_short_flag = missing
+* A flag that never crosses is not measured, so no failed meas stands in the log of a healthy run.
 meas tran t_done when done_wave=$&logic_half rise=1
-meas tran t_open_flag when open_flag_wave=$&logic_half rise=1
-meas tran t_short_flag when short_flag_wave=$&logic_half rise=1
+if vecmax(open_flag_wave) gt logic_half
+  meas tran t_open_flag when open_flag_wave=$&logic_half rise=1
+end
+if vecmax(short_flag_wave) gt logic_half
+  meas tran t_short_flag when short_flag_wave=$&logic_half rise=1
+end
 let open_end = missing
 let short_end = missing
 meas tran open_end find open_flag_wave at=$&t_end

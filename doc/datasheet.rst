@@ -244,7 +244,7 @@ whose verdicts were SIGNOFF PASS.
      - schematic (DAC)
      - every code
      - A
-   * - Logic bench failures, 666 searches (logic_bench)
+   * - Logic bench failures, 853 searches (logic_bench)
      - 0
      - 0
      - no corner
@@ -274,7 +274,7 @@ whose verdicts were SIGNOFF PASS.
      - A
    * - Routed logic, worst hold slack, 5 % derate
      - at least 0 ns
-     - 0.185 ns
+     - 0.197 ns
      - slow and fast Liberty
      - stock OpenROAD flow
      - 100 kHz clock

@@ -3,9 +3,6 @@
     python3 model/model_bench.py agreement    the model bench (figure agree_pct)
     python3 model/model_bench.py law          the DAC law alone (figures law_*, leg steps)
 
-agreement --without-monitor leaves out the monitor's block runs, and the model keeps its default
-thresholds; it says so and prints no monitor figure. signoff's model bench runs without it.
-
 signoff runs either as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
 """
 
@@ -67,11 +64,10 @@ def law_jobs():
     return [Job("dac", "benches/dac.sp", appended="model/dac_legs.control")]
 
 
-def agreement_jobs(monitor=True):
+def agreement_jobs():
     jobs = law_jobs() + [Job("offset", "benches/offset.sp")]
-    if monitor:
-        jobs.append(Job("monitor", "benches/monitor.sp"))
-        jobs += [Job(f"monitor_open_{rsens}", "benches/monitor_open.sp", {"rsens": rsens}) for rsens in SENSORS]
+    jobs.append(Job("monitor", "benches/monitor.sp"))
+    jobs += [Job(f"monitor_open_{rsens}", "benches/monitor_open.sp", {"rsens": rsens}) for rsens in SENSORS]
     for rsens in SENSORS:
         jobs += [
             Job(f"core_gain_{rsens}", "benches/core_gain.sp", {"rsens": rsens}, "model/core_rref.control"),
@@ -105,7 +101,7 @@ def run_jobs(jobs):
     return {name: future.result() for name, future in futures.items()}
 
 
-def sensor_parameters(figures, rsens, monitor=True):
+def sensor_parameters(figures, rsens):
     """The model's parameters for one sensor from the block runs
 
     The monitor's OPEN threshold is the one of the monitor_open run at the same sensor.
@@ -116,10 +112,9 @@ def sensor_parameters(figures, rsens, monitor=True):
                                                         parameters["RREF_OHM"])
     parameters["DECISION_OFFSET_V"] = measure.decision_offset(figures["offset"])
     parameters["NOISE_PA"] = measure.noise_floor(figures[f"noise_{rsens}"])
-    if monitor:
-        parameters["VDD_V"] = measure.supply(os.environ)
-        parameters["OPEN_VSD_V"] = measure.open_vsd(figures[f"monitor_open_{rsens}"], parameters["VDD_V"])
-        parameters["SHORT_THRESHOLD_V"] = measure.short_threshold(figures["monitor"])
+    parameters["VDD_V"] = measure.supply(os.environ)
+    parameters["OPEN_VSD_V"] = measure.open_vsd(figures[f"monitor_open_{rsens}"], parameters["VDD_V"])
+    parameters["SHORT_THRESHOLD_V"] = measure.short_threshold(figures["monitor"])
     return parameters
 
 
@@ -182,15 +177,13 @@ def law():
     print_figures(law_figures(measure.dac_parameters(figures["dac"])))
 
 
-def agreement(monitor=True):
-    figures = run_jobs(agreement_jobs(monitor))
+def agreement():
+    figures = run_jobs(agreement_jobs())
     _, _, folder = spice.corner()
-    if not monitor:
-        print("monitor thresholds not read (--without-monitor): the model keeps its defaults")
     printed = {}
     pairs = {}
     for rsens in SENSORS:
-        parameters = sensor_parameters(figures, rsens, monitor)
+        parameters = sensor_parameters(figures, rsens)
         model = run_model(parameters, [rsens], folder, rsens)[float(rsens)]
         transistor = figures[f"calib_{rsens}"]
         transistor_current = measure.need(transistor, "i_ma", f"calib_{rsens}") * 1e-3
@@ -207,16 +200,14 @@ def agreement(monitor=True):
             f"release_step_mv_{rsens}": parameters["RELEASE_STEP_V"] * 1e3,
             f"noise_floor_pa_{rsens}": parameters["NOISE_PA"],
         })
-        if monitor:
-            printed[f"open_vsd_v_{rsens}"] = parameters["OPEN_VSD_V"]
+        printed[f"open_vsd_v_{rsens}"] = parameters["OPEN_VSD_V"]
     printed.update({
         "gain": parameters["GAIN"],
         "opamp_offset_mv": parameters["OFFSET_V"] * 1e3,
         "rref_kohm": parameters["RREF_OHM"] * 1e-3,
         "decision_offset_mv": parameters["DECISION_OFFSET_V"] * 1e3,
     })
-    if monitor:
-        printed.update({"vdd_v": parameters["VDD_V"], "short_threshold_v": parameters["SHORT_THRESHOLD_V"]})
+    printed.update({"vdd_v": parameters["VDD_V"], "short_threshold_v": parameters["SHORT_THRESHOLD_V"]})
     printed.update(law_figures(parameters))
     worst, where = measure.worst_agreement(pairs)
     printed["agree_worst_rsens"] = where
@@ -227,7 +218,6 @@ def agreement(monitor=True):
 def main():
     modes = {
         ("agreement",): agreement,
-        ("agreement", "--without-monitor"): lambda: agreement(monitor=False),
         ("law",): law,
     }
     mode = tuple(sys.argv[1:])

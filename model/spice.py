@@ -55,6 +55,25 @@ def kit_cells(folder):
     return path
 
 
+def expand(lines, folder):
+    """A deck's lines with $ROOT set and the benches' own includes written in, as signoff does"""
+    out = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if match:
+            target = (folder / match.group(1)).resolve()
+
+            # leaf cells come from signoff's netlist, the top level from the project
+            if target.parent == ROOT / "ip" and target.name != "sevlume_top.spice":
+                continue
+            if ROOT / "benches" in target.parents:
+                out.extend(expand(target.read_text().splitlines(), target.parent))
+                continue
+            line = f".include {target}"
+        out.append(line.replace("$ROOT", str(ROOT)))
+    return out
+
+
 def prepare(deck, name, folder, header, netlist, params=None, appended=None):
     """Write a bench deck as it runs under the corner, with parameters set and control lines added"""
     deck = ROOT / deck
@@ -62,16 +81,7 @@ def prepare(deck, name, folder, header, netlist, params=None, appended=None):
         raise SimulationError(f"{deck} is missing")
     lines = deck.read_text().splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}", f".include {kit_cells(folder)}"]
-    for line in lines[1:]:
-        match = INCLUDE.match(line)
-        if match:
-            target = (deck.parent / match.group(1)).resolve()
-
-            # leaf cells come from signoff's netlist, the top level from the project
-            if target.parent == ROOT / "ip" and target.name != "sevlume_top.spice":
-                continue
-            line = f".include {target}"
-        line = line.replace("$ROOT", str(ROOT))
+    for line in expand(lines[1:], deck.parent):
         if line.strip().lower() == ".end":
             continue
         out.append(line)

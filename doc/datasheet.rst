@@ -32,10 +32,13 @@ HALF               input      1.8 V logic         half-unit leg from sevlume_cal
 RSTSW              input      1.8 V logic         high closes the reset switch
 CMPCLK             input      1.8 V logic         comparator strobe, rising edge
 CMPOUT             output     1.8 V logic         high when VR > VCAL at the last strobe
+OPEN               output     1.8 V logic         high while the current loop is out of regulation
+SHORT              output     1.8 V logic         high while VR is below about 0.3 V
 =================  =========  ==================  ============================================
 
 The calibration logic sevlume_cal (``rtl/sevlume_cal.sv``) drives CODE, HALF, RSTSW and CMPCLK from
-CMPOUT. Its own pins are clk (100 kHz), rst_n, start, cmp, code[7:0], half, rst_sw, cmp_clk and done.
+CMPOUT, and filters OPEN and SHORT into its sensor flags. Its own pins are clk (100 kHz), rst_n, start,
+cmp, monitor_open, monitor_short, code[7:0], half, rst_sw, cmp_clk, done, sensor_open and sensor_short.
 
 Operating conditions
 --------------------
@@ -81,6 +84,45 @@ The times are those of the calib bench at tt (``signoff sim signoff/sevlume.toml
 edge. They move by up to one period with the phase of reset against the clock.
 
 .. image:: calibration_tt_3k.png
+
+Sensor faults
+-------------
+
+The monitor (``ip/sevlume_monitor.spice``) watches the sensor continuously on the 5 V rail, with no
+clock, from a 1.18 uA DAC leg (IBMON). It takes nothing from OUT's current and nothing from VF or the
+op-amp's inputs: one PMOS gate on OUT and one on X, the op-amp's first-stage output.
+
+OPEN
+   A 1/100 replica of the output stage's PMOS M6 sits on X against an eighth of IBMON. In regulation it
+   is in triode and holds its drain near VDD; when MCS drops out, X rises to VDD and the replica lets
+   go. OPEN therefore means that the current is no longer regulated, whatever the cause: an open
+   sensor, or any sensor whose drop would take VR to within a few mV of VS = VDD - I RFB, about
+   (VDD - I RFB)/I. That is 2.5 kOhm for a part trimmed to 1.0 mA on a 5.0 V rail (2.0 kOhm at 4.5 V),
+   and 12.5 kOhm for one trimmed to 0.33 mA. OPEN rose at a drop 4.0 to 7.5 mV under VS, with the
+   current 0.4 to 1.5 % under its set value (monitor_open bench, the table below).
+SHORT
+   A PMOS pair compares VR with VREFS, IBMON through 265 kOhm of poly, 0.31 V at tt. SHORT is high
+   while VR is below it. A healthy part never has VR below about 0.6 V once it is biased, and a 10 Ohm
+   short leaves VR near 11 mV.
+
+Both are shifted to 1.8 V logic by thick-oxide inverters on the 1.8 V rail and leave through the kit's
+buffers. They may toggle during the rail ramp and the search, which is why the logic reads them only
+once done is high. sevlume_cal samples each on every clock edge after done and sets sensor_open or
+sensor_short after eight periods in a row (80 us), so a glitch shorter than that raises nothing. A flag
+holds until reset or a start pulse; done and the code do not change. The current loop keeps running
+under either fault, and after the sensor returns the trimmed drop comes back without a new search.
+
+=========================================  ======================  =======================================
+Event                                      Flag after              Run
+=========================================  ======================  =======================================
+sensor open or shorted from power-up       80 us after done        calib bench, 1 MOhm and 10 Ohm
+sensor opens or shorts after release       93 us after the fault   calib bench, fault sequence
+=========================================  ======================  =======================================
+
+The times are the same at the three corners (``signoff sim signoff/sevlume.toml calib --corner
+tt,ss_cold,ff_hot`` with ``--at rsens=1e6,10`` and with ``--at rsens=3000 --at sequence=1``,
+2026-12-23). To retrim after a fault, the platform pulses start once the sensor is back; the pulse also
+clears the flag.
 
 Figures
 -------

@@ -288,6 +288,36 @@ Sink bypass too weak with the 1.8 V rail late
    tt --at rsens=3000 --at vdd18_delay=200e-6 --samples 0``, 2026-12-23). Our row
    calibrated_drop_1v8_late in ``signoff/sevlume.toml`` now runs that case at the three corners in CI.
 
+Preamp tail high on the rail ramp
+   With the tail's gate on a plain diode, the gate lagged VDD while the rails ramped, and the tail ran
+   about 2.6 times its current: both preamp outputs rose to 2.36 V at tt on the comparator's 1.8 V gates
+   (R16 in the design review). 5.4 pF of MIM from the bias gate to VDD now makes the gate ride up with
+   the rail, and each output has a PMOS clamp to ground whose gate CGATE sits one VSG below CLAMP, a
+   replica of the loads at about 1.25 times the output common mode. decision_input read 1.28 V at tt and
+   1.45 V at ss_cold over the sensor sweep, and 1.48 V at ss_cold on the ramp.
+
+Level shifter dip on the release edge
+   As a pull-down turned off, its gate-to-drain capacitance pulled SHA to -0.65 V and put 5.66 V on
+   XMPB's gate at a 5.0 V rail (R14). About 0.39 pF of MIM on each cross-coupled node now divides that
+   charge.
+
+Monitor nodes above the rail
+   The first monitor shifted its detector nodes through 5 V inverters. Each inverter's channel charge,
+   as its input switched, lifted the node before it a few mV above a 5.5 V rail, past the gate rating
+   of the stage behind. Thick-oxide inverters on the 1.8 V rail now take DOPEN and DSHORT directly, and
+   the gain stage's NMOS is small (w 0.5, l 2) so that a fast short of OUT does not kick DSHORT.
+
+Ideal reference source in the calib bench
+   With the device-voltage measurement in, every calibration read a gate at 75 to 81 V: the bench's
+   ideal 10 uA into IREF had no path while the 5 V rail was down, or while the 1.8 V rail (the DAC's
+   cascode gates) was late. The bench's source now has a PMOS mirror's compliance, falling to zero as
+   IREF comes within 0.2 V of VDD. At tt with 2 kOhm the drop error read 2.905 mV before and after.
+
+Failed measurements in healthy runs
+   The flag measurement looked for each flag's rising edge in every run. In a healthy run neither rises,
+   ngspice logged a failed meas, and signoff refused every figure of that run. The measurement now looks
+   for an edge only where the flag crosses half the rail.
+
 Crossings
 ---------
 

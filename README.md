@@ -19,9 +19,11 @@ together. The op-amp's tail and output-sink gates are filtered from their bias t
        ├──[switch]──┐ ├──(-)┐                                │
        ├─[pseudo-R]─┴─┼─VF─(+) op-amp ── VG ── MCS ── OUT ───┼── sensor Rs ‖ 20 pF
        │        CF 200p to VDD                    │          │
-  DAC (8 bit + half, NMOS) ◄── CODE, HALF         preamp (+), VCAL 1.0 V (-)
-  IREF 10 uA in                                   StrongARM comparator ── CMPOUT
-  sevlume_cal (SAR, 100 kHz) ◄── CMPOUT ; ──► CODE, HALF, RSTSW, CMPCLK
+  DAC (8 bit + half, NMOS) ◄── CODE, HALF         preamp (+), VCAL 1.0 V (-), outputs clamped
+  IREF 10 uA in; IBMON leg ──► monitor            StrongARM comparator ── CMPOUT
+  monitor: X (op-amp) in dropout ──► OPEN ; OUT below 0.3 V ──► SHORT   (no clock)
+  sevlume_cal (SAR, 100 kHz) ◄── CMPOUT, OPEN, SHORT ; ──► CODE, HALF, RSTSW, CMPCLK,
+                                                          done, sensor_open, sensor_short
 ```
 
 ## Blocks
@@ -29,13 +31,13 @@ together. The op-amp's tail and output-sink gates are filtered from their bias t
 | Block | File | Rail | Contents |
 |---|---|---|---|
 | sevlume_core | ip/sevlume_core.spice | 5 V | op-amp with filtered tail and pushing output sink, MCS, RFB, RREF, pseudo-resistor with its replica bias, PMOS reset switch, CF |
-| sevlume_dac | ip/sevlume_dac.spice | 5 V, 1.8 V gates | reference leg, fixed 30 uA leg, eight binary legs, half-unit leg, bias legs |
-| sevlume_preamp | ip/sevlume_preamp.spice | 5 V | PMOS pair with grounded res_high_po loads, 0.9 V output common mode |
+| sevlume_dac | ip/sevlume_dac.spice | 5 V, 1.8 V gates | reference leg, fixed 30 uA leg, eight binary legs, half-unit leg, bias legs (op-amp, preamp, monitor) |
+| sevlume_preamp | ip/sevlume_preamp.spice | 5 V | PMOS pair with grounded res_high_po loads, 0.9 V output common mode, each output clamped to ground below 1.5 V, bias gate on VDD through 5.4 pF |
 | sevlume_comp | ip/sevlume_comp.spice | 1.8 V | StrongARM with SR latch |
 | sevlume_lvlshift | ip/sevlume_lvlshift.spice | 1.8 V to 5 V | drives the reset switch gate SWB |
 | sevlume_monitor | ip/sevlume_monitor.spice | 5 V, 1.8 V outputs | replica of the second-stage PMOS on X for loop dropout (OPEN), PMOS comparator of OUT against 0.3 V for a short (SHORT), no clock |
 | sevlume_top | ip/sevlume_top.spice | both | the leaves, kit buffers on the logic pins, estimated wire loads |
-| sevlume_cal | rtl/sevlume_cal.sv | 1.8 V | SAR calibration, run in d_cosim under Icarus |
+| sevlume_cal | rtl/sevlume_cal.sv | 1.8 V | SAR calibration and the sensor flags (OPEN and SHORT high for eight periods after done), run in d_cosim under Icarus |
 | sevlume_model | model/sevlume_model.sv | | real-number model of the IP around sevlume_cal, for Icarus |
 
 ## Pins of sevlume_top

@@ -30,7 +30,13 @@ XMNB SMIRROR SMIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 a
 * An eighth of the diode's area. When OUT falls fast (a sensor that shorts) SCOMP rises within
 * 100 ns, and the channel charge of a w 2, l 8 device pulled DSHORT 12 mV above a 5.5 V rail,
 * past the gate rating of the stage behind it.
-XMNS DSHORT SCOMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNS SCASC SCOMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* gain stage cascode, gate on the 1.8 V rail
+* A short pulls OUT down in nanoseconds and kicks SCOMP 0.19 V below ground through the pair, while
+* DSHORT still sits at VDD: XMNS saw 5.69 V from gate to drain at ff_hot. The cascode keeps XMNS's
+* drain near 1 V.
+XMNC DSHORT VDD18 SCASC VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * dropout sense, a 1/100 replica of M6 on X against an eighth of IBMON
 * In regulation the replica would carry about 2 uA, fourteen times the sink, so it sits in
@@ -49,6 +55,13 @@ XMPOS OPEN DOPEN VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16
 XMNOS OPEN DOPEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPSS SHORT DSHORT VDD18 VDD18 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNSS SHORT DSHORT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* detector node capacitors, about 100 fF each
+* X rises to VDD in nanoseconds when the sensor opens, and XMRO's gate-drain capacitance lifted DOPEN
+* 51 mV above a 5.5 V rail before the sink pulled it down. The sink's 0.15 uA still swings DOPEN in
+* about 3 us, far inside the logic's 80 us filter.
+XCD DOPEN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCS DSHORT VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * wire
 CWD DOPEN VSS 5f

@@ -29,3 +29,11 @@ deck = "tests/cases/review/calib_short_during_search.sp"
 [[bench]]
 name = "review_supply_dip"
 deck = "tests/cases/review/supply_dip_flags.sp"
+
+[[bench]]
+name = "review_loop_nomonitor"
+deck = "tests/cases/review/loop_nomonitor.sp"
+
+[[bench]]
+name = "review_noise_nomonitor"
+deck = "tests/cases/review/noise_nomonitor.sp"

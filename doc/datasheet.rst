@@ -377,6 +377,18 @@ IREF and VCAL
    sensor, so IREF's accuracy only moves the code. An IREF more than about 4.8 % low leaves a 1 kOhm
    sensor out of range, and one more than 11 % high a 3 kOhm sensor.
 
+Sensor out of range
+   A code of 0 or 255 at done means that the sensor lies outside the range the DAC can trim (above
+   about 3.3 kOhm or below about 0.95 kOhm). Neither flag rises for such a sensor unless it also takes
+   the loop into dropout or VR below the short threshold: a 5 kOhm sensor from power-up ends at code
+   0 with VR at 1.51 V and no flag (design review, G1). The platform reads the code.
+
+Faults during the search and intermittent faults
+   The logic reads the monitor only after done, since trial codes may take a healthy part into
+   dropout. A fault that comes and goes during the search can therefore end it on a wrong code with
+   no flag (design review, G2), and an open that lasts less than eight periods at a time never sets
+   sensor_open (G11). A platform that sees a flag, or doubts a trim, pulses start.
+
 Sensor noise
    The noise figures exclude the sensor's own noise: the benches make the bench sensor noiseless and
    divide the noise at OUT by ``|Rs || 20 pF|``.

@@ -8,7 +8,12 @@ built circuit with short single-block runs (R6 to R10). The repairs of that roun
 architecture (S4 to S6), and one reader who had no part in them then worked cases against the changed
 netlists, logic and benches with short runs of its own (F1 to F7). It found no missed specification row.
 It did not run supply_step, power, dac or offset, the crossings of the calibration, or anything
-extracted. Each finding is held by a bench or a row in
+extracted. A third round ran the built IP in the cases an integrator meets (sensor faults, rail
+ramps, supply steps) and read the plan's sections on sensor faults and drawn blocks (R11 to R20).
+The sensor monitor and the bounded preamp that answer it changed the architecture, so one more reader
+who had no part in the design, given only the specification, the plan and the changed files, hunted
+faults in them with runs of its own on the schematic (G1 to G11); its decks are in
+``tests/cases/review/`` with a list of the commands. Each finding is held by a bench or a row in
 ``signoff/sevlume.toml``, and its state is what the named run showed.
 
 .. list-table::
@@ -211,3 +216,141 @@ extracted. Each finding is held by a bench or a row in
      - low
      - The switch opens four periods after the half-unit leg turns on.
      - Rows calibrated_drop and its boundary and mismatch rows.
+   * - R11
+     - An open or shorted sensor fully steers the preamp, and PREP or PREN holds 2.20 V (tt) to 2.31 V
+       (ss_cold) on the comparator's 1.8 V input gates for as long as the fault lasts.
+     - high
+     - Each preamp output has a PMOS clamp to ground whose gate sits one VSG below a replica of the
+       loads (CLAMP, about 1.25 times the output common mode).
+     - Project row decision_input_max (decision_input bench, the preamp's input swept from 0 V to VDD
+       with VCAL at 1.0 V, at most 1.5 V): @R11@
+   * - R12
+     - No fault is reported: an open sensor ends the search at code 0 with VR at 4.99 V, a short at
+       code 255 with VR at 11 mV, and done rises either way.
+     - high
+     - The sensor monitor (OPEN on loop dropout, SHORT below about 0.3 V) and the logic's sensor_open
+       and sensor_short, set after eight periods in a row once done is high.
+     - Project rows flag_startup_us (1 MOhm and 10 Ohm from power-up) and flag_after_release_us (fault
+       sequence on a trimmed 3 kOhm part), at most 200 us: 80 us and 93 us at the three corners
+       (``signoff sim`` of the calib bench, 2026-12-23). Rows false_flags and false_flags_mismatch:
+       @R12@
+   * - R13
+     - The merged extraction wrote ``m=`` alone, and the kit's mismatch term divides by mult, so every
+       merged device had one finger's mismatch.
+     - low
+     - ``layout/merge_fingers.py`` writes ``mult=`` equal to ``m=``.
+     - Row calibrated_drop_mismatch rerun: @R13@
+   * - R14
+     - The level shifter's PMOS saw 5.66 V (6.16 V at a 5.5 V rail) on each release edge, as SHA dipped
+       to -0.65 V.
+     - low
+     - @R14FIX@
+     - Project rows device_excess_v and device_excess_sequence_v: @R14@
+   * - R15
+     - An open sensor at ff_hot pulled VG below ground (M6 gate to source 5.56 V).
+     - low
+     - Not reproduced on the current core: from power-up at ff_hot with 1 MOhm, VG stayed above
+       -1 mV and VDD - VG peaked at 5.501 V (``signoff sim`` of the calib bench, 2026-12-23).
+     - The device-voltage rows, which read every MOS of the core with 1 MOhm and in the fault
+       sequence: @R15@
+   * - R16
+     - On the rail ramp the preamp's tail gate lagged VDD and the tail ran about 2.6 times its current:
+       both outputs reached 2.36 V at tt on a healthy calibration, and 3.16 V with an open sensor.
+     - high
+     - The clamps of R11 bound each output against ground, and 5.4 pF from the bias gate to VDD makes
+       the tail's gate ride up with the rail. @R16FIX@
+     - Project row decision_ramp_max (decision_input bench, both rails ramped in 10 us with the sensor
+       node at 0 V and on the rail, at most 1.5 V): @R16@
+   * - R17
+     - A window around VCAL would flag healthy bridges as temperature and field move them after trim.
+     - high
+     - No window: OPEN is loop dropout and SHORT is VR below 0.15 to 0.5 V.
+     - Project row monitor_quiet (a trimmed 1 or 3 kOhm part's sensor stepped to 0.7 and 1.25 times,
+       both flags low): no flag at the three corners; row monitor_short_threshold and its 30 samples:
+       0.30 to 0.34 V nominal, 0.296 to 0.361 V over the samples (``signoff sim`` of the monitor
+       benches, 2026-12-23).
+   * - R18
+     - The new rows would have taken CI past 30 minutes.
+     - medium
+     - The flags and device voltages are read from the calibrations CI already runs, the monitor is
+       measured on its own, the logic's filter in the logic bench, and one fault sequence runs a corner.
+     - CI time: @R18@
+   * - R19
+     - The DAC's series unit stacks would not merge after extraction.
+     - medium
+     - To be drawn with each leg's midpoints and cascode drains strapped (drawing work).
+     - LVS of the drawn DAC and its merged device count, when drawn.
+   * - R20
+     - The kit's buffers have no well taps.
+     - low
+     - Tap cells in a 1.8 V row apart from the 5 V wells (drawing work).
+     - DRC and LVS of the macro, when drawn.
+   * - G1
+     - A sensor partly open, 5 to 10 kOhm, is never flagged: from power-up a 5 kOhm sensor ends at
+       code 0 with VR at 1.51 V, and a trimmed 3 kOhm part stepped to 10 kOhm sits at 3.34 V, both with
+       no flag. OPEN starts near 12 kOhm at 0.33 mA.
+     - high
+     - Not mended in the circuit: OPEN means dropout by the specification's definition, and a window
+       on VR would flag healthy bridges (R17). The datasheet states that a code of 0 or 255 at done
+       means a sensor outside the range, which the platform reads from the code, and gives the
+       resistance at which OPEN rises for each trim.
+     - Review cases ``calib`` at 5 kOhm and ``monitor_quiet`` at 3.333 times (commands in
+       ``tests/cases/review/README.rst``): listed misses, not run in CI.
+   * - G2
+     - An open or short of 25 us across a strobe during the search gives a wrong code and no flag
+       (1 kOhm at tt: code 127, 325 mV; 3 kOhm: code 128, 1034 mV).
+     - high
+     - Not mended: the logic ignores the monitor before done, since trial codes take a healthy part into
+       dropout. The datasheet states the case.
+     - Review cases review_open_search and review_short_search: listed misses, not run in CI.
+   * - G3
+     - The flag measurement's failed meas on a healthy run made signoff refuse every figure of the run.
+     - high
+     - The measurement looks for a flag's edge only where it crosses half the rail (design notes).
+     - Rows false_flags, flag_startup_us and the device rows give figures (calib bench, 2026-12-23).
+   * - G4
+     - The calib bench's ideal 10 uA reference drove IREF to 81 V with the rails down.
+     - high
+     - The bench's source has a PMOS mirror's compliance (design notes).
+     - The device-voltage rows; IREF stays below VDD.
+   * - G5
+     - With the 1.8 V rail 200 us late the DAC's bias legs run high as its cascodes come up, and PREN
+       reaches 2.065 V at ss_cold (1.89 V at tt).
+     - medium
+     - @G5FIX@
+     - @G5@
+   * - G6
+     - In the fault sequence at ff_hot a short kicked SCOMP below ground and put 5.69 V from gate to drain
+       on the monitor's XMNS; DOPEN rose 51 mV above the rail as the sensor opened.
+     - medium
+     - A cascode with its gate on the 1.8 V rail above XMNS, and 100 fF on DOPEN and DSHORT.
+     - Device rows in the fault sequence: @G6@
+   * - G7
+     - The comparator's DP and DN rise to 2.20 V at ff_hot (2.055 V at tt) at each strobe, against the
+       1.98 V rating, and the latch's inner nodes dip below ground.
+     - medium
+     - @G7FIX@
+     - Device rows: @G7@
+   * - G8
+     - The level shifter still put 5.544 V on XMPB at ff_hot.
+     - low
+     - See R14.
+     - See R14.
+   * - G9
+     - A fast release of a short lifted the SHORT buffer's input 40 mV above a 1.98 V rail.
+     - low
+     - The 100 fF on DSHORT of G6 slows the edge.
+     - Review case review_monitor_fast at ff_hot: 0.0225 V over after the change, 0.0406 V before
+       (``signoff sim`` through ``tests/cases/review/review.toml``, 2026-12-23); a listed miss.
+   * - G10
+     - At ff_hot the preamp's clamps conduct about 1 uA a side at balance and take the gain from 10.05 to
+       8.14; CLAMP sits only 0.18 V above the output common mode.
+     - low
+     - @G10FIX@
+     - Rows decision_offset and decision_offset_nominal: @G10@
+   * - G11
+     - An open that comes and goes in bursts of seven periods is never flagged.
+     - low
+     - Accepted: the filter of eight periods in a row is the specification of the logic, and a start
+       pulse or reset clears a flag. The datasheet states it.
+     - Review case flag_filter_tb.sv (Icarus): seven periods give no flag, eight set it.

@@ -286,7 +286,7 @@ whose verdicts were SIGNOFF PASS.
      - schematic (DAC)
      - every code
      - A
-   * - Logic bench failures, 853 searches (logic_bench)
+   * - Logic bench failures, 1,062 checked results (logic_bench)
      - 0
      - 0
      - no corner

@@ -62,7 +62,7 @@ faults in them with runs of its own on the schematic (G1 to G11); its decks are 
      - The half-unit leg turns on at the edge that writes bit 0, and RSTSW falls with done one period
        later, so VREFDAC has settled for 10 us when the switch opens.
      - The calib bench prints VF - VREFDAC at release (vf_minus_vrefdac_mv). The logic bench
-       (``make logic``, 2026-12-23) checks on 853 searches that RSTSW falls at least one period after
+       (``make logic``, 2026-12-23, 1,062 checked results) checks that RSTSW falls at least one period after
        the last change of code or half, with 0 failures. VF - VREFDAC at release was -0.08 to +0.03 mV over the nine calibrations (``make test`` on 2026-12-22).
    * - S1
      - The input pair's gate-to-body capacitance (6 to 10 pF in weak inversion) loads VF to a grounded

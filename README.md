@@ -109,7 +109,7 @@ worst over tt, ss_cold and ff_hot and the sensors listed.
 | startup | at most 50 us | 25.9 | ss_cold | extracted core | reset state |
 | power | at most 6 mW | 5.39 | tt | extracted core | 1.0 mA, comparator clocked |
 | model_agreement (1 and 3 kOhm) | at most 2 % | 0.0038 | ff_hot | model against the whole circuit, extracted core | calibrated |
-| logic_bench | 0 failures | 0 | 853 searches | RTL and model in Icarus | every code, start and reset cases |
+| logic_bench | 0 failures | 0 | 1,062 checked results | RTL and model in Icarus | every code, start and reset cases, sensor faults, glitches and drift |
 | logic_reset | 0 unknown outputs | 0 | from reset on | RTL and model in Icarus | |
 | flow_violations | 0 | 0 | slow and fast Liberty | stock OpenROAD flow, sky130hd | |
 | flow_setup_slack | at least 0 ns | 7995 | slow and fast Liberty, 5 % derate | routed logic | 100 kHz clock |

@@ -10,12 +10,16 @@ Sevlume decision path input bound: preamp outputs over the sensor range and on t
 
 * parameters
 * The reference current comes up with the rail, as a reference on the same supply would.
+* The late paths have their 1.8 V rail, and so the DAC's cascode gates, ramp vdd18_late after the 5 V rail.
 .param tramp=10u
+.param vdd18_late=200u
 .csparam rail={vdd}
+.csparam late_stop={vdd18_late + tramp + 20u}
 
 * force
 VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 VDD18 vdd18 0 dc {vdd18} pwl(0 0 {tramp} {vdd18})
+VDD18L vdd18l 0 dc {vdd18} pwl(0 0 {vdd18_late} 0 {vdd18_late + tramp} {vdd18})
 IREF vdd iref dc 10u pwl(0 0 {tramp} 10u)
 VCAL cal_source 0 dc 1.0 pwl(0 0 {tramp} 1.0)
 RCAL cal_source inn 1k
@@ -59,6 +63,40 @@ XCMPO vdd18 0 outpo outno clk cmpouto sevlume_comp
 XOUTBUFO cmpouto 0 0 vdd18 vdd18 cmpbufo sky130_fd_sc_hd__buf_2
 CWIREO cmpbufo 0 10f
 
+* late 1.8 V rail: the same two paths, sensor node at 0 V and on the 5 V rail
+VCLKL clksrcl 0 pulse(0 {vdd18} 5u 2n 2n 5u 10u)
+RCLKL clksrcl clkinl 100
+XCLKBUFL clkinl 0 0 vdd18l vdd18l clkl sky130_fd_sc_hd__buf_2
+RSRCL sensl inpl 1k
+VSENSL sensl 0 0
+CSENSL inpl 0 20p
+XDACL vdd vdd18l 0 irefl 0 0 0 0 0 0 0 0 0 vrefdacl ibopl ibpal ibmonl sevlume_dac
+IREFL vdd irefl dc 10u pwl(0 0 {tramp} 10u)
+RVREFL vdd vrefdacl 25k
+RIBOPL vdd ibopl 100k
+RIBMONL vdd ibmonl 1meg
+CWIBPAL ibpal 0 60f
+XPREL vdd 0 inpl inn outpl outnl ibpal sevlume_preamp
+CWPL outpl 0 20f
+CWNL outnl 0 20f
+XCMPL vdd18l 0 outpl outnl clkl cmpoutl sevlume_comp
+XOUTBUFL cmpoutl 0 0 vdd18l vdd18l cmpbufl sky130_fd_sc_hd__buf_2
+CWIREL cmpbufl 0 10f
+RSRCLO vdd inplo 1k
+CSENSLO inplo 0 20p
+XDACLO vdd vdd18l 0 ireflo 0 0 0 0 0 0 0 0 0 vrefdaclo iboplo ibpalo ibmonlo sevlume_dac
+IREFLO vdd ireflo dc 10u pwl(0 0 {tramp} 10u)
+RVREFLO vdd vrefdaclo 25k
+RIBOPLO vdd iboplo 100k
+RIBMONLO vdd ibmonlo 1meg
+CWIBPALO ibpalo 0 60f
+XPRELO vdd 0 inplo inn outplo outnlo ibpalo sevlume_preamp
+CWPLO outplo 0 20f
+CWNLO outnlo 0 20f
+XCMPLO vdd18l 0 outplo outnlo clkl cmpoutlo sevlume_comp
+XOUTBUFLO cmpoutlo 0 0 vdd18l vdd18l cmpbuflo sky130_fd_sc_hd__buf_2
+CWIRELO cmpbuflo 0 10f
+
 * control
 .control
 set num_threads=1
@@ -73,15 +111,16 @@ let out_c = v(outp)
 let out_d = v(outn)
 .include measure/input_max.sp
 
-* both rails ramped in 10 us, one sensor node at 0 V and one on the rail
+* both rails ramped in 10 us, one sensor node at 0 V and one on the rail; each output folded
+* with its late-rail twin, whose 1.8 V rail ramps vdd18_late after the 5 V rail
 alter vsweep dc = 0
-tran 5n 30u
+tran 5n $&late_stop
 let swept_wave = v(vdd)
 let rail_level = rail
-let out_a = v(outp)
-let out_b = v(outn)
-let out_c = v(outpo)
-let out_d = v(outno)
+let out_a = v(outp) * (v(outp) ge v(outpl)) + v(outpl) * (v(outp) lt v(outpl))
+let out_b = v(outn) * (v(outn) ge v(outnl)) + v(outnl) * (v(outn) lt v(outnl))
+let out_c = v(outpo) * (v(outpo) ge v(outplo)) + v(outplo) * (v(outpo) lt v(outplo))
+let out_d = v(outno) * (v(outno) ge v(outnlo)) + v(outnlo) * (v(outno) lt v(outnlo))
 .include measure/ramp_max.sp
 .endc
 .end

@@ -318,6 +318,42 @@ Failed measurements in healthy runs
    ngspice logged a failed meas, and signoff refused every figure of that run. The measurement now looks
    for an edge only where the flag crosses half the rail.
 
+Comparator nodes over the rail at each strobe
+   The kit buffer's 0.3 ns clock edge coupled through the precharge gates and lifted DP and DN 0.2 V
+   over the 1.8 V rail at every strobe (2.20 V at ff_hot), and the NAND latch's inner nodes dipped
+   0.2 V below ground as their foot devices turned off. The comparator now makes its own clock edge of
+   about 7 ns (25 kOhm of poly into 0.3 pF), so the tail is on before the precharge devices are off,
+   the NAND foot devices are w 0.42, and 20 to 40 fF of MIM on each inner node dilutes what is left. In
+   a comparator bench at ff_hot the worst excess went from 0.213 to 0.014 V; the offset at tt reads
+   -0.11 mV nominal and 1.21 mV sigma over 30 samples.
+
+Preamp outputs with the 1.8 V rail late
+   With the 1.8 V rail 200 us late the DAC's cascodes come up at once, its legs pull IBPA well past
+   10 uA for a few us, and the tail and the clamp reference, both copies of IBPA, followed: PREN
+   reached 2.06 V in the calib bench and 2.76 V on the decision bench's late path at ss_cold. 400 kOhm
+   of xhigh poly between IBPA and the tail's gate line, into the 5.4 pF to VDD, filters that line over
+   about 2 us. The decision bench now runs the late rail too, and its ramp figure reads 1.45 V at
+   ss_cold.
+
+Level shifter nodes past the rails at ff_hot
+   The edge capacitors left XMPB at 5.544 V at ff_hot. Each pull-down now gets a 5 ns input edge, so
+   it turns off after the other side has turned on and its node is carried by the load, and a few uA
+   from long-channel devices keep the high node a little under VDD and the low one over ground. The
+   worst 5 V figure there is now 5.4998 V.
+
+Device voltages at ff_hot
+   At ff_hot the rails sit at their devices' ratings (1.98 V and 5.5 V), so a node that goes past a
+   rail by any amount, for any time, counts as an excess on a device across both rails. We made three
+   attempts on the calib bench at 2 kOhm, ff_hot. The first (edge capacitors in the level shifter, the
+   monitor without 5 V inverters) read 0.221 V over, from the comparator. The second (the comparator,
+   level shifter and preamp notes above, the monitor's cascode and node capacitors) read 0.0255 V
+   over: the worst node is now the output of the kit's buf_2 on CODE4, at 2.0055 V for a few ns as
+   the DAC's bit switch turns on and its source pushes charge back through the gate. The third gave the
+   code pins buf_8 instead: 0.0509 V over, the larger buffer's own output at 2.031 V, so it went back
+   to buf_2. tt and ss_cold read 0.146 and 0.211 V under the ratings. The row stays open at ff_hot
+   with its best figure (``signoff/pending``); what is left is a kit cell's output a few ns past a
+   rail that equals its rating.
+
 Crossings
 ---------
 

@@ -34,12 +34,21 @@ class Prepare(unittest.TestCase):
         self.assertEqual(sum(line.strip().lower() == ".end" for line in lines), 1)
         self.assertIn("set num_threads=1", (run / ".spiceinit").read_text())
 
-    def test_top_and_pins_by_absolute_path(self):
+    def test_top_by_absolute_path_and_bench_includes_written_in(self):
+        # signoff writes the benches' own includes into the deck, with $ROOT set, and so do we
         run = spice.prepare("benches/noise.sp", "noise", self.folder, Path("/h"), Path("/n"))
-        includes = [line.split()[1] for line in (run / "run.sp").read_text().splitlines()
-                    if line.lower().startswith(".include")]
+        text = (run / "run.sp").read_text()
+        includes = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".include")]
         self.assertIn(str(spice.ROOT / "ip/sevlume_top.spice"), includes)
-        self.assertIn(str(spice.ROOT / "benches/top_pins.sp"), includes)
+        self.assertFalse(any("benches" in include for include in includes))
+        pins = (spice.ROOT / "benches/top_pins.sp").read_text().splitlines()
+        self.assertIn(next(line for line in pins if line.strip() and not line.startswith("*")), text)
+
+    def test_nested_bench_include_with_root(self):
+        run = spice.prepare("benches/calib.sp", "calib", self.folder, Path("/h"), Path("/n"))
+        text = (run / "run.sp").read_text()
+        self.assertIn(f"shell {spice.ROOT}/build/venv/bin/python {spice.ROOT}/benches/measure/device_excess.py",
+                      text)
 
     def test_root_in_calib(self):
         run = spice.prepare("benches/calib.sp", "calib", self.folder, Path("/h"), Path("/n"))

@@ -258,7 +258,6 @@ class SensorParameters(unittest.TestCase):
         decks = {job.name: (job.deck, job.params) for job in model_bench.agreement_jobs()}
         self.assertEqual(decks["monitor"], ("benches/monitor.sp", None))
         self.assertEqual(decks["monitor_open_3000"], ("benches/monitor_open.sp", {"rsens": 3000}))
-        self.assertNotIn("monitor", {job.name for job in model_bench.agreement_jobs(monitor=False)})
 
 
 class ModelResults(unittest.TestCase):

@@ -83,12 +83,16 @@ up reruns it and finds the right code (calib bench with the 5 V rail 200 us late
 
 ## Results
 
-The figures below come from one run of `.ci/run` in a clean clone of commit "Sink bypass w 40, l 0.5:
-it holds NSINK with the 1.8 V rail late; row for that rail order", on 2026-12-23 (`make test`: the 160
-measurement tests, then `signoff run` on `signoff/sevlume.toml` and `signoff/sevlume_core.toml`). It
-took 17 minutes on the 8 cores. Both verdicts were SIGNOFF PASS, and `signoff/pending` was empty. The
-crossings of the supply, temperature and passive ranges (`make crossings`, outside CI, schematic core)
-ran on the same circuit and ended SIGNOFF PASS (design notes, crossings).
+The figures below come from run B: one run of `.ci/run` in a clean clone of commit "Device voltage
+rows at ff_hot: out of reach after three attempts, open in the pending list", on 2026-12-23 (`make
+test`: the 225 measurement tests, then `signoff run` on `signoff/sevlume.toml` and
+`signoff/sevlume_core.toml`). It took 27.7 minutes on the 8 cores and exited 0. The core's verdict was
+SIGNOFF PASS and the IP's SIGNOFF OPEN: every row was met except device_excess_v and
+device_excess_sequence_v at ff_hot, which are in `signoff/pending` (that commit also named its three
+attempts in the rows, which signoff reads as files and so reported as errors; the figures were
+measured and are the ones below). The crossings of the supply, temperature and passive ranges (`make
+crossings`, outside CI, schematic core) were last run before the monitor and the preamp's clamps, and
+ended SIGNOFF PASS (design notes, crossings); they have not been rerun on this circuit.
 
 In every bench the core (sevlume_core) is its extracted layout, Magic's capacitance extraction with the
 parallel fingers merged (`make extract`), and the other blocks are schematics with junction areas and
@@ -99,16 +103,16 @@ worst over tt, ss_cold and ff_hot and the sensors listed.
 |---|---|---|---|---|---|
 | quiet_bias | at most 4.5 pA/rtHz | 4.25 | ff_hot, 1 kOhm | extracted core | nominal code, switch open, sensor noise excluded |
 | quiet_bias_typical (stretch) | at most 3.5 pA/rtHz | 3.33 | tt, 1 kOhm | extracted core | as above |
-| calibrated_drop | at most 20 mV | 2.91 | tt, 2 kOhm (1, 2, 3 kOhm) | whole circuit, extracted core | calibrated, 100 us after release |
-| function_typical | at most 20 mV | 2.91 | tt, 2 kOhm | whole circuit, extracted core | calibrated, logic in d_cosim |
+| calibrated_drop | at most 20 mV | 3.14 | ss_cold, 2 kOhm (1, 2, 3 kOhm) | whole circuit, extracted core | calibrated, 100 us after release |
+| function_typical | at most 20 mV | 2.99 | tt, 2 kOhm | whole circuit, extracted core | calibrated, logic in d_cosim |
 | untrimmed_drop (stretch) | none | -325.7 to +1029.7 mV | 1 to 3 kOhm | whole circuit, extracted core | code 0x80 |
-| decision_offset | sigma at most 2.5 mV | 1.25 | ff_hot, 30 samples | schematic (preamp, comparator) | untrimmed |
-| stable_loop | at least 50 deg | 61.4 | ff_hot, 1 kOhm | extracted core | nominal code, switch open |
-| headroom | at most 1 % | 0.00032 | ff_hot | extracted core | nominal code for 1.0 mA |
-| clean_release | at most 0.5 % | 0.017 | ff_hot, 3 kOhm | extracted core | nominal code, switch opening |
+| decision_offset | sigma at most 2.5 mV | 1.26 | ff_hot, 30 samples | schematic (preamp, comparator) | untrimmed |
+| stable_loop | at least 50 deg | 61.3 | ff_hot, 1 kOhm | extracted core | nominal code, switch open |
+| headroom | at most 1 % | 0.00077 | tt | extracted core | nominal code for 1.0 mA |
+| clean_release | at most 0.5 % | 0.016 | ff_hot, 3 kOhm | extracted core | nominal code, switch opening |
 | startup | at most 50 us | 25.9 | ss_cold | extracted core | reset state |
-| power | at most 6 mW | 5.39 | tt | extracted core | 1.0 mA, comparator clocked |
-| model_agreement (1 and 3 kOhm) | at most 2 % | 0.0038 | ff_hot | model against the whole circuit, extracted core | calibrated |
+| power | at most 6 mW | 5.51 | tt | extracted core | 1.0 mA, comparator clocked, monitor on |
+| model_agreement (1 and 3 kOhm) | at most 2 % | 0.30 | ss_cold, 1 kOhm (one code apart, design notes) | model against the whole circuit, extracted core | calibrated |
 | logic_bench | 0 failures | 0 | 1,062 checked results | RTL and model in Icarus | every code, start and reset cases, sensor faults, glitches and drift |
 | logic_reset | 0 unknown outputs | 0 | from reset on | RTL and model in Icarus | |
 | flow_violations | 0 | 0 | slow and fast Liberty | stock OpenROAD flow, sky130hd | |
@@ -119,25 +123,44 @@ Our own rows, in `signoff/sevlume.toml`, from the same run:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.000027 | ff_hot, 3 kOhm | extracted core |
-| supply_step (VR after a 0.1 V step of VDD) | at most 20 mV | 0.985 | ff_hot, 3 kOhm | extracted core |
+| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.0000095 | ff_hot, 3 kOhm | extracted core |
+| supply_step (VR after a 0.1 V step of VDD) | at most 20 mV | 0.986 | ff_hot, 3 kOhm | extracted core |
 | track_tau (VF, tail and sink gates after a 10 mV offset) | at most 10 s | 0.83 | ff_hot, 1 kOhm | extracted core |
 | stable_loop_calibrating (switch closed) | at least 50 deg | 56.7 | ff_hot, 1 kOhm | extracted core |
 | dac_gain | within 2.5 % | -0.069 | ff_hot | schematic (DAC) |
 | settle_before_search | at least 60 us | 63.0 | every corner | whole circuit, extracted core |
 | startup_peak | at most 2.2 V | 2.03 | ff_hot, 3 kOhm | whole circuit, extracted core |
-| calibrated_drop_1v8_late (1.8 V rail and reset 200 us late) | at most 20 mV | 2.74 | ff_hot, 3 kOhm | whole circuit, extracted core |
-| calibrated_drop_mismatch | at most 20 mV, every sample | 6.16 | ff_hot, 3 kOhm, sample 2 of 10 | whole circuit, extracted core |
-| calibrated_drop_boundaries | at most 20 mV | 3.25 | ff_hot, 2875 Ohm | whole circuit, extracted core |
+| calibrated_drop_1v8_late (1.8 V rail and reset 200 us late) | at most 20 mV | 2.73 | ff_hot, 3 kOhm | whole circuit, extracted core |
+| calibrated_drop_mismatch | at most 20 mV, every sample | 5.68 | ff_hot, 3 kOhm, sample 5 of 10 | whole circuit, extracted core |
+| calibrated_drop_boundaries | at most 20 mV | 4.77 | ss_cold, 2045 Ohm | whole circuit, extracted core |
 | model_dac_dnl (worst DNL of the DAC law the model takes) | at most 0.5 LSB | 0.0099 | ff_hot | schematic (DAC) |
+| decision_input_max (higher preamp output, input swept 0 V to VDD) | at most 1.5 V | 1.448 | ss_cold | schematic (preamp) |
+| decision_ramp_max (preamp outputs during the rail ramps, both rail orders) | at most 1.5 V | 1.454 | ss_cold | schematic (preamp, DAC) |
+| decision_offset_nominal (systematic offset, nominal sample) | within 1 mV | -0.109 | tt and ss_cold (+0.109 at ff_hot) | schematic (preamp, comparator) |
+| monitor_short_threshold | 0.15 to 0.5 V | 0.300 to 0.342 | ff_hot to ss_cold | schematic (monitor) |
+| monitor_short_threshold_mismatch (30 samples a corner) | 0.15 to 0.5 V | 0.288 to 0.360 | ff_hot, sample 24 (low end) | schematic (monitor) |
+| monitor_supply | at most 20 uA | 6.22 | ff_hot | schematic (monitor) |
+| monitor_quiet (trimmed 1 and 3 kOhm stepped to 0.7 and 1.25 times) | 0 flags | 0 | every corner | extracted core, schematic monitor |
+| false_flags (calibrations at 1, 2 and 3 kOhm) | 0 flags | 0 | every corner | whole circuit, extracted core |
+| false_flags_mismatch (the calibrated_drop_mismatch samples) | 0 flags | 0 | every sample | whole circuit, extracted core |
+| flag_startup_us (1 MOhm and 10 Ohm from power-up) | at most 200 us | 80 | every corner | whole circuit, extracted core |
+| flag_after_release_us (fault sequence, 3 kOhm) | at most 200 us | 103 | every corner | whole circuit, extracted core |
+| fault_recovery_mv (drop error 1 ms after the open ends) | at most 20 mV | 2.52 | ff_hot | whole circuit, extracted core |
+| device_excess_v (calibrations from the rail ramp, 1 kOhm to 1 MOhm and 10 Ohm) | at most 0 V | 0.0255, unmet | ff_hot (-0.146 at tt, -0.220 at ss_cold) | whole circuit, extracted core |
+| device_excess_sequence_v (fault sequence) | at most 0 V | 0.0267, unmet | ff_hot (-0.146 at tt, -0.223 at ss_cold) | whole circuit, extracted core |
+
+The two device rows are open at ff_hot only, where the rails sit at the devices' ratings, and stay in
+`signoff/pending` after three attempts (design notes, "Device voltages at ff_hot").
 
 The core alone (`signoff/sevlume_core.toml`, same run) passed the kit's KLayout DRC deck and Magic's
 full rules with no error and matched in LVS. Its area is 430,255 um2, and its row core_gain (the core's
 output current against ten times its reference) read at worst 0.0026 % against 2.5 %. The planted
 faults were caught: switch_well_on_vdd (the switch's n-well on VDD) by hold_error, mcs_well_on_vdd
 (MCS's well strapped to VDD in the drawn core) by LVS, dac_leg_one_unit_short (bit 6 of the DAC one
-unit short) by model_dac_dnl, and last_bit_index (the search stopping at bit 1) by logic_bench. The plot above is from `make plots` on the
-extracted core.
+unit short) by model_dac_dnl, last_bit_index (the search stopping at bit 1) and flag_count_seven (a
+flag set after seven periods instead of eight) by logic_bench, and monitor_reference_tap (the short
+detector's reference taken from the wrong point of its divider, 0.10 V) by monitor_short_threshold on
+the monitor alone. The plot above is from `make plots` on the extracted core.
 
 ## Use
 

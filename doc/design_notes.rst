@@ -331,9 +331,11 @@ Preamp outputs with the 1.8 V rail late
    With the 1.8 V rail 200 us late the DAC's cascodes come up at once, its legs pull IBPA well past
    10 uA for a few us, and the tail and the clamp reference, both copies of IBPA, followed: PREN
    reached 2.06 V in the calib bench and 2.76 V on the decision bench's late path at ss_cold. 400 kOhm
-   of xhigh poly between IBPA and the tail's gate line, into the 5.4 pF to VDD, filters that line over
+   of poly between IBPA and the tail's gate line, into the 5.4 pF to VDD, filters that line over
    about 2 us. The decision bench now runs the late rail too, and its ramp figure reads 1.45 V at
-   ss_cold.
+   ss_cold. The filter was first xhigh poly (60 um), which our tool notes warn against: it is
+   slow in ngspice and can settle on a false operating point. It is now 431 um of res_high_po, and
+   the decision bench at ss_cold read the same 1.448 and 1.454 V (``signoff sim``, 2026-12-23).
 
 Level shifter nodes past the rails at ff_hot
    The edge capacitors left XMPB at 5.544 V at ff_hot. Each pull-down now gets a 5 ns input edge, so

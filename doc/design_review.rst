@@ -265,7 +265,7 @@ faults in them with runs of its own on the schematic (G1 to G11); its decks are 
      - high
      - The clamps of R11 bound each output against ground, and 5.4 pF from the bias gate to VDD makes
        the tail's gate ride up with the rail. With the 1.8 V rail late the DAC's legs pulled IBPA past 10 uA for a few us, so
-       the bias gate line now runs through about 400 kOhm of xhigh poly into that capacitor.
+       the bias gate line now runs through about 400 kOhm of poly into that capacitor.
      - Project row decision_ramp_max (decision_input bench, both rails ramped in 10 us with the sensor
        node at 0 V and on the rail, at most 1.5 V): 1.454 V at ss_cold, 1.289 V at tt (run B, the README)
    * - R17

@@ -8,7 +8,8 @@ XMPD IBPA IBPA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1
 * bias gate filter, about 400 kOhm into XCB, 2 us
 * With the 1.8 V rail late the DAC's legs come up at once and pull IBPA well past 10 uA for a few
 * us; the tail and the clamp reference followed, and the outputs reached 2.8 V at ss_cold.
-XRF IBPA IBF VSS sky130_fd_pr__res_xhigh_po w=0.35 l=60
+* res_high_po, 1,231 squares: xhigh poly is slow in ngspice and can settle on a false operating point.
+XRF IBPA IBF VSS sky130_fd_pr__res_high_po w=0.35 l=431
 
 * bias gate follows the rail
 * 5.4 pF to VDD against about 0.5 pF to ground, so the tail's gate rides up with VDD on a rail

@@ -11,7 +11,7 @@ DAC while the SAR logic searches. After release the pseudo-resistor keeps VF tra
 time constant under a second, so the trim holds as the temperature moves RFB and RREF together.
 
 The noise at 10 kHz is RFB's thermal noise plus the op-amp's input noise over RFB, 3.33 pA/rtHz at
-typical (run B below). MCS's own noise is divided by the loop gain, which is at least 250 (48 dB) at
+typical (run C below). MCS's own noise is divided by the loop gain, which is at least 250 (48 dB) at
 10 kHz on the extracted core (``signoff sim signoff/records/sevlume_records.toml loop --corner
 tt,ss_cold,ff_hot --at rsens=1000,3000``, 2026-12-23).
 
@@ -119,7 +119,7 @@ sensor open or shorted from power-up       80 us after done        calib bench, 
 sensor opens or shorts after release       103 us after the fault  calib bench, fault sequence
 =========================================  ======================  =======================================
 
-The times are the same at the three corners (run B below, rows flag_startup_us and
+The times are the same at the three corners (run C below, rows flag_startup_us and
 flag_after_release_us). To retrim after a fault, the platform pulses start once the sensor is back; the pulse also
 clears the flag.
 
@@ -131,8 +131,8 @@ Every figure below is the worst over the corners tt (27 C, 5.0 V, 1.8 V), ss_col
 and over the sensors named, unless the row names one corner. The source says which view simulated
 the row's block: in every bench the core is its extracted layout (Magic's capacitance extraction with
 parallel fingers merged), and the DAC, preamp, comparator and level shifter are schematics with
-junction areas and estimated wire loads. Run B is one ``.ci/run`` in a clean clone of commit "Device
-voltage rows at ff_hot: out of reach after three attempts, open in the pending list" on 2026-12-23.
+junction areas and estimated wire loads. Run C is one ``.ci/run`` in a clean clone of commit "Preamp
+bias gate filter in res_high_po, 431 um, in place of xhigh poly" on 2026-12-23.
 Every row was met except the two device-voltage rows at ff_hot, which are open (the README).
 
 .. list-table::
@@ -151,273 +151,273 @@ Every row was met except the two device-voltage rows at ff_hot, which are open (
      - ff_hot, 1 kOhm
      - extracted core
      - nominal code, switch open, sensor noise excluded
-     - B
+     - C
    * - Current noise at 10 kHz, typical (stretch)
      - at most 3.5 pA/rtHz
      - 3.33 pA/rtHz
      - tt, 1 kOhm
      - extracted core
      - as above
-     - B
+     - C
    * - Calibrated drop error, 1, 2 and 3 kOhm
      - at most 20 mV
      - 3.14 mV
      - ss_cold, 2 kOhm
      - whole circuit on transistors, extracted core, logic in d_cosim
      - calibrated, 100 us after release
-     - B
+     - C
    * - Untrimmed drop error at code 0x80 (stretch)
      - none
      - -325.7 to +1029.7 mV
      - 1 to 3 kOhm
      - as above
      - untrimmed, mid-code
-     - B
+     - C
    * - Decision offset, sigma of 30 samples
      - at most 2.5 mV
-     - 1.26 mV
+     - 1.39 mV
      - ff_hot
      - schematic (preamp and comparator)
      - untrimmed
-     - B
+     - C
    * - Phase margin, 0.33 and 1.0 mA
      - at least 50 deg
      - 61.3 deg
      - ff_hot, 1 kOhm
      - extracted core
      - nominal code, switch open
-     - B
+     - C
    * - Phase margin with the switch closed, as during calibration (our row)
      - at least 50 deg
      - 56.7 deg
      - ff_hot, 1 kOhm
      - extracted core
      - nominal code, switch and bias bypasses closed
-     - B
+     - C
    * - Headroom, current change as VSD goes from 1.2 to 0.4 V
      - at most 1 %
      - 0.00077 %
      - tt
      - extracted core
      - nominal code for 1.0 mA
-     - B
+     - C
    * - Clean release, current change 100 us after the switch opens
      - at most 0.5 %
      - 0.016 %
      - ff_hot, 3 kOhm
      - extracted core
      - nominal code
-     - B
+     - C
    * - Start-up, bias within 1 % after both rails are up
      - at most 50 us
      - 25.9 us
      - ss_cold
      - extracted core
      - reset state
-     - B
+     - C
    * - Power less the sensor current's share of the 5 V rail
      - at most 6 mW
      - 5.51 mW
      - tt
      - extracted core, other blocks schematic
      - 1.0 mA, comparator clocked
-     - B
+     - C
    * - Highest drop while the rails ramp, 3 kOhm
      - at most 2.2 V
      - 2.03 V
      - ff_hot
      - whole circuit, extracted core
      - reset, then first trial
-     - B
+     - C
    * - Calibrated drop error, 1.8 V rail and reset 200 us late, 3 kOhm (our row)
      - at most 20 mV
      - 2.73 mV
      - ff_hot
      - whole circuit, extracted core
      - calibrated, 100 us after release
-     - B
+     - C
    * - Calibrated drop error with mismatch, 10 samples a corner, 1 and 3 kOhm
      - at most 20 mV, every sample
-     - 5.68 mV
-     - ff_hot, 3 kOhm, sample 5
+     - 6.54 mV
+     - tt, 3 kOhm, sample 8
      - whole circuit, extracted core
      - calibrated, 100 us after release
-     - B
+     - C
    * - Calibrated drop error beside the major code transitions
      - at most 20 mV
      - 4.77 mV
      - ss_cold, 2045 Ohm
      - whole circuit, extracted core
      - calibrated
-     - B
+     - C
    * - VF tracking time constant after release
      - at most 10 s
      - 0.83 s
      - ff_hot, 1 kOhm
      - extracted core
      - released
-     - B
+     - C
    * - Drop change after a 0.1 V step of the 5 V rail
      - at most 20 mV
      - 0.985 mV
      - ff_hot, 3 kOhm
      - extracted core
      - calibrated code, released
-     - B
+     - C
    * - DAC full-scale gain error
      - within 2.5 %
      - -0.069 %
      - ff_hot
      - schematic (DAC)
      - every code
-     - B
+     - C
    * - Model against transistors, calibrated sensor current, 1 and 3 kOhm (model_agreement)
      - at most 2 %
      - 0.30 % (one code apart)
      - ss_cold, 1 kOhm
      - model, with parameters from the block benches, against the whole circuit on transistors
      - calibrated
-     - B
+     - C
    * - Worst DNL of the DAC law the model takes (our row)
      - at most 0.5 LSB
      - 0.0099 LSB
      - ff_hot
      - schematic (DAC)
      - every code
-     - B
+     - C
    * - Logic bench failures, 1,062 checked results (logic_bench)
      - 0
      - 0
      - no corner
      - RTL and model in Icarus
      - every code, both halves, start and reset cases
-     - B
+     - C
    * - Unknown outputs after reset (logic_reset)
      - 0
      - 0
      - no corner
      - RTL and model in Icarus
      - from reset on
-     - B
+     - C
    * - Routed logic, DRC and routing violations
      - 0
      - 0
      - slow and fast Liberty
      - stock OpenROAD flow, sky130hd
      -
-     - B
+     - C
    * - Routed logic, worst setup slack, 5 % derate
      - at least 0 ns
      - 7995 ns
      - slow and fast Liberty
      - stock OpenROAD flow
      - 100 kHz clock
-     - B
+     - C
    * - Routed logic, worst hold slack, 5 % derate
      - at least 0 ns
      - 0.197 ns
      - slow and fast Liberty
      - stock OpenROAD flow
      - 100 kHz clock
-     - B
+     - C
    * - Highest preamp output, input swept 0 V to VDD, VCAL 1.0 V (our row)
      - at most 1.5 V
      - 1.448 V
      - ss_cold
      - schematic (preamp)
      - untrimmed
-     - B
+     - C
    * - Highest preamp output while the rails ramp, both rail orders (our row)
      - at most 1.5 V
      - 1.454 V
      - ss_cold
      - schematic (preamp, DAC)
      - reset
-     - B
+     - C
    * - Systematic decision offset, nominal sample (our row)
      - within 1 mV
      - -0.109 mV (+0.109 at ff_hot)
      - tt and ss_cold
      - schematic (preamp and comparator)
      - untrimmed
-     - B
+     - C
    * - SHORT threshold on VR (our row)
      - 0.15 to 0.5 V
      - 0.300 to 0.342 V
      - ff_hot to ss_cold
      - schematic (monitor)
      - no trim
-     - B
+     - C
    * - SHORT threshold, 30 samples a corner (our row)
      - 0.15 to 0.5 V
      - 0.288 to 0.360 V
      - ff_hot, sample 24 (low end)
      - schematic (monitor)
      - no trim
-     - B
+     - C
    * - Monitor supply current (our row)
      - at most 20 uA
      - 6.22 uA
      - ff_hot
      - schematic (monitor)
      - no trim
-     - B
+     - C
    * - Flags with a trimmed 1 or 3 kOhm sensor stepped to 0.7 and 1.25 times (our row)
      - 0
      - 0
      - every corner
      - extracted core, schematic monitor
      - calibrated
-     - B
+     - C
    * - Flags after calibrations at 1, 2 and 3 kOhm, and over the mismatch samples (our rows)
      - 0
      - 0
      - every corner and sample
      - whole circuit, extracted core, logic in d_cosim
      - calibrated
-     - B
+     - C
    * - Flag after done, 1 MOhm and 10 Ohm from power-up (our row)
      - at most 200 us
      - 80 us
      - every corner
      - whole circuit, extracted core, logic in d_cosim
      - search ended at code 0 or 255
-     - B
+     - C
    * - Flag after an open or short, 3 kOhm fault sequence (our row)
      - at most 200 us
      - 103 us
      - every corner
      - as above
      - calibrated, released
-     - B
+     - C
    * - Drop error 1 ms after the open ends, no retrim (our row)
      - at most 20 mV
      - 2.52 mV
      - ff_hot
      - as above
      - calibrated, released
-     - B
+     - C
    * - Worst MOS voltage over its rating, calibrations from the rail ramp (our row)
      - at most 0 V
-     - 0.0255 V, unmet (-0.146 at tt, -0.220 at ss_cold)
+     - 0.0255 V, unmet (-0.146 at tt, -0.213 at ss_cold)
      - ff_hot
      - as above
      - reset to released
-     - B
+     - C
    * - Worst MOS voltage over its rating, fault sequence (our row)
      - at most 0 V
-     - 0.0267 V, unmet (-0.146 at tt, -0.223 at ss_cold)
+     - 0.0267 V, unmet (-0.146 at tt, -0.213 at ss_cold)
      - ff_hot
      - as above
      - calibrated, released
-     - B
+     - C
 
 The two device-voltage rows are unmet at ff_hot only, where the rails sit at the devices' ratings
 (1.98 and 5.5 V): a kit buffer on a code line, or the comparator at a strobe, goes 25 to 27 mV past
 the 1.8 V rail for a few ns. They are open, with three attempts in the design notes.
 
 The drawn core passed the kit's KLayout DRC deck and Magic's full rules with no error and matched in
-LVS (run B). It measures 452 by 952 um.
+LVS (run C). It measures 452 by 952 um.
 
 Calibration over the sensor range
 ---------------------------------
@@ -461,7 +461,7 @@ Integration notes
 Rail order and reset
    Hold rst_n low until both rails are good. The 1.8 V rail and reset may come up after the 5 V
    rail: with them 200 us late a 3 kOhm part ends 1.20 to 2.73 mV from its target at the three
-   corners (row calibrated_drop_1v8_late in the table above, run B). A search that runs before the
+   corners (row calibrated_drop_1v8_late in the table above, run C). A search that runs before the
    5 V rail is up ends on a wrong code (in the calib bench, with the 5 V rail 200 us late, a 3 kOhm
    part ended at code 224 and a drop of 2.7 V). A start pulse once both rails are up runs the search
    again and finds the right code.
@@ -495,5 +495,5 @@ RFB self-heating
 
 Start-up peak
    While the rails ramp and during the first trial, the drop on a 3 kOhm sensor reaches 2.03 V at
-   every corner (run B), within the 2.2 V we hold it to. A sensor rated below that needs its own
+   every corner (run C), within the 2.2 V we hold it to. A sensor rated below that needs its own
    clamp.

@@ -83,14 +83,12 @@ up reruns it and finds the right code (calib bench with the 5 V rail 200 us late
 
 ## Results
 
-The figures below come from run B: one run of `.ci/run` in a clean clone of commit "Device voltage
-rows at ff_hot: out of reach after three attempts, open in the pending list", on 2026-12-23 (`make
-test`: the 225 measurement tests, then `signoff run` on `signoff/sevlume.toml` and
-`signoff/sevlume_core.toml`). It took 27.7 minutes on the 8 cores and exited 0. The core's verdict was
-SIGNOFF PASS and the IP's SIGNOFF OPEN: every row was met except device_excess_v and
-device_excess_sequence_v at ff_hot, which are in `signoff/pending` (that commit also named its three
-attempts in the rows, which signoff reads as files and so reported as errors; the figures were
-measured and are the ones below). The crossings of the supply, temperature and passive ranges (`make
+The figures below come from run C: one run of `.ci/run` in a clean clone of commit "Preamp bias gate
+filter in res_high_po, 431 um, in place of xhigh poly", on 2026-12-23 (`make test`: the 225
+measurement tests, then `signoff run` on `signoff/sevlume.toml` and `signoff/sevlume_core.toml`). It
+took 25.8 minutes on the 8 cores and exited 0. The core's verdict was SIGNOFF PASS and the IP's SIGNOFF
+OPEN: every row was met except device_excess_v and device_excess_sequence_v at ff_hot, which are in
+`signoff/pending`. The crossings of the supply, temperature and passive ranges (`make
 crossings`, outside CI, schematic core) were last run before the monitor and the preamp's clamps, and
 ended SIGNOFF PASS (design notes, crossings); they have not been rerun on this circuit.
 
@@ -106,7 +104,7 @@ worst over tt, ss_cold and ff_hot and the sensors listed.
 | calibrated_drop | at most 20 mV | 3.14 | ss_cold, 2 kOhm (1, 2, 3 kOhm) | whole circuit, extracted core | calibrated, 100 us after release |
 | function_typical | at most 20 mV | 2.99 | tt, 2 kOhm | whole circuit, extracted core | calibrated, logic in d_cosim |
 | untrimmed_drop (stretch) | none | -325.7 to +1029.7 mV | 1 to 3 kOhm | whole circuit, extracted core | code 0x80 |
-| decision_offset | sigma at most 2.5 mV | 1.26 | ff_hot, 30 samples | schematic (preamp, comparator) | untrimmed |
+| decision_offset | sigma at most 2.5 mV | 1.39 | ff_hot, 30 samples | schematic (preamp, comparator) | untrimmed |
 | stable_loop | at least 50 deg | 61.3 | ff_hot, 1 kOhm | extracted core | nominal code, switch open |
 | headroom | at most 1 % | 0.00077 | tt | extracted core | nominal code for 1.0 mA |
 | clean_release | at most 0.5 % | 0.016 | ff_hot, 3 kOhm | extracted core | nominal code, switch opening |
@@ -123,7 +121,7 @@ Our own rows, in `signoff/sevlume.toml`, from the same run:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.0000095 | ff_hot, 3 kOhm | extracted core |
+| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.000044 | ff_hot, 3 kOhm | extracted core |
 | supply_step (VR after a 0.1 V step of VDD) | at most 20 mV | 0.986 | ff_hot, 3 kOhm | extracted core |
 | track_tau (VF, tail and sink gates after a 10 mV offset) | at most 10 s | 0.83 | ff_hot, 1 kOhm | extracted core |
 | stable_loop_calibrating (switch closed) | at least 50 deg | 56.7 | ff_hot, 1 kOhm | extracted core |
@@ -131,7 +129,7 @@ Our own rows, in `signoff/sevlume.toml`, from the same run:
 | settle_before_search | at least 60 us | 63.0 | every corner | whole circuit, extracted core |
 | startup_peak | at most 2.2 V | 2.03 | ff_hot, 3 kOhm | whole circuit, extracted core |
 | calibrated_drop_1v8_late (1.8 V rail and reset 200 us late) | at most 20 mV | 2.73 | ff_hot, 3 kOhm | whole circuit, extracted core |
-| calibrated_drop_mismatch | at most 20 mV, every sample | 5.68 | ff_hot, 3 kOhm, sample 5 of 10 | whole circuit, extracted core |
+| calibrated_drop_mismatch | at most 20 mV, every sample | 6.54 | tt, 3 kOhm, sample 8 of 10 | whole circuit, extracted core |
 | calibrated_drop_boundaries | at most 20 mV | 4.77 | ss_cold, 2045 Ohm | whole circuit, extracted core |
 | model_dac_dnl (worst DNL of the DAC law the model takes) | at most 0.5 LSB | 0.0099 | ff_hot | schematic (DAC) |
 | decision_input_max (higher preamp output, input swept 0 V to VDD) | at most 1.5 V | 1.448 | ss_cold | schematic (preamp) |
@@ -146,8 +144,8 @@ Our own rows, in `signoff/sevlume.toml`, from the same run:
 | flag_startup_us (1 MOhm and 10 Ohm from power-up) | at most 200 us | 80 | every corner | whole circuit, extracted core |
 | flag_after_release_us (fault sequence, 3 kOhm) | at most 200 us | 103 | every corner | whole circuit, extracted core |
 | fault_recovery_mv (drop error 1 ms after the open ends) | at most 20 mV | 2.52 | ff_hot | whole circuit, extracted core |
-| device_excess_v (calibrations from the rail ramp, 1 kOhm to 1 MOhm and 10 Ohm) | at most 0 V | 0.0255, unmet | ff_hot (-0.146 at tt, -0.220 at ss_cold) | whole circuit, extracted core |
-| device_excess_sequence_v (fault sequence) | at most 0 V | 0.0267, unmet | ff_hot (-0.146 at tt, -0.223 at ss_cold) | whole circuit, extracted core |
+| device_excess_v (calibrations from the rail ramp, 1 kOhm to 1 MOhm and 10 Ohm) | at most 0 V | 0.0255, unmet | ff_hot (-0.146 at tt, -0.213 at ss_cold) | whole circuit, extracted core |
+| device_excess_sequence_v (fault sequence) | at most 0 V | 0.0267, unmet | ff_hot (-0.146 at tt, -0.213 at ss_cold) | whole circuit, extracted core |
 
 The two device rows are open at ff_hot only, where the rails sit at the devices' ratings, and stay in
 `signoff/pending` after three attempts (design notes, "Device voltages at ff_hot").

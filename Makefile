@@ -55,10 +55,25 @@ measure-tests: | $(LAYOUT_PYTHON)
 	python3 -m unittest discover -s tests/cases -t .
 
 # every configuration, whole, then the open items
+# The drawn blocks' configurations run beside the IP's, whose simulations leave cores idle at
+# their tail; each writes its own log, printed once all have ended.
+MAIN_CONFIG := signoff/sevlume.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+LOGS := build/signoff-logs
 test: measure-tests rtl lint layout extract
-	@status=0; for config in $(CONFIGS); do \
+	@rm -rf $(LOGS); mkdir -p $(LOGS); status=0; \
+	for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > $(LOGS)/$$name.log 2>&1; echo $$? > $(LOGS)/$$name.rc ) & \
+	done; \
+	echo "== signoff run $(MAIN_CONFIG)"; \
+	$(SIGNOFF) run $(MAIN_CONFIG) || status=1; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		cat $(LOGS)/$$name.log; \
+		if [ ! -f $(LOGS)/$$name.rc ] || [ "$$(cat $(LOGS)/$$name.rc)" != 0 ]; then status=1; fi; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -53,6 +53,4 @@ XMNO OUTB SHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1
 XCSA SHA VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCSB SHB VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* wire
-CWO OUTB VSS 20f
 .ends sevlume_lvlshift

@@ -63,8 +63,4 @@ XMNSS SHORT DSHORT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 a
 XCD DOPEN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCS DSHORT VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* wire
-CWD DOPEN VSS 5f
-CWS DSHORT VSS 5f
-
 .ends sevlume_monitor

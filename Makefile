@@ -9,6 +9,10 @@ VENV := build/venv
 LAYOUT_PYTHON := $(VENV)/bin/python
 GDS := build/layout/sevlume_core.gds
 MERGED := build/layout/sevlume_core.spice
+LVLSHIFT_GDS := build/layout/sevlume_lvlshift.gds
+LVLSHIFT_MERGED := build/layout/sevlume_lvlshift.spice
+MONITOR_GDS := build/layout/sevlume_monitor.gds
+MONITOR_MERGED := build/layout/sevlume_monitor.spice
 
 .PHONY: calibrate rtl lint layout extract layout-png test crossings retemp plots clean
 
@@ -29,17 +33,32 @@ $(LAYOUT_PYTHON):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir -q gdsfactory==8.5.0 numpy
 
-layout: $(GDS)
+layout: $(GDS) $(LVLSHIFT_GDS) $(MONITOR_GDS)
 
 $(GDS): layout/sevlume_core.py | $(LAYOUT_PYTHON)
 	$(LAYOUT_PYTHON) layout/sevlume_core.py $@
 
+# the level shifter and the monitor take their drawing helpers from the core's script
+$(LVLSHIFT_GDS): layout/sevlume_lvlshift.py layout/sevlume_core.py | $(LAYOUT_PYTHON)
+	$(LAYOUT_PYTHON) layout/sevlume_lvlshift.py $@
+
+$(MONITOR_GDS): layout/sevlume_monitor.py layout/sevlume_core.py | $(LAYOUT_PYTHON)
+	$(LAYOUT_PYTHON) layout/sevlume_monitor.py $@
+
 # Magic's extraction, as the sign-off writes it, with parallel fingers merged for the benches
-extract: $(MERGED)
+extract: $(MERGED) $(LVLSHIFT_MERGED) $(MONITOR_MERGED)
 
 $(MERGED): $(GDS) ip/sevlume_core.spice layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/sevlume_core.toml sevlume_core > build/layout/extract.log
 	python3 layout/merge_fingers.py build/extracted/sevlume_core.spice $@
+
+$(LVLSHIFT_MERGED): $(LVLSHIFT_GDS) ip/sevlume_lvlshift.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/sevlume_lvlshift.toml sevlume_lvlshift > build/layout/extract_lvlshift.log
+	python3 layout/merge_fingers.py build/extracted/sevlume_lvlshift.spice $@
+
+$(MONITOR_MERGED): $(MONITOR_GDS) ip/sevlume_monitor.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/sevlume_monitor.toml sevlume_monitor > build/layout/extract_monitor.log
+	python3 layout/merge_fingers.py build/extracted/sevlume_monitor.spice $@
 
 # picture of the drawn core for the documents
 layout-png: $(GDS)

@@ -364,6 +364,13 @@ Model agreement at ss_cold
    drops were +1.33 and -1.63 mV, so the last decision was a near tie that the model and the
    transistors broke differently. It is one LSB, within the 2 % limit, and needs no change.
 
+Monitor bias mirror row refused by LVS
+   The first drawn monitor put the bias mirror's six legs (w 2, one finger each) in one row of six
+   fingers with a VDD column between drains. Six fingers give only seven columns, so the DSHORT and
+   NDIODE legs were not drawn, and each inner drain column had a finger on each side: LVS found 8
+   PMOS against 10. Each leg is now two fingers of w 1 about its own drain column (XMPT four), twelve
+   fingers in all, with the schematic unchanged; LVS adds the parallel widths.
+
 Crossings
 ---------
 

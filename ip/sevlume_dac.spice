@@ -129,10 +129,4 @@ XCM IBMON VDD18 dmon VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=4 mult=4 ad=1.16
 XMM1 dmon gate smon VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 m=4 mult=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMM2 smon gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 m=4 mult=4 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* wire
-Csum SUM VSS 100f
-Cgate gate VSS 200f
-Cidac IDAC VSS 150f
-Cref IREF VSS 50f
-
 .ends

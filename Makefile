@@ -9,6 +9,8 @@ VENV := build/venv
 LAYOUT_PYTHON := $(VENV)/bin/python
 GDS := build/layout/sevlume_core.gds
 MERGED := build/layout/sevlume_core.spice
+DAC_GDS := build/layout/sevlume_dac.gds
+DAC_MERGED := build/layout/sevlume_dac.spice
 
 .PHONY: calibrate rtl lint layout extract layout-png test crossings retemp plots clean
 
@@ -29,17 +31,24 @@ $(LAYOUT_PYTHON):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir -q gdsfactory==8.5.0 numpy
 
-layout: $(GDS)
+layout: $(GDS) $(DAC_GDS)
 
 $(GDS): layout/sevlume_core.py | $(LAYOUT_PYTHON)
 	$(LAYOUT_PYTHON) layout/sevlume_core.py $@
 
+$(DAC_GDS): layout/sevlume_dac.py | $(LAYOUT_PYTHON)
+	$(LAYOUT_PYTHON) layout/sevlume_dac.py $@
+
 # Magic's extraction, as the sign-off writes it, with parallel fingers merged for the benches
-extract: $(MERGED)
+extract: $(MERGED) $(DAC_MERGED)
 
 $(MERGED): $(GDS) ip/sevlume_core.spice layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/sevlume_core.toml sevlume_core > build/layout/extract.log
 	python3 layout/merge_fingers.py build/extracted/sevlume_core.spice $@
+
+$(DAC_MERGED): $(DAC_GDS) ip/sevlume_dac.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/sevlume_dac.toml sevlume_dac > build/layout/extract_dac.log
+	python3 layout/merge_fingers.py build/extracted/sevlume_dac.spice $@
 
 # picture of the drawn core for the documents
 layout-png: $(GDS)

@@ -130,10 +130,9 @@ ARRAY_TRACK = 0.3
 ARRAY_SPACE = 0.3
 VSS_TRACK = 0.5
 
-# Cascodes and the other single devices, stacked bottom to top under the array: name, finger w, l,
-# fingers, the nets of the source and drain columns (taken in turn, None for a column left
-# unconnected), gate. Every body is VSS. Large legs take several rows; LVS merges the parallel
-# fingers.
+# Cascodes and the other single devices: name, finger w, l, fingers, the nets of the source and
+# drain columns (taken in turn, None for a column left unconnected), gate. Every body is VSS.
+# Large legs take several devices; LVS merges the parallel fingers.
 DEVICES = [
     ("XS", 4, 1.5, 8, ["SUM", "IDAC"], "SHIELD"),
     ("XF", 5, 1, 2, ["gate", "VDD"], "IREF"),
@@ -154,6 +153,14 @@ DEVICES = [
     ("XCP", 4, 1, 34, ["dpa", "IBPA"], "VDD18"),
     ("XCM", 4, 1, 4, ["dmon", "IBMON"], "VDD18"),
 ]
+
+# Bands under the array, bottom to top, devices left to right. A band has its gate tracks below
+# the devices and its column tracks above them, all running left onto the rails.
+BANDS = [
+    ["DIVIDER", "XS", "XF", "XCO", "XCP", "XCM", "XC0", "XC1", "XC2", "XCH"],
+    ["XCR", "XCX1", "XCX2", "XC5", "XC4", "XC3"],
+    ["XC7A", "XC7B", "XC6"],
+]
 DEVICE_SPACE = 3.0
 
 # shield divider, left to right, each segment's top and bottom net; 87 um of 0.35 um res_high_po
@@ -171,6 +178,7 @@ PORTS = ["VDD", "VDD18", "VSS", "IREF", "IDAC", "IBOP", "IBPA", "IBMON", "BH"] +
     [f"B{bit}" for bit in range(8)]
 WIDE = {"VDD": 3, "VSS": 4, "SUM": 2, "gate": 2, "IREF": 2, "IDAC": 2}
 RAIL_SPACE = 1.0
+WIDE_TRACK = {"VSS": 2.0, "SUM": 1.5}
 
 
 def snap(value):
@@ -211,27 +219,8 @@ def layer_bbox(cell, layer):
     return region.bbox().to_dtype(layout.dbu)
 
 
-def tracks_for(nets, bottom):
-    """Horizontal met2 tracks stacked upwards from bottom, one a net"""
-    tracks = {}
-    y = bottom
-    for net in nets:
-        if net in tracks:
-            continue
-        height = 1.0
-        tracks[net] = (y, y + height)
-        y += height + 0.8
-    return tracks
-
-
-def riser(cell, x_left, x_right, bottom, track):
-    """A met1 strip up to a track, joined to it by via1"""
-    box(cell, MET1, x_left, bottom, x_right, track[1])
-    cuts(cell, VIA1, x_left, track[0], x_right, track[1])
-
-
 def transistor(layout, name, width, length, fingers, columns, gate):
-    """One kit NMOS with its gate bar, body strap and met2 tracks; rails lie to the left"""
+    """One kit NMOS with its gate bar; returns its contacts: x, bottom, net, and whether a gate"""
     cell = layout.create_cell(name)
     draw_nfet(cell, l=length, w=width, nf=fingers, type=NFET, bulk="guard ring",
               gate_con_pos="bottom", inter_sd_l=0.5, grw=RING)
@@ -240,41 +229,27 @@ def transistor(layout, name, width, length, fingers, columns, gate):
     strips = sorted((b for b in merged_boxes(cell, MET1) if b.bottom > 0), key=lambda b: b.left)
     pads = sorted((b for b in merged_boxes(cell, MET1) if b.top < 0), key=lambda b: b.left)
     guard = layer_bbox(cell, TAP)
-    ports = []
-
-    # tracks above the device
-    nets = ["VSS"] + [net for net in columns if net]
-    tracks = tracks_for(nets, guard.top + 1.0)
+    contacts = []
 
     # source and drain columns
     for index, strip in enumerate(strips):
         net = columns[index % len(columns)]
-        if net is None:
-            continue
-        centre = (strip.left + strip.right) / 2
-        riser(cell, centre - 0.145, centre + 0.145, strip.bottom, tracks[net])
+        if net is not None:
+            contacts.append(((strip.left + strip.right) / 2, strip.bottom, net, False))
 
     # body strap on the rail side of the guard ring
-    riser(cell, guard.left, guard.left + RING, guard.bottom, tracks["VSS"])
     cuts(cell, MCON, guard.left, guard.bottom, guard.left + RING, guard.top)
+    contacts.append((guard.left + RING / 2, guard.bottom, "VSS", False))
 
-    # gate bar under the fingers
+    # gate bar under the fingers, taken down from its left end
     bar_top = max(b.top for b in pads)
     bar_bottom = bar_top - 0.35
     bar_left = guard.left + RING + 0.3
     box(cell, MET1, bar_left, bar_bottom, pads[-1].right, bar_top)
     for pad in pads:
         box(cell, MET1, pad.left, bar_bottom, pad.right, pad.top)
-    cuts(cell, VIA1, bar_left, bar_bottom, bar_left + 0.35, bar_top)
-    box(cell, MET2, bar_left, bar_bottom, bar_left + 0.35, bar_top)
-    ports.append((gate, (bar_bottom + bar_top) / 2, bar_top - bar_bottom, bar_left + 0.35))
-
-    # tracks
-    right = strips[-1].right + 0.2
-    for net, (bottom, top) in tracks.items():
-        box(cell, MET2, guard.left, bottom, right, top)
-        ports.append((net, (bottom + top) / 2, top - bottom, guard.left))
-    return cell, ports
+    contacts.append((bar_left + 0.175, bar_top, gate, True))
+    return cell, contacts
 
 
 def unit_cell(layout):
@@ -385,36 +360,34 @@ def array(layout, top, left, bottom, rails, stubs):
 
 
 def divider(layout):
-    """The shield divider, six 0.35 um res_high_po segments joined head to head"""
+    """The shield divider, six 0.35 um res_high_po segments stacked on their sides, head to head"""
     cell = layout.create_cell("DIVIDER")
     unit = layout.create_cell("DIVIDER_UNIT")
     res_poly_draw("sky130_fd_pr__res_high_po_0p35").your_res(
         unit, type="sky130_fd_pr__res_high_po_0p35", l=DIVIDER_LENGTH - RESISTOR_HEAD, w=0.35,
         gr=0)
     pads = sorted(merged_boxes(unit, MET1), key=lambda b: b.bottom)
-    outline = unit.bbox().to_dtype(layout.dbu)
     for index in range(len(DIVIDER)):
-        cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(index * DIVIDER_PITCH, 0)))
+        cell.insert(db.DCellInstArray(unit.cell_index(),
+                                      db.DTrans(db.DTrans.R90, db.DVector(0, index * DIVIDER_PITCH))))
 
-    # heads joined along the string
-    for end, pad in ((0, pads[1]), (1, pads[0])):
+    # heads joined along the string; turned a quarter, the top head lies on the left
+    outer = {0: (-pads[1].top, -pads[1].top + 0.6), 1: (-pads[0].bottom - 0.6, -pads[0].bottom)}
+    for end, (left, right) in outer.items():
         for index in range(len(DIVIDER) - 1):
-            net = DIVIDER[index][end]
-            if DIVIDER[index + 1][end] == net:
-                x = index * DIVIDER_PITCH
-                box(cell, MET1, x + pad.left, pad.top - 0.6, x + DIVIDER_PITCH + pad.right,
-                    pad.top)
+            if DIVIDER[index + 1][end] == DIVIDER[index][end]:
+                y = index * DIVIDER_PITCH
+                box(cell, MET1, left, y - 0.125, right, y + DIVIDER_PITCH + 0.125)
 
-    # the string's ends and its tap to the rails, on tracks above
-    tracks = tracks_for(["VDD", "SHIELD", "VSS"], outline.top + 1.0)
-    ports = []
-    for net, (bottom, top) in tracks.items():
-        xs = [index * DIVIDER_PITCH for index, (high, _) in enumerate(DIVIDER) if high == net]
-        x = xs[0]
-        riser(cell, x - 0.2, x + 0.2, pads[1].bottom, (bottom, top))
-        box(cell, MET2, outline.left, bottom, x + 0.5, top)
-        ports.append((net, (bottom + top) / 2, top - bottom, outline.left))
-    return cell, ports
+    # the string's ends and its tap: stubs left of the heads, each riser further out than the next
+    contacts = []
+    for step, net in enumerate(("VDD", "SHIELD", "VSS")):
+        index = [high for high, _ in DIVIDER].index(net)
+        x = outer[0][0] - 2.0 + 0.6 * step
+        y = index * DIVIDER_PITCH
+        box(cell, MET1, x - 0.145, y - 0.145, outer[0][1], y + 0.145)
+        contacts.append((x, y - 0.145, net, False))
+    return cell, contacts
 
 
 def capacitor_array(layout, name, units):
@@ -446,6 +419,65 @@ def capacitor_array(layout, name, units):
     return cell, bar_low, bar_high
 
 
+def band(layout, top, members, left, bottom, rails, stubs):
+    """Devices side by side, gate tracks below them and column tracks above; returns the top"""
+    table = {device[0]: device for device in DEVICES}
+    placed = []
+    for name in members:
+        if name == "DIVIDER":
+            cell, contacts = divider(layout)
+        else:
+            cell, contacts = transistor(layout, *table[name])
+        placed.append((cell, contacts))
+
+    # gate tracks, the leftmost device's nearest
+    gates = []
+    for _, contacts in placed:
+        gates += [net for *_, net, gate in contacts if gate and net not in gates]
+    tracks = {}
+    y = bottom
+    for net in reversed(gates):
+        tracks[net, True] = (y, y + 1.0)
+        y += 1.8
+
+    # devices
+    y += 1.0
+    x = left
+    ends = {}
+    heights = []
+    for cell, contacts in placed:
+        outline = cell.bbox().to_dtype(layout.dbu)
+        dx, dy = x - outline.left, y - outline.bottom
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
+        heights.append(dy + outline.top)
+        x += outline.width() + DEVICE_SPACE
+        for cx, cy, net, gate in contacts:
+            ends.setdefault((net, gate), []).append((cx + dx, cy + dy))
+
+    # column tracks
+    y = max(heights) + 1.0
+    for (net, gate) in ends:
+        if not gate and (net, gate) not in tracks:
+            height = WIDE_TRACK.get(net, 1.0)
+            tracks[net, gate] = (y, y + height)
+            y += height + 0.8
+
+    # risers, gate strips and the tracks onto the rails
+    for (net, gate), points in ends.items():
+        low, high = tracks[net, gate]
+        for cx, cy in points:
+            if gate:
+                box(top, MET1, cx - 0.175, low, cx + 0.175, cy)
+            else:
+                box(top, MET1, cx - 0.145, cy, cx + 0.145, high)
+            cuts(top, VIA1, cx - 0.145, low, cx + 0.145, high)
+        rail = rails[net]
+        box(top, MET2, rail[0], low, max(cx for cx, _ in points) + 0.5, high)
+        cuts(top, VIA2, rail[0], low, rail[1], high)
+        stubs[net].append(((low + high) / 2, high - low))
+    return y
+
+
 def rail_span(stubs):
     return min(y - h / 2 for y, h in stubs) - 2.0, max(y + h / 2 for y, h in stubs) + 2.0
 
@@ -468,25 +500,10 @@ def build():
     column_left = x + 6.0
     stubs = {net: [] for net in rails}
 
-    def place(cell, ports, y_bottom):
-        outline = cell.bbox().to_dtype(layout.dbu)
-        dx = column_left - outline.left
-        dy = y_bottom - outline.bottom
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
-        for net, y, height, x_start in ports:
-            rail = rails[net]
-            y += dy
-            box(top, MET2, rail[0], y - height / 2, x_start + dx, y + height / 2)
-            cuts(top, VIA2, rail[0], y - height / 2, rail[1], y + height / 2)
-            stubs[net].append((y, height))
-        return dy + outline.top
-
     # divider, shield, follower and cascodes
-    cell, ports = divider(layout)
-    y = place(cell, ports, 0.0)
-    for name, width, length, fingers, columns, gate in DEVICES:
-        cell, ports = transistor(layout, name, width, length, fingers, columns, gate)
-        y = place(cell, ports, y + DEVICE_SPACE)
+    y = 0.0
+    for members in BANDS:
+        y = band(layout, top, members, column_left, y, rails, stubs) + DEVICE_SPACE
 
     # unit array, one high-voltage marker over it
     array_bottom = y + 6.0

@@ -55,7 +55,9 @@ RESISTOR_HEAD = 0.12
 
 # Unit mirror stack: two W 0.8 L 16 fingers in series, one diffusion whose three columns are the
 # leg's drain, its midpoint and its source. Each leg: drain, midpoint and source nets. A midpoint
-# used by one column only (a one-unit leg, the half leg's inner nodes) stays unconnected.
+# used by one column only (a one-unit leg, the half leg's inner nodes) stays unconnected. Keys: R
+# reference, B follower bias, F fixed leg, 0 to 7 the bits, h and H the half leg's upper and lower
+# stack, O, P and M the op-amp, preamp and monitor bias legs, a dot a dummy tied to VSS.
 UNIT = (0.8, 16)
 LEGS = {
     "R": ("dref", "sref", "VSS"),
@@ -110,7 +112,7 @@ def outside_nets():
 
 
 def rows_of(rows):
-    """The rows that use each net of the array, and how many columns"""
+    """For each net of the array, the row of every column that uses it"""
     found = {}
     for index, row in enumerate(rows):
         for leg in row:
@@ -126,6 +128,7 @@ def rail_nets(rows):
             if net not in ("VSS", "gate") and (net in outside or len(set(where)) > 1)]
 
 
+# strap tracks over each row of the array: width, space, and the wider VSS track
 ARRAY_TRACK = 0.3
 ARRAY_SPACE = 0.3
 VSS_TRACK = 0.5
@@ -163,7 +166,7 @@ BANDS = [
 ]
 DEVICE_SPACE = 3.0
 
-# shield divider, left to right, each segment's top and bottom net; 87 um of 0.35 um res_high_po
+# shield divider, bottom to top, each segment's left and right net; 87 um of 0.35 um res_high_po
 DIVIDER = [
     ("VDD", "rb1"), ("SHIELD", "rb1"), ("SHIELD", "rb3"),
     ("rb4", "rb3"), ("rb4", "rb5"), ("VSS", "rb5"),
@@ -176,6 +179,7 @@ CAPACITOR = ("IREF", "VSS", 3)
 
 PORTS = ["VDD", "VDD18", "VSS", "IREF", "IDAC", "IBOP", "IBPA", "IBMON", "BH"] + \
     [f"B{bit}" for bit in range(8)]
+# rail and band track widths; the rest are 1 um
 WIDE = {"VDD": 3, "VSS": 4, "SUM": 2, "gate": 2, "IREF": 2, "IDAC": 2}
 RAIL_SPACE = 1.0
 WIDE_TRACK = {"VSS": 2.0, "SUM": 1.5}

@@ -936,3 +936,17 @@ ff_hot_passives_high; dac gain error -0.071 %; offset sigma 1.15 mV; drift 0.021
 kOhm; start-up peak 2.03 V; and at tt, 3 kOhm, 1.41 mV with the 5 V rail 200 us late and a start pulse
 at 230 us, and 1.41 mV with the 1.8 V rail and reset 200 us late.
 
+
+With the monitor and the bounded preamp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``make crossings`` on 2026-12-23 under ``taskset`` on two cores, started on commit "make test
+runs the drawn blocks' configurations beside the IP's and prints their logs after" (schematic
+blocks, with the monitor, the preamp's clamps and its res_high_po filter). Partway through the run
+the level shifter's and the monitor's schematics lost their estimated wire capacitors (20 and 5 fF),
+as they were drawn. It took 18 min and ended SIGNOFF PASS: every row was met at every crossing. The
+worst figures were: noise 4.27 pA/rtHz and phase margin 61.5 deg at ff_hot_low_supply, 1 kOhm;
+headroom 0.0010 % at tt_hot_headroom; dac gain error -0.071 %; offset sigma 0.87 mV over 5 samples at
+ff_hot_passives_high; hold error 0.000044 mV; start-up 27.9 us at ss_hot_headroom; calibrated drop
+2.89 mV at ff_hot_passives_high, 3 kOhm; start-up peak 2.03 V; and at tt, 3 kOhm, 1.41 mV with either
+rail 200 us late. The crossings have not yet been run on the drawn blocks.

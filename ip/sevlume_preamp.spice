@@ -56,9 +56,4 @@ XMCP VSS CGATE OUTP OUTP sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=4
 + ad=4.64 as=5.57 pd=34.32 ps=41.18
 XMCN VSS CGATE OUTN OUTN sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 nf=4
 + ad=4.64 as=5.57 pd=34.32 ps=41.18
-
-* wire
-CWT TAIL VSS 20f
-CWP OUTP VSS 20f
-CWN OUTN VSS 20f
 .ends sevlume_preamp

@@ -9,7 +9,7 @@ VENV := build/venv
 LAYOUT_PYTHON := $(VENV)/bin/python
 GDS := build/layout/sevlume_core.gds
 # drawn blocks: layout/sevlume_NAME.py draws each, signoff/sevlume_NAME.toml signs it off
-DRAWN := core lvlshift monitor dac
+DRAWN := core lvlshift monitor dac preamp comp
 DRAWN_GDS := $(DRAWN:%=build/layout/sevlume_%.gds)
 DRAWN_MERGED := $(DRAWN:%=build/layout/sevlume_%.spice)
 
@@ -37,6 +37,9 @@ layout: $(DRAWN_GDS)
 # The level shifter and the monitor take their drawing helpers from the core's script.
 build/layout/sevlume_%.gds: layout/sevlume_%.py layout/sevlume_core.py | $(LAYOUT_PYTHON)
 	$(LAYOUT_PYTHON) $< $@
+
+# the comparator takes its bands and rails from the preamp's script
+build/layout/sevlume_comp.gds: layout/sevlume_preamp.py
 
 # Magic's extraction, as the sign-off writes it, with parallel fingers merged for the benches
 extract: $(DRAWN_MERGED)

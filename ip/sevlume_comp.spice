@@ -92,9 +92,4 @@ XCSB SETB VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XCRB RESETB VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 XCOB OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-
-* wire
-CWXP XP VSS 2f
-CWXN XN VSS 2f
-CWO OUT VSS 5f
 .ends sevlume_comp

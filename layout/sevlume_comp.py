@@ -12,9 +12,12 @@ from sevlume_preamp import draw_bands, fet, finish, mim, resistors, write  # noq
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
-# Rails, left to right: the INP side's nets, the shared ones, then the INN side's in mirror order
-RAILS = ["VDD18", "OUT", "SETMID", "SETB", "XPI", "XP", "DP", "INP", "CLK", "CLKI", "TAIL",
-         "INN", "DN", "XN", "XNI", "RESETB", "RESETMID", "OUTB", "VSS"]
+# Rails of the left half, from the axis outward; the right half holds the twins in mirror order
+HALF = ["TAIL", "CLKI", "CLK", "INP", "DP", "XP", "XN", "XPI", "SETB", "SETMID", "OUT", "OUTB",
+        "VDD18", "VSS"]
+TWINS = [("INP", "INN"), ("DP", "DN"), ("XP", "XN"), ("XPI", "XNI"), ("SETB", "RESETB"),
+         ("SETMID", "RESETMID"), ("OUT", "OUTB")]
+MIRROR = dict(TWINS + [(b, a) for a, b in TWINS])
 PORTS = ["VDD18", "VSS", "INP", "INN", "CLK", "OUT"]
 
 # Bands, bottom to top, as in the preamp: the INP side left of the axis (mirrored), the INN side
@@ -69,7 +72,7 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("sevlume_comp")
-    rails, spans = draw_bands(layout, top, BANDS, RAILS)
+    rails, spans = draw_bands(layout, top, BANDS, HALF, MIRROR)
     finish(layout, top, rails, spans, PORTS)
     write(layout, top, target)
 

@@ -8,9 +8,8 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from sevlume_core import (  # noqa: E402  (loads the kit's generators)
-    BOUNDARY, LICON, MCON, MET1, MET2, MET3, MET3_LABEL, MET3_PIN, MET4, RING, TAP, VIA1, VIA2,
-    VIA3, box, clean, cuts, draw_mim_cap, draw_nfet, draw_pfet, layer_bbox, merged_boxes,
-    res_poly_draw, snap)
+    BOUNDARY, MCON, MET1, MET2, MET3, MET3_LABEL, MET3_PIN, MET4, RING, TAP, VIA1, VIA2, VIA3, box,
+    clean, cuts, draw_mim_cap, draw_nfet, draw_pfet, layer_bbox, merged_boxes, res_poly_draw)
 
 # Magic reports a res_high_po 0.12 um longer than the generator's l
 RESISTOR_HEAD = 0.12
@@ -27,10 +26,10 @@ ITEM_SPACE = 3.0
 GAP = 1.0
 BAND_SPACE = 1.5
 
-# Rails of the preamp, left to right. The A side of the pair (INP, OUTN) lies left of the axis,
-# the B side (INN, OUTP) right of it.
-RAILS = ["VDD", "IBPA", "IBF", "INP", "OUTN", "RAM", "TAIL", "CLAMP", "CGATE", "NREF", "RBM",
-         "OUTP", "INN", "VSS"]
+# Rails of the left half, from the axis outward; the right half holds the twins in mirror order
+HALF = ["TAIL", "INP", "INN", "OUTN", "OUTP", "RAM", "RBM", "CGATE", "CLAMP", "NREF", "IBF",
+        "IBPA", "VDD", "VSS"]
+MIRROR = {"INP": "INN", "INN": "INP", "OUTN": "OUTP", "OUTP": "OUTN", "RAM": "RBM", "RBM": "RAM"}
 PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "IBPA"]
 
 PFET5 = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -170,23 +169,29 @@ def build_item(layout, item):
     return {"fet": transistor, "res": resistor_row, "mim": capacitor}[kind](layout, *arguments)
 
 
-def draw_bands(layout, top, bands, rail_names):
-    """Items in bands about a bundle of met3 rails, one track height a net in each band"""
+def draw_bands(layout, top, bands, half, mirror):
+    """Items in bands either side of a mirrored bundle of met3 rails, one track height a net"""
+    # The left half of the bundle holds a rail for each net of the left items, from the axis
+    # outward; the right half is its mirror image, each net there taking its twin's place.
+    # A net used on both sides has a rail in each half, strapped below the bands.
     rails = {}
-    x = 0.0
-    for net in rail_names:
-        width = WIDE_RAIL.get(net, RAIL)
-        rails[net] = (x, x + width)
-        x += width + RAIL_SPACE
-    bundle = (0.0, x - RAIL_SPACE)
-    axis = sum(bundle) / 2
-    spans = {net: [] for net in rails}
+    rank = {}
+    for side in (-1, 1):
+        x = RAIL_SPACE / 2
+        for index, net in enumerate(half):
+            name = net if side < 0 else mirror.get(net, net)
+            width = WIDE_RAIL.get(net, RAIL)
+            rails[(name, side)] = (-x - width, -x) if side < 0 else (x, x + width)
+            rank[(name, side)] = index
+            x += width + RAIL_SPACE
+    reach = x - RAIL_SPACE
+    spans = {key: [] for key in rails}
 
     y = 0.0
     for left_items, right_items in bands:
         placed = []
         for side, items in ((-1, left_items), (1, right_items)):
-            edge = bundle[0] - MARGIN if side < 0 else bundle[1] + MARGIN
+            edge = side * (reach + MARGIN)
             for item in items:
                 cell, pins = build_item(layout, item)
                 outline = cell.bbox().to_dtype(layout.dbu)
@@ -197,74 +202,94 @@ def draw_bands(layout, top, bands, rail_names):
                 else:
                     trans = db.DTrans(db.DVector(edge - outline.left, 0))
                     edge += outline.width() + ITEM_SPACE
-                placed.append((cell, pins, trans, outline))
+                placed.append((cell, pins, trans, outline, side))
 
         # pins in the band's frame, the items' bottoms at zero
         pins = []
-        for cell, cell_pins, trans, outline in placed:
-            for net, x0, x1, y0, side, layer in cell_pins:
+        for cell, cell_pins, trans, outline, side in placed:
+            for net, x0, x1, y0, end, layer in cell_pins:
                 a = trans * db.DPoint(x0, y0 - outline.bottom)
                 b = trans * db.DPoint(x1, y0 - outline.bottom)
-                pins.append((net, min(a.x, b.x), max(a.x, b.x), a.y, side, layer))
-        height = max(outline.height() for _, _, _, outline in placed)
+                assert (net, side) in rails, f"{net} has no rail on side {side}"
+                pins.append((net, side, min(a.x, b.x), max(a.x, b.x), a.y, end, layer))
+        height = max(outline.height() for _, _, _, outline, _ in placed)
 
-        # tracks: the net nearest the axis nearest the items, so no riser meets a track
+        # tracks on each side: the net nearest the axis nearest the items, so no riser meets
+        # another net's track; twins take the same height
         tracks = {}
-        for side in ("top", "bottom"):
-            nets = {}
-            for net, x0, x1, _, pin_side, layer in pins:
-                if pin_side == side:
-                    distance = min(abs(x0 - axis), abs(x1 - axis))
-                    nets[net] = min(nets.get(net, distance), distance)
-            offset = height + GAP if side == "top" else -GAP
-            for net in sorted(nets, key=lambda n: nets[n]):
-                size = WIDE.get(net, TRACK)
-                if side == "top":
-                    tracks[(net, side)] = (offset, offset + size)
-                    offset += size + TRACK_SPACE
-                else:
-                    tracks[(net, side)] = (offset - size, offset)
-                    offset -= size + TRACK_SPACE
+        for side in (-1, 1):
+            for end in ("top", "bottom"):
+                nets = {}
+                for net, pin_side, x0, x1, _, pin_end, _ in pins:
+                    if pin_side == side and pin_end == end:
+                        distance = round(min(abs(x0), abs(x1)), 3)
+                        nets[net] = min(nets.get(net, distance), distance)
+                offset = height + GAP if end == "top" else -GAP
+                for net in sorted(nets, key=lambda n: (nets[n], rank[(n, side)])):
+                    size = WIDE.get(net, TRACK)
+                    if end == "top":
+                        tracks[(net, side, end)] = (offset, offset + size)
+                        offset += size + TRACK_SPACE
+                    else:
+                        tracks[(net, side, end)] = (offset - size, offset)
+                        offset -= size + TRACK_SPACE
         lowest = min([low for low, _ in tracks.values()] + [0.0])
         base = y - lowest
 
         # items
-        for cell, _, trans, outline in placed:
+        for cell, _, trans, outline, _ in placed:
             shift = db.DTrans(db.DVector(0, base - outline.bottom))
             top.insert(db.DCellInstArray(cell.cell_index(), shift * trans))
 
         # risers, tracks and the cuts onto the rails
-        for (net, side), (low, high) in tracks.items():
-            own = [pin for pin in pins if pin[0] == net and pin[4] == side]
-            layer = own[0][5]
-            for _, x0, x1, y0, _, _ in own:
+        for (net, side, end), (low, high) in tracks.items():
+            own = [pin for pin in pins if pin[:2] == (net, side) and pin[5] == end]
+            layer = own[0][6]
+            for _, _, x0, x1, y0, _, _ in own:
                 riser = MET1 if layer == MET2 else MET4
-                if side == "top":
+                if end == "top":
                     box(top, riser, x0, base + y0, x1, base + high)
                 else:
                     box(top, riser, x0, base + low, x1, base + y0)
                 if layer == MET2:
                     cuts(top, VIA1, x0, base + low, x1, base + high)
-            rail = rails[net]
-            left = min([rail[0]] + [pin[1] for pin in own])
-            right = max([rail[1]] + [pin[2] for pin in own])
+            rail = rails[(net, side)]
+            left = min([rail[0]] + [pin[2] for pin in own])
+            right = max([rail[1]] + [pin[3] for pin in own])
             box(top, layer, left, base + low, right, base + high)
             cuts(top, VIA2 if layer == MET2 else VIA3, rail[0], base + low, rail[1], base + high)
-            spans[net] += [base + low, base + high]
+            spans[(net, side)] += [base + low, base + high]
         y = base + max(high for _, high in tracks.values()) + BAND_SPACE
+
+    # straps below the bands between the two rails of a net used on both sides
+    y = -BAND_SPACE
+    for net in half:
+        if spans.get((net, -1)) and spans.get((net, 1)):
+            size = WIDE.get(net, TRACK)
+            left, right = rails[(net, -1)], rails[(net, 1)]
+            box(top, MET2, left[0], y - size, right[1], y)
+            for rail in left, right:
+                cuts(top, VIA2, rail[0], y - size, rail[1], y)
+            spans[(net, -1)] += [y - size]
+            spans[(net, 1)] += [y - size]
+            y -= size + TRACK_SPACE
     return rails, spans
 
 
 def finish(layout, top, rails, spans, ports):
-    """Rails over their tracks, port labels and the boundary"""
-    for net, (left, right) in rails.items():
-        assert spans[net], f"rail {net} has no track"
-        bottom, high = min(spans[net]) - 1.0, max(spans[net]) + 1.0
+    """Rails over their tracks, port labels on one rail each, and the boundary"""
+    labelled = set()
+    for (net, side), (left, right) in sorted(rails.items(), key=lambda item: item[0][1]):
+        if not spans[(net, side)]:
+            continue
+        bottom, high = min(spans[(net, side)]) - 1.0, max(spans[(net, side)]) + 1.0
         box(top, MET3, left, bottom, right, high)
-        if net in ports:
+        if net in ports and net not in labelled:
+            labelled.add(net)
             box(top, MET3_PIN, left, bottom, right, high)
             top.shapes(layout.layer(*MET3_LABEL)).insert(
                 db.DText(net, db.DTrans(db.DVector((left + right) / 2, (bottom + high) / 2))))
+    assert labelled == set(ports), f"ports without a rail: {set(ports) - labelled}"
     outline = top.bbox().to_dtype(layout.dbu)
     box(top, BOUNDARY, outline.left, outline.bottom, outline.right, outline.top)
 
@@ -285,7 +310,7 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("sevlume_preamp")
-    rails, spans = draw_bands(layout, top, BANDS, RAILS)
+    rails, spans = draw_bands(layout, top, BANDS, HALF, MIRROR)
     finish(layout, top, rails, spans, PORTS)
     write(layout, top, target)
 

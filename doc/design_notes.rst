@@ -371,6 +371,29 @@ Monitor bias mirror row refused by LVS
    PMOS against 10. Each leg is now two fingers of w 1 about its own drain column (XMPT four), twelve
    fingers in all, with the schematic unchanged; LVS adds the parallel widths.
 
+Preamp and comparator wire capacitors refused by LVS
+   As with the core, LVS of the drawn preamp refused the estimated wire capacitors (CWT, CWP and CWN
+   in the preamp, CWXP, CWXN and CWO in the comparator), since an ideal C cannot be drawn. They were
+   deleted from both schematics; the extraction now supplies the wiring capacitance.
+
+Preamp pair drawn at half its width
+   The first preamp layout gave each quarter of the A B B A row four fingers of 15 um, and LVS read
+   XMPA and XMPB as W 120 against the schematic's 240. Each quarter now has eight fingers, sixteen a
+   device as in the schematic.
+
+Comparator offset from a one-sided rail bundle
+   The first comparator layout had one rail a net, with the INP side's rails towards the VDD18 end of
+   the bundle, the INN side's towards the VSS end, and TAIL off the axis. Twin tracks sat at different
+   heights, since each band stacked the left side's nets first. The extraction gave DP 48.6 fF of
+   wiring against DN's 52.4 fF, and SETB 39.9 fF against RESETB's 42.5 fF. comp_decision_1mv read 4
+   wrong decisions at every corner (``signoff run signoff/sevlume_comp.toml``): all eight counted
+   strobes decided high. A ramp of the differential input over the strobes (ngspice on the run's deck,
+   tt) put the trip point between -4.15 and -3.15 mV. The bundle is now mirrored, each side reaching
+   its own half, with twins at the same track height and a met2 strap joining the two rails of a
+   shared net. DP and DN then read 52.04 fF each, XP and XN 100.2 and 101.0 fF, the row reads 0 wrong
+   decisions at every corner, and the same ramp puts the trip point between -0.04 and +0.21 mV at tt,
+   ss_cold and ff_hot.
+
 Crossings
 ---------
 

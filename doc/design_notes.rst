@@ -358,6 +358,17 @@ Device voltages at ff_hot
    over, its eight worst devices all in the buffers on CODE4 and CODE7, and the fault sequence 0.0267
    V, from the comparator's XMB at a strobe at 2.0067 V.
 
+Code lines coupled in the drawn DAC
+   With the DAC, preamp and comparator extracted, the calib bench at ff_hot, 2 kOhm, read
+   device_excess_v 0.0789 V: the kit's buffers on B1 and BH reached 2.059 and 2.047 V. In the
+   extraction B1 took 15.7 fF from B0 and 15.9 fF from B2 against 13 fF to ground, since the code
+   lines' gate tracks ran side by side at 0.8 um across the cascode band, and a held line rose as its
+   neighbour switched. A VSS track now runs beside each code track; the coupling fell to about
+   1.4 fF and the buffers left the eight worst devices. The same run then read 0.0638 V, from the
+   extracted comparator's latch output OUTB at 2.044 V at the first strobe, and the CMPOUT buffer at
+   2.039 V (``signoff sim``, 2026-12-23). This was a fourth attempt on the device rows at ff_hot,
+   which stay open.
+
 Model agreement at ss_cold
    Run C read model_agreement 0.30 % at ss_cold, 1 kOhm, against 0.0038 % before the preamp's clamps
    and bias filter. The transistors ended at code 238 with the half leg and the model at 237: the

@@ -179,6 +179,7 @@ CAPACITOR = ("IREF", "VSS", 3)
 
 PORTS = ["VDD", "VDD18", "VSS", "IREF", "IDAC", "IBOP", "IBPA", "IBMON", "BH"] + \
     [f"B{bit}" for bit in range(8)]
+CODE_NETS = ["BH"] + [f"B{bit}" for bit in range(8)]
 # rail and band track widths; the rest are 1 um
 WIDE = {"VDD": 3, "VSS": 4, "SUM": 2, "gate": 2, "IREF": 2, "IDAC": 2}
 RAIL_SPACE = 1.0
@@ -438,11 +439,17 @@ def band(layout, top, members, left, bottom, rails, stubs):
     gates = []
     for _, contacts in placed:
         gates += [net for *_, net, gate in contacts if gate and net not in gates]
+    # A VSS track follows each code line's. Side by side, two code tracks took 16 fF from each
+    # other, and a held line went 80 mV past the 1.98 V rail at ff_hot as its neighbour switched.
     tracks = {}
+    shields = []
     y = bottom
     for net in reversed(gates):
         tracks[net, True] = (y, y + 1.0)
         y += 1.8
+        if net in CODE_NETS:
+            shields.append((y, y + 1.0))
+            y += 1.8
 
     # devices
     y += 1.0
@@ -479,6 +486,16 @@ def band(layout, top, members, left, bottom, rails, stubs):
         box(top, MET2, rail[0], low, max(cx for cx, _ in points) + 0.5, high)
         cuts(top, VIA2, rail[0], low, rail[1], high)
         stubs[net].append(((low + high) / 2, high - low))
+
+    # shields onto the VSS rail, as long as the longest code track
+    if shields:
+        reach = max(cx for (net, gate), points in ends.items() if gate and net in CODE_NETS
+                    for cx, _ in points) + 0.5
+        rail = rails["VSS"]
+        for low, high in shields:
+            box(top, MET2, rail[0], low, reach, high)
+            cuts(top, VIA2, rail[0], low, rail[1], high)
+            stubs["VSS"].append(((low + high) / 2, high - low))
     return y
 
 

@@ -2,6 +2,7 @@ Sevlume calibration of one sensor, whole circuit with the SAR logic in d_cosim
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * parameters
 * Rail order: each rail ramps after its own delay, and the logic's reset follows the 1.8 V rail.

@@ -2,6 +2,7 @@ Sevlume bias current against code, switch closed, one code every 20 us, for the 
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * parameters
 .param rsens=1000

@@ -2,6 +2,7 @@ Sevlume headroom: current change at 1.0 mA as VSD goes from 1.2 V to 0.4 V
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * options
 .option itl1=1000

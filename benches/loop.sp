@@ -2,6 +2,7 @@ Sevlume current loop: phase margin from the follower response VS/VF, switch open
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * options
 .option itl1=1000

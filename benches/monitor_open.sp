@@ -2,6 +2,7 @@ Sevlume sensor monitor in dropout: VSD at which OPEN rises as OUT ramps up past 
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * options
 .option itl1=1000

@@ -2,6 +2,7 @@ Sevlume sensor monitor on a trimmed part: flags after the sensor steps to 0.7 or
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * parameters
 .param rsens=1000

@@ -2,6 +2,7 @@ Sevlume quiet bias: output current noise at 10 kHz, switch open, noiseless senso
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * options
 * More Newton iterations keep .noise from giving up on its own operating point.

@@ -2,6 +2,7 @@ Sevlume bias current noise spectrum, switch open, noiseless sensor, for the data
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * options
 .option itl1=1000

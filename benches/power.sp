@@ -2,6 +2,7 @@ Sevlume power at 1.0 mA after release, comparator clocked as during a search
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * parameters
 .param rsens=1000

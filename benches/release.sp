@@ -2,6 +2,7 @@ Sevlume clean release: current drift after the reset switch opens, and the held 
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * parameters
 .param rsens=1000

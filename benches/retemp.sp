@@ -2,6 +2,7 @@ Sevlume trim at one temperature, run at another: VF and the filtered bias gates 
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * options
 .option gmin=1e-15 method=gear itl1=1000

@@ -2,6 +2,7 @@ Sevlume start-up: bias current settling after both rails ramp, switch closed as 
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * parameters
 .param tramp=10u

@@ -2,6 +2,7 @@ Sevlume supply step after release: the trimmed drop must not follow the 5 V rail
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * parameters
 .param rsens=1000

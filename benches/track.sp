@@ -2,6 +2,7 @@ Sevlume reference tracking: time constants of VF and the op-amp's filtered bias 
 
 * include
 .include ../ip/sevlume_top.spice
+.include top_wires.sp
 
 * options
 * gmin well below the pseudo-resistor's conductance (about 0.4 nS on VF), so that what

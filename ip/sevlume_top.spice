@@ -32,29 +32,4 @@ xbufc CMPCLK VSS VSS VDD18 VDD18 CMPCLKB sky130_fd_sc_hd__buf_2
 xbufo CMPRAW VSS VSS VDD18 VDD18 CMPOUT sky130_fd_sc_hd__buf_4
 xbufopen OPENRAW VSS VSS VDD18 VDD18 OPEN sky130_fd_sc_hd__buf_2
 xbufshort SHORTRAW VSS VSS VDD18 VDD18 SHORT sky130_fd_sc_hd__buf_2
-
-* estimated wire loads between blocks
-cw_vrefdac VREFDAC VSS 60f
-cw_ibop IBOP VSS 40f
-cw_ibpa IBPA VSS 60f
-cw_out OUT VSS 80f
-cw_prep PREP VSS 20f
-cw_pren PREN VSS 20f
-cw_swb SWB VSS 30f
-cw_clk CMPCLKB VSS 20f
-cw_raw CMPRAW VSS 10f
-cw_b0 B0 VSS 30f
-cw_b1 B1 VSS 30f
-cw_b2 B2 VSS 30f
-cw_b3 B3 VSS 30f
-cw_b4 B4 VSS 30f
-cw_b5 B5 VSS 30f
-cw_b6 B6 VSS 30f
-cw_b7 B7 VSS 30f
-cw_bh BH VSS 30f
-cw_rst RSTSWB VSS 10f
-cw_x X VSS 40f
-cw_ibmon IBMON VSS 40f
-cw_openraw OPENRAW VSS 10f
-cw_shortraw SHORTRAW VSS 10f
 .ends sevlume_top

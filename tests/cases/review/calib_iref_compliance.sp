@@ -2,6 +2,7 @@ Review case: calib with a reference current that cannot rise above VDD; device v
 
 * include
 .include ../../../ip/sevlume_top.spice
+.include ../../../benches/top_wires.sp
 
 * parameters
 * Rail order: each rail ramps after its own delay, and the logic's reset follows the 1.8 V rail.

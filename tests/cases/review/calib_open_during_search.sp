@@ -2,6 +2,7 @@ Review case: sensor open for 25 us across the first strobe of the search, then h
 
 * include
 .include ../../../ip/sevlume_top.spice
+.include ../../../benches/top_wires.sp
 
 * parameters
 * Rail order: each rail ramps after its own delay, and the logic's reset follows the 1.8 V rail.

@@ -1,6 +1,7 @@
 Review case: trimmed part, 5 V rail steps down and back up inside its range; flags and drop through the step
 
 .include ../../../ip/sevlume_top.spice
+.include ../../../benches/top_wires.sp
 
 .param rsens=1000
 .param trelease=20u

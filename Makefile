@@ -13,6 +13,8 @@ LVLSHIFT_GDS := build/layout/sevlume_lvlshift.gds
 LVLSHIFT_MERGED := build/layout/sevlume_lvlshift.spice
 MONITOR_GDS := build/layout/sevlume_monitor.gds
 MONITOR_MERGED := build/layout/sevlume_monitor.spice
+TOP_GDS := build/layout/sevlume_top.gds
+TOP_LEF := build/layout/sevlume_top.lef
 
 .PHONY: calibrate rtl lint layout extract layout-png test crossings retemp plots clean
 
@@ -33,7 +35,7 @@ $(LAYOUT_PYTHON):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir -q gdsfactory==8.5.0 numpy
 
-layout: $(GDS) $(LVLSHIFT_GDS) $(MONITOR_GDS)
+layout: $(GDS) $(LVLSHIFT_GDS) $(MONITOR_GDS) $(TOP_GDS)
 
 $(GDS): layout/sevlume_core.py | $(LAYOUT_PYTHON)
 	$(LAYOUT_PYTHON) layout/sevlume_core.py $@
@@ -44,6 +46,13 @@ $(LVLSHIFT_GDS): layout/sevlume_lvlshift.py layout/sevlume_core.py | $(LAYOUT_PY
 
 $(MONITOR_GDS): layout/sevlume_monitor.py layout/sevlume_core.py | $(LAYOUT_PYTHON)
 	$(LAYOUT_PYTHON) layout/sevlume_monitor.py $@
+
+# The macro places the drawn blocks and stands an outline in for any GDS that is missing, so it
+# follows every block's GDS; DAC_GDS and DECISION_GDS name those of the DAC, the preamp and the
+# comparator once they have rules. It writes its LEF beside the GDS.
+$(TOP_GDS) $(TOP_LEF) &: layout/sevlume_top.py ip/sevlume_top.spice $(GDS) $(LVLSHIFT_GDS) $(MONITOR_GDS) \
+		$(DAC_GDS) $(DECISION_GDS) | $(LAYOUT_PYTHON)
+	$(LAYOUT_PYTHON) layout/sevlume_top.py $(TOP_GDS)
 
 # Magic's extraction, as the sign-off writes it, with parallel fingers merged for the benches
 extract: $(MERGED) $(LVLSHIFT_MERGED) $(MONITOR_MERGED)

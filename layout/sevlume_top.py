@@ -322,11 +322,11 @@ def build():
             continue
         for left, right in lands[net]:
             cuts(top, VIA3, left, low, right, high)
-        ends = [left for left, _ in lands[net]] + [right for _, right in lands[net]]
-        box(top, MET4, min(ends) - 1.0, low, max(ends) + 1.0, high)
+        start, end = track_span(lands[net], width)
+        box(top, MET4, start, low, end, high)
 
     check_spacing(top, stubs)
-    check_quiet(stubs, tracks, lands, logic, placed)
+    check_quiet(stubs, tracks, lands, logic, placed, width)
 
     # pins on the bottom edge, each labelled on its stub
     pin_boxes = {}
@@ -370,11 +370,15 @@ def check_spacing(top, stubs):
                 raise SystemExit(f"the met3 stubs of {net} and {other} come too close")
 
 
-def check_quiet(stubs, tracks, lands, logic, placed):
+def track_span(pieces, width):
+    """A track runs 1 um past its outer stubs, within the macro"""
+    return max(0.0, min(left for left, _ in pieces) - 1.0), min(width, max(right for _, right in pieces) + 1.0)
+
+
+def check_quiet(stubs, tracks, lands, logic, placed, width):
     """No quiet stub crosses a logic track, no logic stub a quiet track, and none runs by the comparator"""
     def span(net):
-        ends = [left for left, _ in lands[net]] + [right for _, right in lands[net]]
-        return min(ends) - 1.0, max(ends) + 1.0
+        return track_span(lands[net], width)
 
     for quiet in QUIET:
         for other in logic:

@@ -371,6 +371,28 @@ Monitor bias mirror row refused by LVS
    PMOS against 10. Each leg is now two fingers of w 1 about its own drain column (XMPT four), twelve
    fingers in all, with the schematic unchanged; LVS adds the parallel widths.
 
+Estimated wire loads in the top level refused by LVS
+   LVS of the macro against ``ip/sevlume_top.spice`` cannot run while the top level holds its 23
+   estimated wire capacitors between blocks, since LVS refuses ideal elements. They now live in
+   ``benches/top_wires.sp``, on the top level's inner nets as the benches name them (``xtop.vrefdac``
+   and so on), and every bench that instantiates the top level includes it beside it, so the benches
+   simulate the same circuit as before (``signoff sim signoff/sevlume.toml monitor_quiet --corner
+   tt``: 0 flags in all four cases, on the schematic DAC, preamp and comparator). The macro's own
+   calibration bench leaves them out, because the macro's extraction carries the real wiring.
+
+Macro track past the macro's edge
+   The first LEF check of the macro failed on cover: a piece of met4 at x = -0.8 um lay under no PIN
+   or OBS. Each channel track runs 1 um past its outer stubs, and the VDD stub is the core's VDD rail
+   at the macro's left edge, so the VDD track began outside the macro. The script now clips every
+   track to the macro's width, and the LEF check passes.
+
+Macro LVS refused while blocks are outlines
+   ``signoff run signoff/sevlume_top.toml --only lef,lvs`` failed LVS before any comparison: the
+   schematics of the DAC (Csum, Cgate, Cidac, Cref), the preamp (CWT, CWP, CWN) and the comparator
+   (CWXP, CWXN, CWO) still hold their estimated wire capacitors, which each block drops when it is
+   drawn. Until then, LVS of the drawn part runs on a copy of the top level without the three
+   missing instances, where 184 devices and 20 ports match.
+
 Crossings
 ---------
 

@@ -1,7 +1,6 @@
 """Sevlume macro: the drawn blocks, the kit's pin buffers and straight runs, with its LEF"""
 
 import os
-import re
 import sys
 
 import klayout.db as db
@@ -48,13 +47,15 @@ OUTLINE_PITCH = 3.0
 OUTLINE_RAIL = 1.5
 OUTLINE_STUB = 10.0
 
-MET3_SPACE = 0.3
-STUB_WIDTH = 0.4
+# heights from the bottom edge: pin strip, buffer row, channel, blocks
 PIN_DEPTH = 2.0
 ROW_BOTTOM = 8.0
 ROW_HEIGHT = 2.72
 CHANNEL_SPACE = 8.0
 BLOCK_SPACE = 6.0
+
+MET3_SPACE = 0.3
+STUB_WIDTH = 0.4
 
 
 def subckt_ports(path, name):
@@ -218,7 +219,7 @@ def build():
     x = 0.0
     placed = {}
     for name, instance, size in BLOCKS:
-        cell_name, nets = instances[instance]
+        _, nets = instances[instance]
         ports = subckt_ports(os.path.join(ROOT, f"ip/{name}.spice"), name)
         net_of = dict(zip(ports, nets))
         path = os.path.join(ROOT, f"build/layout/{name}.gds")

@@ -15,17 +15,17 @@ LIBRARY = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd
 TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 PLACE_AREA = (81, 4)
 
-# Blocks, left to right above the channel: cell, instance in the top level, and the outline
-# (width, height) that stands in while its GDS is missing. The preamp sits beside the core so
-# that OUT and VCAL stay short and left of every logic line; the comparator and the DAC, with
-# the buffer row under the DAC, take the right.
+# Blocks: cell, instance in the top level, row, and the outline (width, height) that stands in
+# while its GDS is missing. The upper row, left to right, stands on the channel; the lower row
+# hangs under it mirrored, flush right. The preamp sits beside the core so that OUT and VCAL stay
+# short and left of every logic line, and the comparator takes the far right.
 BLOCKS = [
-    ("sevlume_core", "xcore", (452, 953)),
-    ("sevlume_preamp", "xpreamp", (130, 362)),
-    ("sevlume_monitor", "xmonitor", (162, 295)),
-    ("sevlume_lvlshift", "xlvlshift", (57, 205)),
-    ("sevlume_comp", "xcomp", (124, 257)),
-    ("sevlume_dac", "xdac", (456, 340)),
+    ("sevlume_core", "xcore", "above", (452, 953)),
+    ("sevlume_preamp", "xpreamp", "above", (130, 362)),
+    ("sevlume_monitor", "xmonitor", "above", (162, 295)),
+    ("sevlume_lvlshift", "xlvlshift", "above", (57, 205)),
+    ("sevlume_dac", "xdac", "below", (456, 340)),
+    ("sevlume_comp", "xcomp", "below", (124, 257)),
 ]
 BLOCK_GAP = 20.0
 
@@ -47,10 +47,16 @@ OUTLINE_PITCH = 3.0
 OUTLINE_RAIL = 1.5
 OUTLINE_STUB = 10.0
 
-# heights from the bottom edge: pin strip, buffer row, channel, blocks
+# pins and the buffer row left of the lower row
 PIN_DEPTH = 2.0
-ROW_BOTTOM = 8.0
+PIN_ZONE = 180.0
+PIN_SPACE = 3.0
+SUPPLY_PIN = 2.0
+SIGNAL_PIN = 1.5
 ROW_HEIGHT = 2.72
+
+# heights: the lower row's bottom, the spaces about the channel
+LOWER_BOTTOM = 2.0
 CHANNEL_SPACE = 8.0
 BLOCK_SPACE = 6.0
 
@@ -181,14 +187,46 @@ def pin_stack(cell, x, y):
         box(cell, layer, x - 0.16, y - 0.31, x + 0.16, y + 0.31)
 
 
+def load_block(layout, name, size):
+    """The block's cell, its outline and its port rails {port: (left, right, foot)} in its own um"""
+    ports = subckt_ports(os.path.join(ROOT, f"ip/{name}.spice"), name)
+    path = os.path.join(ROOT, f"build/layout/{name}.gds")
+    if not os.path.exists(path):
+        cell, rails = outline_block(layout, name, size, ports)
+        note = (f"note: build/layout/{name}.gds is missing; {name} is an empty outline of "
+                f"{size[0]} x {size[1]} um with its ports at estimated places")
+        return cell, cell.dbbox(), ports, rails, note
+    cell, polygons, met3, cuts_inside = copy_block(layout, path, name)
+    outline = cell.dbbox()
+    rails = {}
+    for port, polygon in polygons.items():
+        left, right, foot = rail_foot(polygon, layout.dbu)
+        if right - left > 8.0:
+            raise SystemExit(f"{name}: the port {port} is on met3 {right - left:.1f} um wide")
+
+        # the rail's way out past the block's bottom must meet no other met3 and no cut
+        way = db.DBox(left, outline.bottom - 1.0, right, foot)
+        others = met3 - db.Region(polygon)
+        if not (to_box(cell, way).sized(int(MET3_SPACE * 1000)) & others).is_empty() or \
+                not (to_box(cell, way.enlarged(0, -0.01)) & cuts_inside).is_empty():
+            raise SystemExit(f"{name}: the port {port} cannot leave the block straight down")
+        rails[port] = (left, right, foot)
+    missing = [port for port in ports if port not in rails]
+    if missing:
+        raise SystemExit(f"{name}: no label for the ports {', '.join(missing)}")
+    return cell, outline, ports, rails, None
+
+
 def build():
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("sevlume_top")
     pins, instances, buffers = top_netlist()
-    notes = []
+    blocks = [(name, instance, side, *load_block(layout, name, size))
+              for name, instance, side, size in BLOCKS]
+    notes = [note for *_, note in blocks if note]
 
-    # stubs: net -> [(left, right, bottom, top)] of vertical met3; track ends come later
+    # stubs: net -> [(left, right, bottom, top)] of vertical met3, None where it ends on its track
     stubs = {}
     lands = {}
 
@@ -197,15 +235,15 @@ def build():
         if lands_on_track:
             lands.setdefault(net, []).append((left, right))
 
-    # channel height first: the logic lines follow the buffers
-    logic = []
-    for name, kind, a_net, x_net in buffers:
-        logic.append(x_net if a_net in pins else a_net)
+    # heights: lower row, channel, upper row
+    logic = [x_net if a_net in pins else a_net for _, _, a_net, x_net in buffers]
     order = TRACKS + logic
-    tracks_height = sum((SUPPLY_WIDTH if net in SUPPLIES else TRACK_WIDTH) + TRACK_SPACE for net in order)
-    channel_bottom = ROW_BOTTOM + ROW_HEIGHT + CHANNEL_SPACE
-    channel_top = channel_bottom + tracks_height
-    blocks_bottom = channel_top + BLOCK_SPACE
+    lower_height = max(outline.height() for _, _, side, _, outline, *_ in blocks if side == "below")
+    lower_top = LOWER_BOTTOM + lower_height
+    channel_bottom = lower_top + BLOCK_SPACE
+    channel_top = channel_bottom + sum(
+        (SUPPLY_WIDTH if net in SUPPLIES else TRACK_WIDTH) + TRACK_SPACE for net in order)
+    upper_bottom = channel_top + BLOCK_SPACE
 
     # tracks, from the top of the channel down
     tracks = {}
@@ -215,82 +253,84 @@ def build():
         tracks[net] = (y - height, y)
         y -= height + TRACK_SPACE
 
-    # blocks and their port stubs
-    x = 0.0
+    # Blocks: the upper row from the left edge, the lower row mirrored and flush right, so that
+    # each block's port side faces the channel; the lower row leaves the left end for the pins
+    # and the buffer row.
+    def row_width(side):
+        found = [outline.width() for _, _, s, _, outline, *_ in blocks if s == side]
+        return sum(found) + BLOCK_GAP * (len(found) - 1)
+
+    width = max(row_width("above"), row_width("below") + PIN_ZONE)
+    x = {"above": 0.0, "below": width - row_width("below")}
+    lower_left = x["below"]
     placed = {}
-    for name, instance, size in BLOCKS:
-        _, nets = instances[instance]
-        ports = subckt_ports(os.path.join(ROOT, f"ip/{name}.spice"), name)
-        net_of = dict(zip(ports, nets))
-        path = os.path.join(ROOT, f"build/layout/{name}.gds")
-        if os.path.exists(path):
-            cell, polygons, met3, cuts_inside = copy_block(layout, path, name)
-            outline = cell.dbbox()
-            dx, dy = x - outline.left, blocks_bottom - outline.bottom
-            rails = {}
-            for port, polygon in polygons.items():
-                left, right, bottom = rail_foot(polygon, layout.dbu)
-                if right - left > 8.0:
-                    raise SystemExit(f"{name}: the port {port} is on met3 {right - left:.1f} um wide")
-
-                # the rail's way down out of the block must meet no other met3 and no cut
-                way = db.DBox(left, outline.bottom - 1.0, right, bottom)
-                others = met3 - db.Region(polygon)
-                if not (to_box(cell, way).sized(int(MET3_SPACE * 1000)) & others).is_empty() or \
-                        not (to_box(cell, way.enlarged(0, -0.01)) & cuts_inside).is_empty():
-                    raise SystemExit(f"{name}: the port {port} cannot leave the block straight down")
-                rails[port] = (left + dx, right + dx, bottom + dy)
+    for name, instance, side, cell, outline, ports, rails, _ in blocks:
+        net_of = dict(zip(ports, instances[instance][1]))
+        dx = x[side] - outline.left
+        if side == "above":
+            dy = upper_bottom - outline.bottom
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
+            placed[name] = db.DBox(x[side], upper_bottom, x[side] + outline.width(),
+                                   upper_bottom + outline.height())
         else:
-            cell, estimated = outline_block(layout, name, size, ports)
-            outline = cell.dbbox()
-            dx, dy = x, blocks_bottom
-            rails = {port: (left + dx, right + dx, top_y + dy)
-                     for port, (left, right, top_y) in estimated.items()}
-            notes.append(f"note: build/layout/{name}.gds is missing; {name} is an empty outline of "
-                         f"{size[0]} x {size[1]} um with its ports at estimated places")
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(dx, dy)))
-        placed[name] = db.DBox(x, blocks_bottom, x + outline.width(), blocks_bottom + outline.height())
-        missing = [port for port in ports if port not in rails]
-        if missing:
-            raise SystemExit(f"{name}: no label for the ports {', '.join(missing)}")
+            dy = lower_top + outline.bottom
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.M0, dx, dy)))
+            placed[name] = db.DBox(x[side], lower_top - outline.height(), x[side] + outline.width(),
+                                   lower_top)
         for port in ports:
-            left, right, bottom = rails[port]
-            stub(net_of[port], left, right, None, bottom + 1.0)
-        x += outline.width() + BLOCK_GAP
-    width = x - BLOCK_GAP
+            left, right, foot = rails[port]
+            if side == "above":
+                stub(net_of[port], left + dx, right + dx, None, foot + dy + 1.0)
+            else:
+                stub(net_of[port], left + dx, right + dx, dy - foot - 1.0, None)
+        x[side] += outline.width() + BLOCK_GAP
 
-    # buffer row with a tap on either side of every buffer, under the right end of the DAC
+    # Pins of the unbuffered nets at the left end: a net whose leftmost stub is an upper block's
+    # and lies there runs it on down to the edge; the others get a stub of their own.
+    cursor = 0.0
+    for net in pins:
+        if net not in stubs:
+            continue
+        index = min(range(len(stubs[net])), key=lambda i: stubs[net][i][0])
+        left, right, bottom, top_y = stubs[net][index]
+        if bottom is None and right < lower_left - PIN_ZONE / 2:
+            stubs[net][index] = (left, right, 0.0, top_y)
+            cursor = max(cursor, right)
+    cursor += PIN_SPACE
+    for net in pins:
+        if net in stubs and not any(bottom == 0.0 for _, _, bottom, _ in stubs[net]):
+            pin_width = SUPPLY_PIN if net in SUPPLIES else SIGNAL_PIN
+            stub(net, cursor, cursor + pin_width, 0.0, None)
+            cursor += pin_width + PIN_SPACE
+
+    # buffer row under the channel, a tap on either side of every buffer
     kit = kit_cells(layout)
     tap, _, tap_width = kit[TAP_CELL]
-    slots = []
-    row_width = 0.0
+    row_bottom = channel_bottom - CHANNEL_SPACE - ROW_HEIGHT
+    left = snap_site(cursor + PIN_SPACE)
     for name, kind, a_net, x_net in buffers:
         cell, cell_pins, cell_width = kit[kind]
-        slots.append((row_width, cell, cell_pins, cell_width, a_net, x_net))
-        row_width += cell_width + 2 * tap_width
-    row_left = snap_site(width - row_width - 20.0)
-    for offset, cell, cell_pins, cell_width, a_net, x_net in slots:
-        left = row_left + offset
-        top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(left, ROW_BOTTOM)))
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(left + tap_width, ROW_BOTTOM)))
+        top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(left, row_bottom)))
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(left + tap_width, row_bottom)))
         top.insert(db.DCellInstArray(tap.cell_index(),
-                                     db.DTrans(left + tap_width + cell_width, ROW_BOTTOM)))
+                                     db.DTrans(left + tap_width + cell_width, row_bottom)))
         for pin, net in (("A", a_net), ("X", x_net)):
             px, py = cell_pins[pin]
             px += left + tap_width
-            py += ROW_BOTTOM
+            py += row_bottom
             pin_stack(top, px, py)
             half = STUB_WIDTH / 2
             if net in pins:
                 stub(net, px - half, px + half, 0.0, py + 0.31, lands_on_track=False)
             else:
                 stub(net, px - half, px + half, py - 0.31, None)
-    row_right = row_left + row_width
+        left += cell_width + 2 * tap_width
+    row_right = left
 
     # row supplies: each met1 rail runs past the row's end onto a strap up to its track
     for net, rail_bottom, rail_top, strap in (("VSS", -0.24, 0.24, (1.0, 3.0)),
                                                ("VDD18", 2.48, 2.96, (4.0, 6.0))):
-        low, high = ROW_BOTTOM + rail_bottom, ROW_BOTTOM + rail_top
+        low, high = row_bottom + rail_bottom, row_bottom + rail_top
         left, right = row_right + strap[0], row_right + strap[1]
         box(top, MET1, row_right, low, right, high)
         pad = (left, low - 1.0, right, high) if net == "VSS" else (left, low, right, high + 1.0)
@@ -299,16 +339,8 @@ def build():
         cuts(top, VIA1, *pad)
         cuts(top, VIA2, *pad)
         stub(net, left, right, pad[1], None)
-
-    # pins of the unbuffered nets: the leftmost stub runs on down to the macro's edge
-    for net in pins:
-        if any(bottom == 0.0 for _, _, bottom, _ in stubs.get(net, [])):
-            continue
-        if net not in stubs:
-            raise SystemExit(f"the pin {net} reaches no block")
-        index = min(range(len(stubs[net])), key=lambda i: stubs[net][i][0])
-        left, right, _, top_y = stubs[net][index]
-        stubs[net][index] = (left, right, 0.0, top_y)
+    if row_right + 6.0 + PIN_SPACE > lower_left:
+        raise SystemExit("the pins and the buffer row do not fit left of the lower row")
 
     # stub ends on their tracks, tracks across their stubs, via3 where they meet
     for net, pieces in stubs.items():
@@ -332,7 +364,9 @@ def build():
     # pins on the bottom edge, each labelled on its stub
     pin_boxes = {}
     for net in pins:
-        edge = [(left, right) for left, right, bottom, _ in stubs[net] if bottom == 0.0]
+        edge = [(left, right) for left, right, bottom, _ in stubs.get(net, []) if bottom == 0.0]
+        if not edge:
+            raise SystemExit(f"the pin {net} reaches no block")
         left, right = edge[0]
         box(top, MET3_PIN, left, 0.0, right, PIN_DEPTH)
         top.shapes(layout.layer(*MET3_LABEL)).insert(

@@ -29,8 +29,8 @@ BLOCKS = [
 ]
 BLOCK_GAP = 20.0
 
-# Channel tracks from the blocks downwards, one met4 track a net: the quiet nets nearest the
-# blocks, the bias and supply tracks between, the logic lines nearest the buffer row.
+# Channel tracks from the upper row down, one met4 track a net: the quiet nets nearest the upper
+# row, the bias and supply tracks between, the logic lines nearest the lower row and the buffers.
 QUIET = ["OUT", "VCAL"]
 TRACKS = QUIET + ["X", "VREFDAC", "IBOP", "SWB", "IBPA", "IBMON", "PREP", "PREN", "IREF",
                   "VDD", "VSS", "VDD18"]
@@ -122,7 +122,7 @@ def copy_block(layout, path, name):
             if not shape.is_text():
                 continue
             point = shape.text.position()
-            under = [p for p in met3.each() if p.inside(point) or p.bbox().contains(point)]
+            under = [p for p in met3.each() if p.inside(point)]
             if not under:
                 raise SystemExit(f"{path}: the label {shape.text.string} lies on no met3")
             rails[shape.text.string] = under[0]

@@ -391,7 +391,9 @@ Macro LVS refused while blocks are outlines
    schematics of the DAC (Csum, Cgate, Cidac, Cref), the preamp (CWT, CWP, CWN) and the comparator
    (CWXP, CWXN, CWO) still hold their estimated wire capacitors, which each block drops when it is
    drawn. Until then, LVS of the drawn part runs on a copy of the top level without the three
-   missing instances, where 184 devices and 20 ports match.
+   missing instances, where 184 devices and 20 ports match. With the three blocks as drawn on the
+   main line and their schematics free of those capacitors, the whole macro matches: 297 devices
+   and 20 ports (layout notes, "Macro", "Results").
 
 Crossings
 ---------

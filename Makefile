@@ -32,7 +32,14 @@ $(LAYOUT_PYTHON):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir -q gdsfactory==8.5.0 numpy
 
-layout: $(DRAWN_GDS)
+TOP_GDS := build/layout/sevlume_top.gds
+TOP_LEF := build/layout/sevlume_top.lef
+
+layout: $(DRAWN_GDS) $(TOP_GDS)
+
+# the macro places every drawn block and writes its LEF beside its GDS
+$(TOP_GDS) $(TOP_LEF) &: layout/sevlume_top.py ip/sevlume_top.spice $(DRAWN_GDS) | $(LAYOUT_PYTHON)
+	$(LAYOUT_PYTHON) layout/sevlume_top.py $(TOP_GDS)
 
 # The level shifter and the monitor take their drawing helpers from the core's script.
 build/layout/sevlume_%.gds: layout/sevlume_%.py layout/sevlume_core.py | $(LAYOUT_PYTHON)

@@ -56,9 +56,11 @@ build/layout/sevlume_%.spice: build/layout/sevlume_%.gds ip/sevlume_%.spice layo
 	python3 layout/merge_fingers.py build/extracted/sevlume_$*.spice $@
 
 # picture of the drawn core for the documents
-layout-png: $(GDS)
+layout-png: $(GDS) $(TOP_GDS)
 	$(LAYOUT_PYTHON) layout/render.py $(GDS) doc/sevlume_core_layout.png \
 		"Sevlume core as drawn by layout/sevlume_core.py, rendered by layout/render.py (make layout-png)"
+	$(LAYOUT_PYTHON) layout/render.py $(TOP_GDS) doc/sevlume_top_layout.png \
+		"Sevlume macro as placed by layout/sevlume_top.py, rendered by layout/render.py (make layout-png)"
 
 lint:
 	verilator --lint-only -Wall -Wno-DECLFILENAME rtl/sevlume_cal.sv

@@ -96,7 +96,7 @@ test: measure-tests rtl lint layout extract
 
 # each block's shortest bench at the crossings of the ranges; long, so CI does not run it
 CROSSINGS := signoff/crossings/sevlume_crossings.toml
-crossings: rtl
+crossings: rtl extract
 	$(SIGNOFF) run $(CROSSINGS) $(SIGNOFF_FLAGS)
 
 # trimmed at one temperature, run at another: VR while VF is held, after 2 s and after 10 s

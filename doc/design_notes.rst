@@ -369,6 +369,18 @@ Code lines coupled in the drawn DAC
    2.039 V (``signoff sim``, 2026-12-23). This was a fourth attempt on the device rows at ff_hot,
    which stay open.
 
+Half-leg midpoint in the drawn DAC at ss_cold
+   With the drawn DAC in the benches, the device rows read 0.383 V over at ss_cold, where every
+   earlier run read at least 0.2 V under: the half leg's XMH1 had 5.88 V from gate to drain at 5.84
+   us of the rail ramp. Rerunning the first 20 us of that calib deck (ngspice on the run folder's
+   netlist) shows the midpoint sh1 of the half leg's series stack rising to 7.0 V for about 0.3 us
+   while VDD is at 2.6 V, its neighbours dh and sh2 sit near 0.2 V and the stack's gate line at
+   1.1 V: no device and no capacitor can carry it there. It did not change with a 5 ns time step,
+   fell to 5.9 V with the extracted devices' drain and source swapped back to the schematic's order,
+   and to 3.6 V with 1 fF added on each inner node; the model prints a negative Eta0 warning in that
+   run. sh1 has only 0.13 fF of wiring in the extraction. We have not resolved it, and the device
+   rows stay open with this figure (``signoff/pending``).
+
 Model agreement at ss_cold
    Run C read model_agreement 0.30 % at ss_cold, 1 kOhm, against 0.0038 % before the preamp's clamps
    and bias filter. The transistors ended at code 238 with the half leg and the model at 237: the

@@ -11,7 +11,7 @@ DAC while the SAR logic searches. After release the pseudo-resistor keeps VF tra
 time constant under a second, so the trim holds as the temperature moves RFB and RREF together.
 
 The noise at 10 kHz is RFB's thermal noise plus the op-amp's input noise over RFB, 3.33 pA/rtHz at
-typical (run C below). MCS's own noise is divided by the loop gain, which is at least 250 (48 dB) at
+typical (run D below). MCS's own noise is divided by the loop gain, which is at least 250 (48 dB) at
 10 kHz on the extracted core (``signoff sim signoff/records/sevlume_records.toml loop --corner
 tt,ss_cold,ff_hot --at rsens=1000,3000``, 2026-12-23).
 
@@ -119,7 +119,7 @@ sensor open or shorted from power-up       80 us after done        calib bench, 
 sensor opens or shorts after release       103 us after the fault  calib bench, fault sequence
 =========================================  ======================  =======================================
 
-The times are the same at the three corners (run C below, rows flag_startup_us and
+The times are the same at the three corners (run D below, rows flag_startup_us and
 flag_after_release_us). To retrim after a fault, the platform pulses start once the sensor is back; the pulse also
 clears the flag.
 
@@ -129,10 +129,12 @@ Figures
 Every figure below is the worst over the corners tt (27 C, 5.0 V, 1.8 V), ss_cold (-40 C, 4.5 V,
 1.62 V, resistors and capacitors high) and ff_hot (125 C, 5.5 V, 1.98 V, resistors and capacitors low)
 and over the sensors named, unless the row names one corner. The source says which view simulated
-the row's block: in every bench the core is its extracted layout (Magic's capacitance extraction with
-parallel fingers merged), and the DAC, preamp, comparator and level shifter are schematics with
-junction areas and estimated wire loads. Run C is one ``.ci/run`` in a clean clone of commit "Preamp
-bias gate filter in res_high_po, 431 um, in place of xhigh poly" on 2026-12-23.
+the row's block: in every bench the core, the level shifter and the monitor are their extracted
+layouts (Magic's capacitance extraction with parallel fingers merged), and the DAC, preamp and
+comparator are schematics with junction areas and estimated wire loads; each of those three is drawn
+and signed off on its own (the macro, below). Run D is one ``.ci/run`` in a clean clone of commit "IP
+rows simulate the DAC from its schematic too, for the CI budget; device rows back to the logic nodes
+at ff_hot" on 2026-12-23.
 Every row was met except the two device-voltage rows at ff_hot, which are open (the README).
 
 .. list-table::
@@ -151,273 +153,301 @@ Every row was met except the two device-voltage rows at ff_hot, which are open (
      - ff_hot, 1 kOhm
      - extracted core
      - nominal code, switch open, sensor noise excluded
-     - C
+     - D
    * - Current noise at 10 kHz, typical (stretch)
      - at most 3.5 pA/rtHz
      - 3.33 pA/rtHz
      - tt, 1 kOhm
      - extracted core
      - as above
-     - C
+     - D
    * - Calibrated drop error, 1, 2 and 3 kOhm
      - at most 20 mV
      - 3.14 mV
      - ss_cold, 2 kOhm
      - whole circuit on transistors, extracted core, logic in d_cosim
      - calibrated, 100 us after release
-     - C
+     - D
    * - Untrimmed drop error at code 0x80 (stretch)
      - none
      - -325.7 to +1029.7 mV
      - 1 to 3 kOhm
      - as above
      - untrimmed, mid-code
-     - C
+     - D
    * - Decision offset, sigma of 30 samples
      - at most 2.5 mV
      - 1.39 mV
      - ff_hot
      - schematic (preamp and comparator)
      - untrimmed
-     - C
+     - D
    * - Phase margin, 0.33 and 1.0 mA
      - at least 50 deg
      - 61.3 deg
      - ff_hot, 1 kOhm
      - extracted core
      - nominal code, switch open
-     - C
+     - D
    * - Phase margin with the switch closed, as during calibration (our row)
      - at least 50 deg
      - 56.7 deg
      - ff_hot, 1 kOhm
      - extracted core
      - nominal code, switch and bias bypasses closed
-     - C
+     - D
    * - Headroom, current change as VSD goes from 1.2 to 0.4 V
      - at most 1 %
-     - 0.00077 %
-     - tt
+     - 0.00049 %
+     - ff_hot
      - extracted core
      - nominal code for 1.0 mA
-     - C
+     - D
    * - Clean release, current change 100 us after the switch opens
      - at most 0.5 %
-     - 0.016 %
+     - 0.015 %
      - ff_hot, 3 kOhm
      - extracted core
      - nominal code
-     - C
+     - D
    * - Start-up, bias within 1 % after both rails are up
      - at most 50 us
      - 25.9 us
      - ss_cold
      - extracted core
      - reset state
-     - C
+     - D
    * - Power less the sensor current's share of the 5 V rail
      - at most 6 mW
      - 5.51 mW
      - tt
      - extracted core, other blocks schematic
      - 1.0 mA, comparator clocked
-     - C
+     - D
    * - Highest drop while the rails ramp, 3 kOhm
      - at most 2.2 V
      - 2.03 V
      - ff_hot
      - whole circuit, extracted core
      - reset, then first trial
-     - C
+     - D
    * - Calibrated drop error, 1.8 V rail and reset 200 us late, 3 kOhm (our row)
      - at most 20 mV
-     - 2.73 mV
+     - 2.72 mV
      - ff_hot
      - whole circuit, extracted core
      - calibrated, 100 us after release
-     - C
+     - D
    * - Calibrated drop error with mismatch, 10 samples a corner, 1 and 3 kOhm
      - at most 20 mV, every sample
      - 6.54 mV
      - tt, 3 kOhm, sample 8
      - whole circuit, extracted core
      - calibrated, 100 us after release
-     - C
+     - D
    * - Calibrated drop error beside the major code transitions
      - at most 20 mV
      - 4.77 mV
      - ss_cold, 2045 Ohm
      - whole circuit, extracted core
      - calibrated
-     - C
+     - D
    * - VF tracking time constant after release
      - at most 10 s
      - 0.83 s
      - ff_hot, 1 kOhm
      - extracted core
      - released
-     - C
+     - D
    * - Drop change after a 0.1 V step of the 5 V rail
      - at most 20 mV
      - 0.985 mV
      - ff_hot, 3 kOhm
      - extracted core
      - calibrated code, released
-     - C
+     - D
    * - DAC full-scale gain error
      - within 2.5 %
      - -0.069 %
      - ff_hot
      - schematic (DAC)
      - every code
-     - C
+     - D
    * - Model against transistors, calibrated sensor current, 1 and 3 kOhm (model_agreement)
      - at most 2 %
      - 0.30 % (one code apart)
      - ss_cold, 1 kOhm
      - model, with parameters from the block benches, against the whole circuit on transistors
      - calibrated
-     - C
+     - D
    * - Worst DNL of the DAC law the model takes (our row)
      - at most 0.5 LSB
      - 0.0099 LSB
      - ff_hot
      - schematic (DAC)
      - every code
-     - C
+     - D
    * - Logic bench failures, 1,062 checked results (logic_bench)
      - 0
      - 0
      - no corner
      - RTL and model in Icarus
      - every code, both halves, start and reset cases
-     - C
+     - D
    * - Unknown outputs after reset (logic_reset)
      - 0
      - 0
      - no corner
      - RTL and model in Icarus
      - from reset on
-     - C
+     - D
    * - Routed logic, DRC and routing violations
      - 0
      - 0
      - slow and fast Liberty
      - stock OpenROAD flow, sky130hd
      -
-     - C
+     - D
    * - Routed logic, worst setup slack, 5 % derate
      - at least 0 ns
      - 7995 ns
      - slow and fast Liberty
      - stock OpenROAD flow
      - 100 kHz clock
-     - C
+     - D
    * - Routed logic, worst hold slack, 5 % derate
      - at least 0 ns
      - 0.197 ns
      - slow and fast Liberty
      - stock OpenROAD flow
      - 100 kHz clock
-     - C
+     - D
    * - Highest preamp output, input swept 0 V to VDD, VCAL 1.0 V (our row)
      - at most 1.5 V
      - 1.448 V
      - ss_cold
      - schematic (preamp)
      - untrimmed
-     - C
+     - D
    * - Highest preamp output while the rails ramp, both rail orders (our row)
      - at most 1.5 V
-     - 1.454 V
+     - 1.455 V
      - ss_cold
      - schematic (preamp, DAC)
      - reset
-     - C
+     - D
    * - Systematic decision offset, nominal sample (our row)
      - within 1 mV
-     - -0.109 mV (+0.109 at ff_hot)
-     - tt and ss_cold
+     - -0.141 mV (+0.109 at ff_hot)
+     - tt
      - schematic (preamp and comparator)
      - untrimmed
-     - C
+     - D
    * - SHORT threshold on VR (our row)
      - 0.15 to 0.5 V
-     - 0.300 to 0.342 V
+     - 0.299 to 0.338 V
      - ff_hot to ss_cold
-     - schematic (monitor)
+     - extracted monitor
      - no trim
-     - C
+     - D
    * - SHORT threshold, 30 samples a corner (our row)
      - 0.15 to 0.5 V
-     - 0.288 to 0.360 V
-     - ff_hot, sample 24 (low end)
-     - schematic (monitor)
+     - 0.284 to 0.350 V
+     - ff_hot, sample 3 (low end)
+     - extracted monitor
      - no trim
-     - C
+     - D
    * - Monitor supply current (our row)
      - at most 20 uA
-     - 6.22 uA
+     - 6.24 uA
      - ff_hot
-     - schematic (monitor)
+     - extracted monitor
      - no trim
-     - C
+     - D
    * - Flags with a trimmed 1 or 3 kOhm sensor stepped to 0.7 and 1.25 times (our row)
      - 0
      - 0
      - every corner
-     - extracted core, schematic monitor
+     - extracted core and monitor
      - calibrated
-     - C
+     - D
    * - Flags after calibrations at 1, 2 and 3 kOhm, and over the mismatch samples (our rows)
      - 0
      - 0
      - every corner and sample
      - whole circuit, extracted core, logic in d_cosim
      - calibrated
-     - C
+     - D
    * - Flag after done, 1 MOhm and 10 Ohm from power-up (our row)
      - at most 200 us
      - 80 us
      - every corner
      - whole circuit, extracted core, logic in d_cosim
      - search ended at code 0 or 255
-     - C
+     - D
    * - Flag after an open or short, 3 kOhm fault sequence (our row)
      - at most 200 us
      - 103 us
      - every corner
      - as above
      - calibrated, released
-     - C
+     - D
    * - Drop error 1 ms after the open ends, no retrim (our row)
      - at most 20 mV
-     - 2.52 mV
+     - 2.51 mV
      - ff_hot
      - as above
      - calibrated, released
-     - C
+     - D
    * - Worst MOS voltage over its rating, calibrations from the rail ramp (our row)
      - at most 0 V
-     - 0.0255 V, unmet (-0.146 at tt, -0.213 at ss_cold)
+     - 0.0408 V, unmet (-0.144 at tt, -0.200 at ss_cold)
      - ff_hot
      - as above
      - reset to released
-     - C
+     - D
    * - Worst MOS voltage over its rating, fault sequence (our row)
      - at most 0 V
-     - 0.0267 V, unmet (-0.146 at tt, -0.213 at ss_cold)
+     - 0.0408 V, unmet (-0.144 at tt, -0.200 at ss_cold)
      - ff_hot
      - as above
      - calibrated, released
-     - C
+     - D
 
 The two device-voltage rows are unmet at ff_hot only, where the rails sit at the devices' ratings
-(1.98 and 5.5 V): a kit buffer on a code line, or the comparator at a strobe, goes 25 to 27 mV past
-the 1.8 V rail for a few ns. They are open, with three attempts in the design notes.
+(1.98 and 5.5 V): in run D the drawn level shifter's 1.8 V input inverter went 41 mV past the rail
+at release for a few ns (with its schematic, a kit buffer on a code line went 25 mV past). They are
+open, with four attempts in the design notes.
 
 The drawn core passed the kit's KLayout DRC deck and Magic's full rules with no error and matched in
-LVS (run C). It measures 452 by 952 um.
+LVS (run D). It measures 452 by 952 um.
+
+Macro
+-----
+
+The IP is delivered as one macro, ``sevlume_top``, of 911.75 by 1403.88 um (1.28 mm2), with its LEF
+abstract. All 20 pins are met3 on the bottom edge, in its left 150 um; VDD, VDD18 and VSS are separate
+pins, and the rest of the macro is obstruction. The calibration logic sevlume_cal is not in the
+macro: it stays RTL for the platform's digital flow, which places and routes it with the rest of
+the platform's logic (our own flow script closes it on its own, the table above).
+
+===================================  ==========  ==============================================
+Pin                                  Width       Note
+===================================  ==========  ==============================================
+VDD, VSS                             8 um        5 V rail and ground
+OUT                                  6 um        bias current into the sensor
+VDD18                                2 um        1.8 V rail
+IREF, VCAL                           1.5 um      10 uA reference in, 1.0 V target
+CODE0..7, HALF, RSTSW, CMPCLK        0.4 um      from sevlume_cal, into the kit's buffers
+CMPOUT, OPEN, SHORT                  0.4 um      to sevlume_cal, from the kit's buffers
+===================================  ==========  ==============================================
+
+The macro passed the kit's KLayout DRC deck and Magic's rules, matched in LVS (297 devices and 20
+ports) and passed the LEF check, and a 2 kOhm sensor calibrated on the macro's own extraction ended
+3.06 mV from 1.0 V at tt (run D, the README). Each block is signed off alone as well; the
+layout notes give the floorplans and figures.
+
+.. image:: sevlume_top_layout.png
 
 Calibration over the sensor range
 ---------------------------------
@@ -460,8 +490,8 @@ Integration notes
 
 Rail order and reset
    Hold rst_n low until both rails are good. The 1.8 V rail and reset may come up after the 5 V
-   rail: with them 200 us late a 3 kOhm part ends 1.20 to 2.73 mV from its target at the three
-   corners (row calibrated_drop_1v8_late in the table above, run C). A search that runs before the
+   rail: with them 200 us late a 3 kOhm part ends 1.20 to 2.72 mV from its target at the three
+   corners (row calibrated_drop_1v8_late in the table above, run D). A search that runs before the
    5 V rail is up ends on a wrong code (in the calib bench, with the 5 V rail 200 us late, a 3 kOhm
    part ended at code 224 and a drop of 2.7 V). A start pulse once both rails are up runs the search
    again and finds the right code.
@@ -495,5 +525,5 @@ RFB self-heating
 
 Start-up peak
    While the rails ramp and during the first trial, the drop on a 3 kOhm sensor reaches 2.03 V at
-   every corner (run C), within the 2.2 V we hold it to. A sensor rated below that needs its own
+   every corner (run D), within the 2.2 V we hold it to. A sensor rated below that needs its own
    clamp.

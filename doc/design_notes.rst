@@ -354,7 +354,7 @@ Device voltages at ff_hot
    code pins buf_8 instead: 0.0509 V over, the larger buffer's own output at 2.031 V, so it went back
    to buf_2. tt and ss_cold read 0.146 and 0.211 V under the ratings. The row stays open at ff_hot
    with its best figure (``signoff/pending``); what is left is a kit cell's output a few ns past a
-   rail that equals its rating. In run C (README) every ff_hot calibration read 0.0253 to 0.0255 V
+   rail that equals its rating. In the clean-clone run of commit "Preamp bias gate filter in res_high_po, 431 um, in place of xhigh poly", every ff_hot calibration read 0.0253 to 0.0255 V
    over, its eight worst devices all in the buffers on CODE4 and CODE7, and the fault sequence 0.0267
    V, from the comparator's XMB at a strobe at 2.0067 V.
 
@@ -382,7 +382,7 @@ Half-leg midpoint in the drawn DAC at ss_cold
    rows stay open with this figure (``signoff/pending``).
 
 Model agreement at ss_cold
-   Run C read model_agreement 0.30 % at ss_cold, 1 kOhm, against 0.0038 % before the preamp's clamps
+   Run D (README) read model_agreement 0.30 % at ss_cold, 1 kOhm, against 0.0038 % before the preamp's clamps
    and bias filter. The transistors ended at code 238 with the half leg and the model at 237: the
    drops were +1.33 and -1.63 mV, so the last decision was a near tie that the model and the
    transistors broke differently. It is one LSB, within the 2 % limit, and needs no change.

@@ -223,7 +223,7 @@ faults in them with runs of its own on the schematic (G1 to G11); its decks are 
      - Each preamp output has a PMOS clamp to ground whose gate sits one VSG below a replica of the
        loads (CLAMP, about 1.25 times the output common mode).
      - Project row decision_input_max (decision_input bench, the preamp's input swept from 0 V to VDD
-       with VCAL at 1.0 V, at most 1.5 V): 1.448 V at ss_cold, 1.146 V at ff_hot (run C, the README)
+       with VCAL at 1.0 V, at most 1.5 V): 1.448 V at ss_cold, 1.146 V at ff_hot (run D, the README)
    * - R12
      - No fault is reported: an open sensor ends the search at code 0 with VR at 4.99 V, a short at
        code 255 with VR at 11 mV, and done rises either way.
@@ -233,13 +233,13 @@ faults in them with runs of its own on the schematic (G1 to G11); its decks are 
      - Project rows flag_startup_us (1 MOhm and 10 Ohm from power-up) and flag_after_release_us (fault
        sequence on a trimmed 3 kOhm part), at most 200 us: 80 us and 93 us at the three corners
        (``signoff sim`` of the calib bench, 2026-12-23). Rows false_flags and false_flags_mismatch:
-       no flag at 1, 2 and 3 kOhm at the three corners, nor in the 60 mismatch samples (run C, the README)
+       no flag at 1, 2 and 3 kOhm at the three corners, nor in the 60 mismatch samples (run D, the README)
    * - R13
      - The merged extraction wrote ``m=`` alone, and the kit's mismatch term divides by mult, so every
        merged device had one finger's mismatch.
      - low
      - ``layout/merge_fingers.py`` writes ``mult=`` equal to ``m=``.
-     - Row calibrated_drop_mismatch rerun: 6.54 mV at tt, 3 kOhm, sample 8 (run C, the README); 5.68 mV in the clean-clone run before the
+     - Row calibrated_drop_mismatch rerun: 6.54 mV at tt, 3 kOhm, sample 8 (run D, the README); 5.68 mV in the clean-clone run before the
        preamp's filter resistor, which has its own mismatch draw, moved to res_high_po; 6.16 mV with
        ``m=`` alone
    * - R14
@@ -249,18 +249,19 @@ faults in them with runs of its own on the schematic (G1 to G11); its decks are 
      - About 0.39 pF of MIM on each cross-coupled node, 5 ns input edges through a poly
        resistor and MIM, and restoring currents of a few uA toward mid-rail (XMUA, XMUB, XMDA, XMDB),
        so that a pull-down turning off can no longer couple its node past a rail.
-     - Project rows device_excess_v and device_excess_sequence_v: 0.146 V (tt) and 0.213 V (ss_cold) under the ratings; at ff_hot 0.0255 V
-       and 0.0267 V over, the eight worst devices all kit buffers on the code lines or the
-       comparator, none in the level shifter (run C, the README); open in ``signoff/pending`` with three attempts
-       in the design notes
+     - Project rows device_excess_v and device_excess_sequence_v: 0.144 V (tt) and 0.200 V (ss_cold) under the ratings; at ff_hot 0.0408 V
+       over, the drawn level shifter's 1.8 V input inverter at release, its 5 V PMOS not among the
+       eight worst (run D, the README); open in ``signoff/pending`` with four attempts in the design
+       notes. On the schematic level shifter, in the clean-clone run of commit "Preamp bias gate filter in res_high_po, 431 um, in place of xhigh poly", none of its devices was among the eight worst
    * - R15
      - An open sensor at ff_hot pulled VG below ground (M6 gate to source 5.56 V).
      - low
      - Not reproduced on the current core: from power-up at ff_hot with 1 MOhm, VG stayed above
        -1 mV and VDD - VG peaked at 5.501 V (``signoff sim`` of the calib bench, 2026-12-23).
      - The device-voltage rows, which read every MOS of the core with 1 MOhm and in the fault
-       sequence: at ff_hot with 1 MOhm the eight worst devices printed are all kit buffers on the code
-       lines, 0.0253 V over at worst (run C, the README); no device of the core is among them
+       sequence: at ff_hot with 1 MOhm the eight worst devices printed are the level shifter's 1.8 V
+       input devices and kit buffers on the code lines, 0.0408 V over at worst (run D, the README); no
+       device of the core is among them
    * - R16
      - On the rail ramp the preamp's tail gate lagged VDD and the tail ran about 2.6 times its current:
        both outputs reached 2.36 V at tt on a healthy calibration, and 3.16 V with an open sensor.
@@ -269,7 +270,7 @@ faults in them with runs of its own on the schematic (G1 to G11); its decks are 
        the tail's gate ride up with the rail. With the 1.8 V rail late the DAC's legs pulled IBPA past 10 uA for a few us, so
        the bias gate line now runs through about 400 kOhm of poly into that capacitor.
      - Project row decision_ramp_max (decision_input bench, both rails ramped in 10 us with the sensor
-       node at 0 V and on the rail, at most 1.5 V): 1.454 V at ss_cold, 1.289 V at tt (run C, the README)
+       node at 0 V and on the rail, at most 1.5 V): 1.455 V at ss_cold, 1.290 V at tt (run D, the README)
    * - R17
      - A window around VCAL would flag healthy bridges as temperature and field move them after trim.
      - high
@@ -283,17 +284,19 @@ faults in them with runs of its own on the schematic (G1 to G11); its decks are 
      - medium
      - The flags and device voltages are read from the calibrations CI already runs, the monitor is
        measured on its own, the logic's filter in the logic bench, and one fault sequence runs a corner.
-     - CI time: 25.8 minutes on the 8 cores (run C, the README)
+     - CI time: 28.1 minutes on the 8 cores with the six block configurations and the macro beside the IP's (run D, the README); 25.8 minutes before the drawn blocks, in the clean-clone run of commit "Preamp bias gate filter in res_high_po, 431 um, in place of xhigh poly"
    * - R19
      - The DAC's series unit stacks would not merge after extraction.
      - medium
-     - To be drawn with each leg's midpoints and cascode drains strapped (drawing work).
-     - LVS of the drawn DAC and its merged device count, when drawn.
+     - Each leg's midpoints and cascode drains are strapped to one net a leg in the drawn DAC.
+     - LVS of the drawn DAC matched, 58 devices (``signoff/sevlume_dac.toml``, run D in the README);
+       its 1,738 extracted devices merge into 79 instances.
    * - R20
      - The kit's buffers have no well taps.
      - low
-     - Tap cells in a 1.8 V row apart from the 5 V wells (drawing work).
-     - DRC and LVS of the macro, when drawn.
+     - A kit tap cell on either side of every buffer, in a 1.8 V row 98 um from the nearest 5 V well.
+     - DRC and LVS of the macro passed, 297 devices and 20 ports (``signoff/sevlume_top.toml``, run
+       D in the README).
    * - G1
      - A sensor partly open, 5 to 10 kOhm, is never flagged: from power-up a 5 kOhm sensor ends at
        code 0 with VR at 1.51 V, and a trimmed 3 kOhm part stepped to 10 kOhm sits at 3.34 V, both with
@@ -330,14 +333,15 @@ faults in them with runs of its own on the schematic (G1 to G11); its decks are 
        bench runs a second pair of paths whose 1.8 V rail comes 200 us late, and folds them into the
        same rows.
      - Rows decision_input_max and decision_ramp_max, which take the worse of the two rail
-       orders: 1.448 and 1.454 V at ss_cold (run C, the README)
+       orders: 1.448 and 1.455 V at ss_cold (run D, the README)
    * - G6
      - In the fault sequence at ff_hot a short kicked SCOMP below ground and put 5.69 V from gate to drain
        on the monitor's XMNS; DOPEN rose 51 mV above the rail as the sensor opened.
      - medium
      - A cascode with its gate on the 1.8 V rail above XMNS, and 100 fF on DOPEN and DSHORT.
-     - Device rows in the fault sequence: 0.0267 V over at ff_hot, the comparator's XMB at a strobe and the code buffers; no
-       monitor device among the eight worst (run C, the README); open in ``signoff/pending``
+     - Device rows in the fault sequence: 0.0408 V over at ff_hot, the level shifter's input inverter, then the comparator's XMB at
+       a strobe; no monitor device among the eight worst (run D, the README); open in
+       ``signoff/pending``
    * - G7
      - The comparator's DP and DN rise to 2.20 V at ff_hot (2.055 V at tt) at each strobe, against the
        1.98 V rating, and the latch's inner nodes dip below ground.
@@ -345,8 +349,8 @@ faults in them with runs of its own on the schematic (G1 to G11); its decks are 
      - The comparator takes its clock through about 25 kOhm into 0.3 pF (7 ns edges), so
        the tail turns on before the precharge devices are off; NAND foot devices narrowed to 0.42 um;
        20 to 40 fF of MIM on DP, DN, XP, XN and the latch's inner nodes.
-     - Device rows: under the ratings at tt and ss_cold; at ff_hot the comparator's XMB is 0.0267 V over
-       in the fault sequence (run C, the README), open in ``signoff/pending``
+     - Device rows: under the ratings at tt and ss_cold; at ff_hot the comparator's XMB is 0.028 V over in
+       the fault sequence (run D, the README), open in ``signoff/pending``
    * - G8
      - The level shifter still put 5.544 V on XMPB at ff_hot.
      - low
@@ -364,8 +368,8 @@ faults in them with runs of its own on the schematic (G1 to G11); its decks are 
      - low
      - Accepted: the gain lost at balance is still ahead of the comparator's offset, and the
        offset rows hold at every corner.
-     - Rows decision_offset and decision_offset_nominal: sigma 1.39 mV at ff_hot over 30 samples, nominal -0.109 mV at tt and ss_cold and
-       +0.109 mV at ff_hot (run C, the README)
+     - Rows decision_offset and decision_offset_nominal: sigma 1.39 mV at ff_hot over 30 samples, nominal -0.141 mV at tt and +0.109 mV at
+       ff_hot (run D, the README)
    * - G11
      - An open that comes and goes in bursts of seven periods is never flagged.
      - low

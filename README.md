@@ -36,8 +36,8 @@ together. The op-amp's tail and output-sink gates are filtered from their bias t
 | sevlume_comp | ip/sevlume_comp.spice | 1.8 V | StrongARM with SR latch |
 | sevlume_lvlshift | ip/sevlume_lvlshift.spice | 1.8 V to 5 V | drives the reset switch gate SWB |
 | sevlume_monitor | ip/sevlume_monitor.spice | 5 V, 1.8 V outputs | replica of the second-stage PMOS on X for loop dropout (OPEN), PMOS comparator of OUT against 0.3 V for a short (SHORT), no clock |
-| sevlume_top | ip/sevlume_top.spice | both | the leaves, kit buffers on the logic pins, estimated wire loads |
-| sevlume_cal | rtl/sevlume_cal.sv | 1.8 V | SAR calibration and the sensor flags (OPEN and SHORT high for eight periods after done), run in d_cosim under Icarus |
+| sevlume_top | ip/sevlume_top.spice | both | the leaves and the kit buffers on the logic pins; the benches add estimated wire loads between blocks from benches/top_wires.sp |
+| sevlume_cal | rtl/sevlume_cal.sv | 1.8 V | SAR calibration and the sensor flags (OPEN and SHORT high for eight periods after done), run in d_cosim under Icarus; it stays RTL for the platform's digital flow, closed here by its own flow script |
 | sevlume_model | model/sevlume_model.sv | | real-number model of the IP around sevlume_cal, for Icarus |
 
 ## Pins of sevlume_top
@@ -81,20 +81,50 @@ up reruns it and finds the right code (calib bench with the 5 V rail 200 us late
 
 ![Calibration of a 3 kOhm sensor at tt](doc/calibration_tt_3k.png)
 
+## Layout
+
+Every analog block is drawn by its own klayout.db script in `layout/`, with the kit's device
+generators and our own placement, wiring and matching, and signed off alone by its configuration in
+`signoff/`: the kit's KLayout DRC deck and Magic's rules, LVS, Magic's capacitance extraction and one
+row on the extracted block at tt, ss_cold and ff_hot (samples at tt where the row is a mismatch
+figure). `layout/sevlume_top.py` places the six blocks and the kit's pin buffers with tap cells in a
+1.8 V row, joins them by straight met3 stubs onto one met4 channel track a net, puts the 20 pins on
+met3 at the bottom edge and writes the LEF abstract. The figures are from run D below.
+
+| Block | Size | LVS | Row on the block alone | Worst figure |
+|---|---|---|---|---|
+| sevlume_core | 452 x 952 um | match | core_gain, within 2.5 % | 0.0026 % (tt) |
+| sevlume_dac | 455 x 356 um | match | dac_gain_extracted within 2.5 %; dac_dnl_extracted at most 0.5 LSB | -0.066 % and 0.00032 LSB (ff_hot) |
+| sevlume_preamp | 182 x 365 um | match | preamp_offset_extracted, sigma of 30 samples at most 2.5 mV | 0.86 mV (tt) |
+| sevlume_comp | 159 x 218 um | match | comp_decision_1mv, wrong decisions at +-1 mV, 0 | 0 at every corner |
+| sevlume_lvlshift | 56 x 204 um | match | lvlshift_levels, at most 50 mV | 0.006 mV (ff_hot) |
+| sevlume_monitor | 161 x 294 um | match | monitor_short_threshold_extracted, 0.15 to 0.5 V | 0.299 to 0.338 V |
+| sevlume_top (macro) | 912 x 1404 um | match, 297 devices and 20 ports; LEF check passed | calibrated_drop_macro, 2 kOhm at tt on the macro's extraction, at most 20 mV | 3.06 mV |
+
+In the IP's rows below, the core, the level shifter and the monitor are their merged extractions.
+The DAC, the preamp and the comparator are still their schematics there: with their extractions CI
+took 37.6 minutes, and with the DAC's alone 31.7 (`signoff/pending`). On the extracted preamp and
+comparator decision_offset read 0.85 mV sigma over 30 samples at tt (`signoff sim`, 2026-12-23).
+Between blocks the benches add estimated wire loads; only calibrated_drop_macro runs on the macro's
+own wiring.
+
+![The macro as placed](doc/sevlume_top_layout.png)
+
 ## Results
 
-The figures below come from run C: one run of `.ci/run` in a clean clone of commit "Preamp bias gate
-filter in res_high_po, 431 um, in place of xhigh poly", on 2026-12-23 (`make test`: the 225
-measurement tests, then `signoff run` on `signoff/sevlume.toml` and `signoff/sevlume_core.toml`). It
-took 25.8 minutes on the 8 cores and exited 0. The core's verdict was SIGNOFF PASS and the IP's SIGNOFF
-OPEN: every row was met except device_excess_v and device_excess_sequence_v at ff_hot, which are in
-`signoff/pending`. The crossings of the supply, temperature and passive ranges (`make
-crossings`, outside CI, schematic core) were last run before the monitor and the preamp's clamps, and
-ended SIGNOFF PASS (design notes, crossings); they have not been rerun on this circuit.
+The figures below come from run D: one run of `.ci/run` in a clean clone of commit "IP rows simulate
+the DAC from its schematic too, for the CI budget; device rows back to the logic nodes at ff_hot", on
+2026-12-23 (`make test`: the 225 measurement tests, then `signoff run` on every configuration in
+`signoff/`). It took 28.1 minutes on the 8 cores and exited 0. The seven block and macro
+configurations ended SIGNOFF PASS and the IP's SIGNOFF OPEN: every row was met except
+device_excess_v and device_excess_sequence_v at ff_hot, which are in `signoff/pending`. The
+crossings of the supply, temperature and passive ranges (`make crossings`, outside CI) were last run
+on the schematic blocks with the monitor and the bounded preamp, and ended SIGNOFF PASS (design
+notes, crossings); they have not been run on the drawn blocks.
 
-In every bench the core (sevlume_core) is its extracted layout, Magic's capacitance extraction with the
-parallel fingers merged (`make extract`), and the other blocks are schematics with junction areas and
-estimated wire loads. The Source column says which view the row's own block is in. Each figure is the
+In every bench the core, the level shifter and the monitor are their extracted layouts, Magic's
+capacitance extraction with the parallel fingers merged (`make extract`), and the DAC, preamp and
+comparator are schematics with junction areas and estimated wire loads. The Source column says which view the row's own block is in. Each figure is the
 worst over tt, ss_cold and ff_hot and the sensors listed.
 
 | Row | Limit | Worst figure | Where | Source | Trim state |
@@ -106,10 +136,10 @@ worst over tt, ss_cold and ff_hot and the sensors listed.
 | untrimmed_drop (stretch) | none | -325.7 to +1029.7 mV | 1 to 3 kOhm | whole circuit, extracted core | code 0x80 |
 | decision_offset | sigma at most 2.5 mV | 1.39 | ff_hot, 30 samples | schematic (preamp, comparator) | untrimmed |
 | stable_loop | at least 50 deg | 61.3 | ff_hot, 1 kOhm | extracted core | nominal code, switch open |
-| headroom | at most 1 % | 0.00077 | tt | extracted core | nominal code for 1.0 mA |
-| clean_release | at most 0.5 % | 0.016 | ff_hot, 3 kOhm | extracted core | nominal code, switch opening |
+| headroom | at most 1 % | 0.00049 | ff_hot | extracted core | nominal code for 1.0 mA |
+| clean_release | at most 0.5 % | 0.015 | ff_hot, 3 kOhm | extracted core | nominal code, switch opening |
 | startup | at most 50 us | 25.9 | ss_cold | extracted core | reset state |
-| power | at most 6 mW | 5.51 | tt | extracted core | 1.0 mA, comparator clocked, monitor on |
+| power | at most 6 mW | 5.51 | tt | extracted core, level shifter and monitor | 1.0 mA, comparator clocked, monitor on |
 | model_agreement (1 and 3 kOhm) | at most 2 % | 0.30 | ss_cold, 1 kOhm (one code apart, design notes) | model against the whole circuit, extracted core | calibrated |
 | logic_bench | 0 failures | 0 | 1,062 checked results | RTL and model in Icarus | every code, start and reset cases, sensor faults, glitches and drift |
 | logic_reset | 0 unknown outputs | 0 | from reset on | RTL and model in Icarus | |
@@ -121,44 +151,46 @@ Our own rows, in `signoff/sevlume.toml`, from the same run:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.000044 | ff_hot, 3 kOhm | extracted core |
+| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.000026 | ff_hot, 3 kOhm | extracted core |
 | supply_step (VR after a 0.1 V step of VDD) | at most 20 mV | 0.986 | ff_hot, 3 kOhm | extracted core |
 | track_tau (VF, tail and sink gates after a 10 mV offset) | at most 10 s | 0.83 | ff_hot, 1 kOhm | extracted core |
 | stable_loop_calibrating (switch closed) | at least 50 deg | 56.7 | ff_hot, 1 kOhm | extracted core |
 | dac_gain | within 2.5 % | -0.069 | ff_hot | schematic (DAC) |
 | settle_before_search | at least 60 us | 63.0 | every corner | whole circuit, extracted core |
 | startup_peak | at most 2.2 V | 2.03 | ff_hot, 3 kOhm | whole circuit, extracted core |
-| calibrated_drop_1v8_late (1.8 V rail and reset 200 us late) | at most 20 mV | 2.73 | ff_hot, 3 kOhm | whole circuit, extracted core |
+| calibrated_drop_1v8_late (1.8 V rail and reset 200 us late) | at most 20 mV | 2.72 | ff_hot, 3 kOhm | whole circuit, extracted core |
 | calibrated_drop_mismatch | at most 20 mV, every sample | 6.54 | tt, 3 kOhm, sample 8 of 10 | whole circuit, extracted core |
 | calibrated_drop_boundaries | at most 20 mV | 4.77 | ss_cold, 2045 Ohm | whole circuit, extracted core |
 | model_dac_dnl (worst DNL of the DAC law the model takes) | at most 0.5 LSB | 0.0099 | ff_hot | schematic (DAC) |
 | decision_input_max (higher preamp output, input swept 0 V to VDD) | at most 1.5 V | 1.448 | ss_cold | schematic (preamp) |
-| decision_ramp_max (preamp outputs during the rail ramps, both rail orders) | at most 1.5 V | 1.454 | ss_cold | schematic (preamp, DAC) |
-| decision_offset_nominal (systematic offset, nominal sample) | within 1 mV | -0.109 | tt and ss_cold (+0.109 at ff_hot) | schematic (preamp, comparator) |
-| monitor_short_threshold | 0.15 to 0.5 V | 0.300 to 0.342 | ff_hot to ss_cold | schematic (monitor) |
-| monitor_short_threshold_mismatch (30 samples a corner) | 0.15 to 0.5 V | 0.288 to 0.360 | ff_hot, sample 24 (low end) | schematic (monitor) |
-| monitor_supply | at most 20 uA | 6.22 | ff_hot | schematic (monitor) |
-| monitor_quiet (trimmed 1 and 3 kOhm stepped to 0.7 and 1.25 times) | 0 flags | 0 | every corner | extracted core, schematic monitor |
+| decision_ramp_max (preamp outputs during the rail ramps, both rail orders) | at most 1.5 V | 1.455 | ss_cold | schematic (preamp, DAC) |
+| decision_offset_nominal (systematic offset, nominal sample) | within 1 mV | -0.141 | tt (+0.109 at ff_hot) | schematic (preamp, comparator) |
+| monitor_short_threshold | 0.15 to 0.5 V | 0.299 to 0.338 | ff_hot to ss_cold | extracted monitor |
+| monitor_short_threshold_mismatch (30 samples a corner) | 0.15 to 0.5 V | 0.284 to 0.350 | ff_hot, sample 3 (low end) | extracted monitor |
+| monitor_supply | at most 20 uA | 6.24 | ff_hot | extracted monitor |
+| monitor_quiet (trimmed 1 and 3 kOhm stepped to 0.7 and 1.25 times) | 0 flags | 0 | every corner | extracted core and monitor |
 | false_flags (calibrations at 1, 2 and 3 kOhm) | 0 flags | 0 | every corner | whole circuit, extracted core |
 | false_flags_mismatch (the calibrated_drop_mismatch samples) | 0 flags | 0 | every sample | whole circuit, extracted core |
 | flag_startup_us (1 MOhm and 10 Ohm from power-up) | at most 200 us | 80 | every corner | whole circuit, extracted core |
 | flag_after_release_us (fault sequence, 3 kOhm) | at most 200 us | 103 | every corner | whole circuit, extracted core |
-| fault_recovery_mv (drop error 1 ms after the open ends) | at most 20 mV | 2.52 | ff_hot | whole circuit, extracted core |
-| device_excess_v (calibrations from the rail ramp, 1 kOhm to 1 MOhm and 10 Ohm) | at most 0 V | 0.0255, unmet | ff_hot (-0.146 at tt, -0.213 at ss_cold) | whole circuit, extracted core |
-| device_excess_sequence_v (fault sequence) | at most 0 V | 0.0267, unmet | ff_hot (-0.146 at tt, -0.213 at ss_cold) | whole circuit, extracted core |
+| fault_recovery_mv (drop error 1 ms after the open ends) | at most 20 mV | 2.51 | ff_hot | whole circuit, extracted core |
+| device_excess_v (calibrations from the rail ramp, 1 kOhm to 1 MOhm and 10 Ohm) | at most 0 V | 0.0408, unmet | ff_hot, 1 kOhm (-0.144 at tt, -0.200 at ss_cold) | whole circuit, extracted core |
+| device_excess_sequence_v (fault sequence) | at most 0 V | 0.0408, unmet | ff_hot (-0.144 at tt, -0.200 at ss_cold) | whole circuit, extracted core |
 
 The two device rows are open at ff_hot only, where the rails sit at the devices' ratings, and stay in
-`signoff/pending` after three attempts (design notes, "Device voltages at ff_hot").
+`signoff/pending` after four attempts (design notes, "Device voltages at ff_hot" and "Code lines
+coupled in the drawn DAC"). In run D the worst device was the extracted level shifter's 1.8 V input
+inverter, 2.021 V from drain to source at release; on the schematic level shifter (the run of commit "Preamp bias gate filter in res_high_po, 431 um, in place of xhigh poly"), the
+kit's buffer on CODE4 at 2.0055 V.
 
-The core alone (`signoff/sevlume_core.toml`, same run) passed the kit's KLayout DRC deck and Magic's
-full rules with no error and matched in LVS. Its area is 430,255 um2, and its row core_gain (the core's
-output current against ten times its reference) read at worst 0.0026 % against 2.5 %. The planted
-faults were caught: switch_well_on_vdd (the switch's n-well on VDD) by hold_error, mcs_well_on_vdd
+Each drawn block and the macro (same run, the Layout section) passed the kit's KLayout DRC deck and
+Magic's full rules with no error, matched in LVS and met its row. The planted faults were caught: switch_well_on_vdd (the switch's n-well on VDD) by hold_error, mcs_well_on_vdd
 (MCS's well strapped to VDD in the drawn core) by LVS, dac_leg_one_unit_short (bit 6 of the DAC one
 unit short) by model_dac_dnl, last_bit_index (the search stopping at bit 1) and flag_count_seven (a
 flag set after seven periods instead of eight) by logic_bench, and monitor_reference_tap (the short
-detector's reference taken from the wrong point of its divider, 0.10 V) by monitor_short_threshold on
-the monitor alone. The plot above is from `make plots` on the extracted core.
+detector's reference taken from the wrong point of its divider, in the schematic and the drawn
+monitor, 0.10 V) by monitor_short_threshold on the extracted monitor alone, and dac_cascode_gate_swap
+(half of bit 7's cascode gated by B6 in the drawn DAC) by the DAC's LVS. The plot above is from `make plots` on the extracted core.
 
 ## Use
 
@@ -168,8 +200,8 @@ From the project's root:
 make               # calibrates a 2 kOhm sensor at typical and prints the code, the drop and the current
 make test          # runs the measurement tests, builds the logic and the core layout, runs signoff on every configuration in signoff/, prints signoff/pending
 make measure-tests # the short tests of the benches' own measurements (tests/README.rst)
-make layout        # draws the core into build/layout/sevlume_core.gds (make layout-png renders doc/sevlume_core_layout.png)
-make extract       # extracts the drawn core and merges its parallel fingers into the netlist the benches simulate
+make layout        # draws the six blocks and the macro into build/layout/, with the macro's LEF (make layout-png renders doc/sevlume_core_layout.png and doc/sevlume_top_layout.png)
+make extract       # extracts each drawn block and merges its parallel fingers into the netlists the benches simulate
 make logic         # the calibration logic's self-checking bench and reset test, around the model
 make flow          # the stock OpenROAD flow of sevlume_cal (make flow-png renders doc/sevlume_cal_routed.png)
 make model-sweep   # the model over the sensor range and mismatch draws, a record outside CI
@@ -195,7 +227,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 - `doc/datasheet.rst`: the IP as the platform sees it, with every figure, its source and trim state.
 - `doc/design_review.rst`: the findings of the plan's review, their fixes and the tests that hold them.
 - `doc/design_notes.rst`: design failures met while building, with cause and fix, and the crossings.
-- `layout/README.rst`: the drawn core, its floorplan, matching and wells.
+- `layout/README.rst`: the six drawn blocks and the macro, their floorplans, matching, wells and sign-off results.
 - `model/README.rst`: the real-number model, its equations and parameters.
 - `flow/README.rst`: the OpenROAD flow of the calibration logic.
 - `tests/README.rst`: the tests of the benches' own measurements.

@@ -1020,3 +1020,15 @@ headroom 0.0010 % at tt_hot_headroom; dac gain error -0.071 %; offset sigma 0.87
 ff_hot_passives_high; hold error 0.000044 mV; start-up 27.9 us at ss_hot_headroom; calibrated drop
 2.89 mV at ff_hot_passives_high, 3 kOhm; start-up peak 2.03 V; and at tt, 3 kOhm, 1.41 mV with either
 rail 200 us late. The crossings have not yet been run on the drawn blocks.
+
+On the drawn blocks
+~~~~~~~~~~~~~~~~~~~
+
+Run: ``make crossings`` on 2026-12-23 on commit "Run D figures: the drawn blocks, the macro and the
+IP's rows in the README, datasheet, design review and notes", with every block from its merged
+extraction (only the kit's buffers are schematics). It took 7 min on the 8 cores and ended SIGNOFF
+PASS: every row was met at every crossing. The worst figures were: noise 4.25 pA/rtHz and phase
+margin 61.0 deg at ff_hot_low_supply, 1 kOhm; headroom 0.0012 % at ss_hot_headroom; dac gain error
+-0.068 %; offset sigma 1.06 mV over 5 samples at ff_hot_passives_high; hold error 0.000023 mV;
+start-up 27.5 us at ss_hot_headroom; calibrated drop 2.76 mV at ff_hot_passives_high, 3 kOhm;
+start-up peak 2.03 V; and at tt, 3 kOhm, 1.34 mV with either rail 200 us late.

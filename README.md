@@ -118,9 +118,9 @@ the DAC from its schematic too, for the CI budget; device rows back to the logic
 `signoff/`). It took 28.1 minutes on the 8 cores and exited 0. The seven block and macro
 configurations ended SIGNOFF PASS and the IP's SIGNOFF OPEN: every row was met except
 device_excess_v and device_excess_sequence_v at ff_hot, which are in `signoff/pending`. The
-crossings of the supply, temperature and passive ranges (`make crossings`, outside CI) were last run
-on the schematic blocks with the monitor and the bounded preamp, and ended SIGNOFF PASS (design
-notes, crossings); they have not been run on the drawn blocks.
+crossings of the supply, temperature and passive ranges (`make crossings`, outside CI) ran on every
+block's extraction after this run, on the commit that records it, and ended SIGNOFF PASS (design
+notes, crossings).
 
 In every bench the core, the level shifter and the monitor are their extracted layouts, Magic's
 capacitance extraction with the parallel fingers merged (`make extract`), and the DAC, preamp and

@@ -48,6 +48,9 @@ build/layout/sevlume_%.gds: layout/sevlume_%.py layout/sevlume_core.py | $(LAYOU
 # the comparator takes its bands and rails from the preamp's script
 build/layout/sevlume_comp.gds: layout/sevlume_preamp.py
 
+# the level shifter and the monitor share their drawing in layout/column.py
+build/layout/sevlume_lvlshift.gds build/layout/sevlume_monitor.gds: layout/column.py
+
 # Magic's extraction, as the sign-off writes it, with parallel fingers merged for the benches
 extract: $(DRAWN_MERGED)
 

@@ -381,6 +381,19 @@ Half-leg midpoint in the drawn DAC at ss_cold
    run. sh1 has only 0.13 fF of wiring in the extraction. We have not resolved it, and the device
    rows stay open with this figure (``signoff/pending``).
 
+CI past 30 minutes with every block extracted
+   With the DAC, preamp and comparator extracted in the IP's rows as well, a clean-clone CI took
+   37.6 minutes (with other work on the machine), and with the DAC alone extracted 31.7. The IP's
+   rows keep those three schematics for now, and CI took 28.1 (run D, README); each block is signed
+   off on its own extraction. The offset bench's bisection and the calibrations need shortening
+   before they move over (``signoff/pending``).
+
+Planted DAC fault refused by the extraction
+   The first drawn version of dac_leg_one_unit_short made bit 6's cascode m=63 in the schematic but
+   kept its 64 drawn fingers, so the fault copy's ``make extract`` stopped on the mismatch and
+   signoff counted the fault as uncaught. The patch now leaves the cascode at 64 in both and takes
+   one unit of the mirror array only; model_dac_dnl catches it (run D).
+
 Model agreement at ss_cold
    Run D (README) read model_agreement 0.30 % at ss_cold, 1 kOhm, against 0.0038 % before the preamp's clamps
    and bias filter. The transistors ended at code 238 with the half leg and the model at 237: the

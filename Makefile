@@ -15,10 +15,23 @@ DRAWN_MERGED := $(DRAWN:%=build/layout/sevlume_%.spice)
 
 .PHONY: calibrate rtl lint layout extract layout-png test crossings retemp plots clean
 
-# main job: calibrate a 2 kOhm sensor at typical
-calibrate: rtl
-	$(SIGNOFF) sim signoff/sevlume.toml calib --corner tt --at rsens=2000 > build/calibrate.log
-	@awk '/^(code|half_on|vr_final|vr_error_mv|i_ma) +=/ {print}' build/signoff/sevlume.sim.calib/spec/calib/*/run.log
+# main job: calibrate a 2 kOhm sensor at typical, every block from its merged extraction, and
+# print the result; the records configuration holds the calib bench with no row on it
+RECORDS := signoff/records/sevlume_records.toml
+calibrate: rtl extract
+	@mkdir -p build
+	$(SIGNOFF) sim $(RECORDS) calib --corner tt --at rsens=2000 > build/calibrate.log
+	@awk '$$2 == "=" || $$1 ~ /=$$/ { value[$$1] = $$NF } \
+		END { if (!("code" in value) || !("vr_error_mv" in value) || !("i_ma" in value)) { \
+			print "calibration figures missing, see build/calibrate.log"; exit 1 } \
+		printf "2 kOhm sensor at tt, whole circuit with every block extracted\n"; \
+		printf "%-22s %s\n", "code", value["code"] + 0; \
+		printf "%-22s %s\n", "half-unit leg", value["half_on"] + 0; \
+		printf "%-22s %.4f V\n", "sensor drop", value["vr_final"]; \
+		printf "%-22s %.2f mV\n", "drop error", value["vr_error_mv"]; \
+		printf "%-22s %.4f mA\n", "bias current", value["i_ma"]; \
+		printf "%-22s %.0f us\n", "release from power-up", value["t_release_us"] }' \
+		build/signoff/sevlume_records.sim.calib/spec/calib/tt_rsens_2000.0/run.log
 
 rtl: $(VVP)
 
@@ -54,6 +67,11 @@ build/layout/sevlume_lvlshift.gds build/layout/sevlume_monitor.gds: layout/colum
 # Magic's extraction, as the sign-off writes it, with parallel fingers merged for the benches
 extract: $(DRAWN_MERGED)
 
+# the macro's own, for its configuration's calibration; the planted faults' builds leave it out
+TOP_MERGED := build/layout/sevlume_top.spice
+.PHONY: extract-macro
+extract-macro: $(TOP_MERGED)
+
 build/layout/sevlume_%.spice: build/layout/sevlume_%.gds ip/sevlume_%.spice layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/sevlume_$*.toml sevlume_$* > build/layout/extract_$*.log
 	python3 layout/merge_fingers.py build/extracted/sevlume_$*.spice $@
@@ -83,7 +101,9 @@ test: measure-tests rtl lint layout extract
 	@rm -rf $(LOGS); mkdir -p $(LOGS); status=0; \
 	for config in $(BLOCK_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( $(SIGNOFF) run $$config > $(LOGS)/$$name.log 2>&1; echo $$? > $(LOGS)/$$name.rc ) & \
+		build=true; [ $$name != sevlume_top ] || build="$(MAKE) --no-print-directory extract-macro"; \
+		( $$build > $(LOGS)/$$name.log 2>&1 && $(SIGNOFF) run $$config >> $(LOGS)/$$name.log 2>&1; \
+		  echo $$? > $(LOGS)/$$name.rc ) & \
 	done; \
 	echo "== signoff run $(MAIN_CONFIG)"; \
 	$(SIGNOFF) run $(MAIN_CONFIG) || status=1; \
@@ -109,7 +129,6 @@ retemp:
 	done
 
 # datasheet plots; matplotlib comes with gdsfactory in the layout environment
-RECORDS := signoff/records/sevlume_records.toml
 RUNS := build/signoff
 plots: rtl extract
 	$(SIGNOFF) sim signoff/sevlume.toml calib --corner tt --at rsens=3000 --samples 0 > build/plots.log

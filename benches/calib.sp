@@ -94,9 +94,13 @@ rflag_short sensor_short 0 1meg
 
 * control
 .control
+set num_threads=1
 .include measure/device_save.sp
 save out vdd18 rst_n rstsw cmpclk done open short sensor_open sensor_short code0 code1 code2 code3 code4 code5 code6 code7 half xtop.vrefdac xtop.xcore.vf
-tran 20n $&tstop 0 100n
+* Every edge of the logic and the bench sources is a breakpoint, so a 400 ns step ceiling gave
+* the same figures as 100 ns in 30 % less time (design notes, "CI past 30 minutes with every block
+* extracted").
+tran 20n $&tstop 0 400n
 let vr_wave = v(out)
 let vf_wave = v(xtop.xcore.vf)
 let vrefdac_wave = v(xtop.vrefdac)

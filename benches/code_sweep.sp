@@ -44,6 +44,7 @@ cload_short short 0 5f
 
 * control
 .control
+set num_threads=1
 save out
 tran 50n $&tstop 0 500n
 let i_ma = v(out) / @rsensor[resistance] * 1000

@@ -60,6 +60,7 @@ XPmon ibmon ibmon vmon vmon sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58
 Xdac vdd vdd18 0 iref b0 b1 b2 b3 b4 b5 b6 b7 bh idac ibop ibpa ibmon sevlume_dac
 
 .control
+set num_threads=1
 * Runs 0 to 15 hold the full scale and the lower halves of every major
 * transition; runs 16 and 17 are half on at code 0 and full scale into 1.14 x
 * load; runs 18 to 20 are codes 11 + half, 68 + half and 238 for the

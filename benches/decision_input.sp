@@ -114,7 +114,8 @@ let out_d = v(outn)
 * both rails ramped in 10 us, one sensor node at 0 V and one on the rail; each output folded
 * with its late-rail twin, whose 1.8 V rail ramps vdd18_late after the 5 V rail
 alter vsweep dc = 0
-tran 5n $&late_stop
+* a 50 ns step ceiling: the strobes are breakpoints, and 5 ns moved ramp_max_v by 0.01 mV only
+tran 5n $&late_stop 0 50n
 let swept_wave = v(vdd)
 let rail_level = rail
 let out_a = v(outp) * (v(outp) ge v(outpl)) + v(outpl) * (v(outp) lt v(outpl))

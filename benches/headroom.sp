@@ -32,6 +32,7 @@ cload_short short 0 5f
 
 * control
 .control
+set num_threads=1
 * The ramp starts at 0 V: with resistors high at 125 C and 4.5 V, VS is near 1.5 V, and a sweep
 * from 0.3 V never reached VSD = 1.2 V.
 tran 0.5u 1050u 50u 1u

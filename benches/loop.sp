@@ -37,6 +37,7 @@ cload_short short 0 5f
 
 * control
 .control
+set num_threads=1
 op
 let rs_ohm = @rsensor[resistance]
 .include measure/bias.sp

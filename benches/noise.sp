@@ -28,6 +28,7 @@ cload_short short 0 5f
 
 * control
 .control
+set num_threads=1
 alter @iref[acmag] = 1
 op
 let rs_ohm = @rsensor[resistance]

@@ -44,6 +44,7 @@ CWIRE cmpbuf 0 10f
 
 * control
 .control
+set num_threads=1
 .include measure/offset.sp
 .endc
 .end

@@ -24,6 +24,7 @@ cload_short short 0 5f
 
 * control
 .control
+set num_threads=1
 save vdd vdd18 out vdd#branch vdd18#branch
 tran 10n 60u 0 50n
 let rs_ohm = @rsensor[resistance]

@@ -26,6 +26,7 @@ cload_short short 0 5f
 
 * control
 .control
+set num_threads=1
 save out rstsw xtop.vrefdac xtop.xcore.vf
 tran 10n 170u 0 50n
 let vr_wave = v(out)

@@ -45,6 +45,7 @@ cload_short short 0 5f
 
 * control
 .control
+set num_threads=1
 save out xtop.xcore.vf xtop.vrefdac xtop.xcore.ntail xtop.xcore.nsink
 
 * operating point at the run temperature with nothing held

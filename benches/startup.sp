@@ -37,6 +37,7 @@ cload_short short 0 5f
 
 * control
 .control
+set num_threads=1
 save out
 tran 10n 150u 0 50n
 let vr_wave = v(out)

@@ -31,6 +31,7 @@ cload_short short 0 5f
 
 * control
 .control
+set num_threads=1
 save out
 tran 10n 160u 0 50n
 let vr_wave = v(out)

@@ -37,6 +37,7 @@ cload_short short 0 5f
 
 * control
 .control
+set num_threads=1
 save xtop.xcore.vf xtop.vrefdac xtop.xcore.ntail xtop.xcore.nsink xtop.xcore.nbias out
 op
 let i_ma = v(out) / @rsensor[resistance] * 1000

@@ -80,16 +80,18 @@ XM71 d7 gate s7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 m=128 mult=128 ad=0.
 XM72 s7 gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 m=128 mult=128 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * half-unit leg
-* Two unit stacks in series (L = 64 um) give half the unit current from the
-* same drawn device, so it tracks the unit better than a new geometry would.
-* Its cascode is two unit cascodes in series, which keeps the cascode's
-* current density and so its mirror drain lands with the others.
-XCH1 SUM BH chm VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCH2 chm BH dh VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMH1 dh gate sh1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMH2 sh1 gate sh2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMH3 sh2 gate sh3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMH4 sh3 gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* One unit stack whose current two matched cascodes share: XCH into SUM under
+* BH, XCD into VDD18, always on. With BH high each takes half the unit; with
+* BH low XCD takes it all, so dh and the midpoint are driven in every state.
+* A series stack of two units (L = 64 um) under a cascode left its inner
+* nodes floating with BH low, and the extracted one read 7 V during the rail
+* ramp (design notes, "Half-leg midpoint in the drawn DAC at ss_cold").
+* Each cascode is half a unit cascode (w 2), so at half the unit current it
+* keeps the others' current density and dh lands with the other drains.
+XCH SUM BH dh VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCD VDD18 VDD18 dh VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH1 dh gate sh VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMH2 sh gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * shield cascode
 * IDAC sits up to VDD - 0.75 V (4.75 V at 5.5 V). Across one cascode that is

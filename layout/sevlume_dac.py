@@ -55,9 +55,9 @@ RESISTOR_HEAD = 0.12
 
 # Unit mirror stack: two W 0.8 L 16 fingers in series, one diffusion whose three columns are the
 # leg's drain, its midpoint and its source. Each leg: drain, midpoint and source nets. A midpoint
-# used by one column only (a one-unit leg, the half leg's inner nodes) stays unconnected. Keys: R
-# reference, B follower bias, F fixed leg, 0 to 7 the bits, h and H the half leg's upper and lower
-# stack, O, P and M the op-amp, preamp and monitor bias legs, a dot a dummy tied to VSS.
+# used by one column only (a one-unit leg) stays unconnected. Keys: R reference, B follower bias,
+# F fixed leg, 0 to 7 the bits, h the half leg's unit, O, P and M the op-amp, preamp and monitor
+# bias legs, a dot a dummy tied to VSS.
 UNIT = (0.8, 16)
 LEGS = {
     "R": ("dref", "sref", "VSS"),
@@ -71,15 +71,14 @@ LEGS = {
     "5": ("d5", "s5", "VSS"),
     "6": ("d6", "s6", "VSS"),
     "7": ("d7", "s7", "VSS"),
-    "h": ("dh", "sh1", "sh2"),
-    "H": ("sh2", "sh3", "VSS"),
+    "h": ("dh", "sh", "VSS"),
     "O": ("dop", "sop", "VSS"),
     "P": ("dpa", "spa", "VSS"),
     "M": ("dmon", "smon", "VSS"),
     ".": ("VSS", "VSS", "VSS"),
 }
 UNITS = {"R": 34, "B": 17, "F": 102, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "5": 32, "6": 64,
-         "7": 128, "h": 1, "H": 1, "O": 34, "P": 34, "M": 4}
+         "7": 128, "h": 1, "O": 34, "P": 34, "M": 4}
 
 # Leg map. Eight units a row. The rows pair up about the centre row, one full row of a leg above
 # the centre for one below, so every leg's centroid sits at the array's centre; the order runs
@@ -89,7 +88,7 @@ OUTWARD = "7F67R5F76F74F7R6F7576F7OPBOP"
 CENTRE = [
     "M.OFBP.M",
     "F33R033F",
-    "221hH122",
+    "221h.122",
     "F33R.33F",
     "MP.FO..M",
 ]
@@ -151,7 +150,8 @@ DEVICES = [
     ("XC2", 4, 1, 4, ["d2", "SUM"], "B2"),
     ("XC1", 4, 1, 2, ["d1", "SUM"], "B1"),
     ("XC0", 4, 1, 1, ["d0", "SUM"], "B0"),
-    ("XCH", 4, 1, 2, ["SUM", None, "dh"], "BH"),
+    ("XCH", 2, 1, 1, ["dh", "SUM"], "BH"),
+    ("XCD", 2, 1, 1, ["dh", "VDD18"], "VDD18"),
     ("XCO", 4, 1, 34, ["dop", "IBOP"], "VDD18"),
     ("XCP", 4, 1, 34, ["dpa", "IBPA"], "VDD18"),
     ("XCM", 4, 1, 4, ["dmon", "IBMON"], "VDD18"),
@@ -160,7 +160,7 @@ DEVICES = [
 # Bands under the array, bottom to top, devices left to right. A band has its gate tracks below
 # the devices and its column tracks above them, all running left onto the rails.
 BANDS = [
-    ["DIVIDER", "XS", "XF", "XCO", "XCP", "XCM", "XC0", "XC1", "XC2", "XCH"],
+    ["DIVIDER", "XS", "XF", "XCO", "XCP", "XCM", "XC0", "XC1", "XC2", "XCH", "XCD"],
     ["XCR", "XCX1", "XCX2", "XC5", "XC4", "XC3"],
     ["XC7A", "XC7B", "XC6"],
 ]

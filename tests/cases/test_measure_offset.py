@@ -5,7 +5,7 @@ import unittest
 
 from tests.cases.ngspice_deck import DeckTest, run
 
-RESOLUTION_MV = 64 / 2 ** 11
+RESOLUTION_MV = 32 / 2 ** 10
 
 
 def lag_residues(tlag):
@@ -20,17 +20,16 @@ def lag_residues(tlag):
 
 def bisection(vos, first, second):
     """The bench's search, deciding on the first trial decision, and its count of differing pairs."""
-    low, high, misses = -0.032, 0.032, 0
-    for step in range(13):
-        trial = low if step == 0 else high if step == 1 else (low + high) / 2
+    low, high, misses = -0.016, 0.016, 0
+    for _ in range(10):
+        trial = (low + high) / 2
         decision_a = trial + first > vos
         decision_b = trial + second > vos
         misses += decision_a != decision_b
-        if step >= 2:
-            if decision_a:
-                high = trial
-            else:
-                low = trial
+        if decision_a:
+            high = trial
+        else:
+            low = trial
     return 1000 * (low + high) / 2, misses
 
 
@@ -41,7 +40,7 @@ class OffsetBisection(DeckTest):
                 result = run("offset_ideal.sp", {"vos": f"{vos_mv}m"})
                 self.assertFigure(result, "vos_mv", vos_mv, RESOLUTION_MV / 2)
                 self.assertFigure(result, "resolution_mv", RESOLUTION_MV, 1e-6)
-                self.assertFigure(result, "decisions", 52, 0)
+                self.assertFigure(result, "decisions", 40, 0)
                 self.assertFigure(result, "misses", 0, 0)
 
     def test_slow_input_follows_the_first_decision_and_counts_misses(self):
@@ -53,7 +52,7 @@ class OffsetBisection(DeckTest):
         self.assertFigure(result, "misses", misses, 0)
 
     def test_offset_outside_the_bracket_both_sides(self):
-        for vos in ("40m", "-40m"):
+        for vos in ("20m", "-20m", "40m", "-40m"):
             with self.subTest(vos=vos):
                 self.assertRefused(run("offset_ideal.sp", {"vos": vos}), "vos_mv")
 

@@ -1,4 +1,6 @@
 # Sevlume bias IP
+# Independent builds (the logic, the seven drawings, their extractions) run side by side.
+MAKEFLAGS += -j$(shell nproc)
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -71,6 +73,10 @@ extract: $(DRAWN_MERGED)
 TOP_MERGED := build/layout/sevlume_top.spice
 .PHONY: extract-macro
 extract-macro: $(TOP_MERGED)
+
+$(TOP_MERGED): $(TOP_GDS) $(wildcard ip/*.spice) layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/extract/sevlume_top.toml sevlume_top > build/layout/extract_top.log
+	python3 layout/merge_fingers.py build/extracted/sevlume_top.spice $@
 
 build/layout/sevlume_%.spice: build/layout/sevlume_%.gds ip/sevlume_%.spice layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/sevlume_$*.toml sevlume_$* > build/layout/extract_$*.log

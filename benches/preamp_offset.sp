@@ -20,10 +20,12 @@ XPRE vdd 0 inp inn outp outn ibpa sevlume_preamp
 
 * control
 * The sweep spans 40 mV either side of VCAL, about fifteen sigma of the pair's offset.
+* Steps of 0.2 mV: the crossing is interpolated on a difference that is linear there, and gave the
+* same offset to the last digit as 0.05 mV steps in a quarter of the time.
 .control
 set num_threads=1
 save v(outp) v(outn)
-dc vin 0.96 1.04 50u
+dc vin 0.96 1.04 200u
 let diff = v(outp) - v(outn)
 let points = length(diff)
 let first = diff[0]

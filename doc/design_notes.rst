@@ -378,21 +378,58 @@ Half-leg midpoint in the drawn DAC at ss_cold
    1.1 V: no device and no capacitor can carry it there. It did not change with a 5 ns time step,
    fell to 5.9 V with the extracted devices' drain and source swapped back to the schematic's order,
    and to 3.6 V with 1 fF added on each inner node; the model prints a negative Eta0 warning in that
-   run. sh1 has only 0.13 fF of wiring in the extraction. We have not resolved it, and the device
-   rows stay open with this figure (``signoff/pending``).
+   run. sh1 has only 0.13 fF of wiring in the extraction.
+
+   Fix: the half leg is now one unit stack, as in every other leg, under two cascodes of half a
+   unit cascode's width with a common source: XCH into SUM under BH, and XCD into VDD18 with its
+   gate on VDD18, always on. With BH high each takes half the unit current, and with BH low XCD
+   takes all of it, so the stack's drain and midpoint are driven in every state. On the redrawn
+   DAC the calib bench at ss_cold with 1 MOhm read device_excess_v -0.258 V, the worst device the
+   CMPOUT buffer (``signoff sim``, 2026-12-24); the same deck with ``abstol=1e-14`` read -0.225 V
+   with the same worst device (ngspice on the run folder's deck with signoff's start-up file), so
+   the figure is gone and not hidden by the tolerance. dac_gain and model_dac_dnl read -0.066 %
+   and 0.0095 LSB at worst (ff_hot), and the DAC's own configuration ended SIGNOFF PASS.
 
 CI past 30 minutes with every block extracted
    With the DAC, preamp and comparator extracted in the IP's rows as well, a clean-clone CI took
    37.6 minutes (with other work on the machine), and with the DAC alone extracted 31.7. The IP's
-   rows keep those three schematics for now, and CI took 28.1 (run D, README); each block is signed
-   off on its own extraction. The offset bench's bisection and the calibrations need shortening
-   before they move over (``signoff/pending``).
+   rows kept those three schematics for a while, and CI took 28.1 (run D); each block was signed
+   off on its own extraction. With all six extracted, ``make test`` on a built tree took 31.2
+   minutes: the offset bench was 93 runs of 13 trials, the decision_input bench 3 runs of up to
+   8.4 minutes each with four extracted DACs, and the macro's calibration 17 minutes of one core.
+
+   Fix, each measured on one deck at one corner with nothing else running:
+
+   * Step ceilings. Every edge of the clocks, the logic and the bench sources is a breakpoint, so
+     the ceiling only sets the step between them. offset: 2 ns to 20 ns, eight samples at tt gave
+     the same offsets to the last digit, a run 64 s to 23 s. decision_input: 5 ns to 50 ns,
+     ramp_max_v moved 0.013 mV at ss_cold, 418 s to 170 s. calib: 100 ns to 400 ns, four decks
+     (ff_hot 3 kOhm, the ff_hot fault sequence, ss_cold 1 MOhm, tt 10 Ohm) gave the same code, drop,
+     flags, fault recovery and device excess to the printed digits, in 25 to 40 % less time.
+   * The offset search starts at +-16 mV, not +-32, and counts the bracket as held once it has
+     seen both decisions, so the two trials at the ends are gone: 10 trials at the same 0.031 mV
+     resolution, and the same eight samples gave the same offsets.
+   * The macro's calibration takes the macro's extraction merged like the blocks' (3,109 devices
+     as 335): 81 s, 2.91 mV.
+
+   ``make`` also takes its one calibration from a configuration with no rows, so it runs one
+   point; ``.ci/run`` runs it before ``make test``.
 
 Planted DAC fault refused by the extraction
    The first drawn version of dac_leg_one_unit_short made bit 6's cascode m=63 in the schematic but
    kept its 64 drawn fingers, so the fault copy's ``make extract`` stopped on the mismatch and
    signoff counted the fault as uncaught. The patch now leaves the cascode at 64 in both and takes
-   one unit of the mirror array only; model_dac_dnl catches it (run D).
+   one unit of the mirror array only; model_dac_dnl catches it (run D). Once the IP's rows took
+   the DAC's extraction, the fault copy had to rebuild it: without ``build = "make extract"`` the
+   copy's schematic of 63 units met the main line's extraction of 64, signoff refused the
+   netlist, and the fault counted as uncaught.
+
+Reruns by hand without signoff's start-up file
+   ngspice run by hand on a run folder's deck printed input_max_v 1.403 V at ss_cold where the
+   run itself printed 1.455 V, and ran the offset deck on two threads. signoff writes a start-up
+   file (``set ngbehavior=hsa``, ``numdgt=10``, one thread) in a folder of its own and removes it
+   after, so a copied run folder lacks it. A rerun by hand sets ``SPICE_USERINIT_DIR`` to a
+   folder with those lines; the figures above were rerun that way.
 
 Model agreement at ss_cold
    Run D (README) read model_agreement 0.30 % at ss_cold, 1 kOhm, against 0.0038 % before the preamp's clamps

@@ -139,16 +139,16 @@ RUNS := build/signoff
 plots: rtl extract
 	$(SIGNOFF) sim signoff/sevlume.toml calib --corner tt --at rsens=3000 --samples 0 > build/plots.log
 	$(LAYOUT_PYTHON) doc/plots.py calib $(RUNS)/sevlume.sim.calib/spec/calib/tt_rsens_3000.0/calib_wave.txt \
-		doc/calibration_tt_3k.png "Calibration of a 3 kOhm sensor at tt with the extracted core, made by doc/plots.py from: signoff sim signoff/sevlume.toml calib --corner tt --at rsens=3000 --samples 0"
+		doc/calibration_tt_3k.png "Calibration of a 3 kOhm sensor at tt with every block extracted, made by doc/plots.py from: signoff sim signoff/sevlume.toml calib --corner tt --at rsens=3000 --samples 0"
 	$(SIGNOFF) sim $(RECORDS) noise_spectrum --corner tt,ss_cold,ff_hot $(SIGNOFF_FLAGS) >> build/plots.log
 	$(LAYOUT_PYTHON) doc/plots.py noise $(foreach corner,tt ss_cold ff_hot,$(RUNS)/sevlume_records.sim.noise_spectrum/spec/noise_spectrum/$(corner)/noise_spectrum.txt) \
-		doc/noise_spectrum.png "Bias current noise at 1.0 mA into 1 kOhm, switch open, sensor noise excluded, extracted core, made by doc/plots.py from: signoff sim $(RECORDS) noise_spectrum --corner tt,ss_cold,ff_hot"
+		doc/noise_spectrum.png "Bias current noise at 1.0 mA into 1 kOhm, switch open, sensor noise excluded, every block extracted, made by doc/plots.py from: signoff sim $(RECORDS) noise_spectrum --corner tt,ss_cold,ff_hot"
 	$(SIGNOFF) sim $(RECORDS) code_sweep --corner tt >> build/plots.log
 	$(LAYOUT_PYTHON) doc/plots.py code $(RUNS)/sevlume_records.sim.code_sweep/spec/code_sweep/tt/code_sweep.txt \
-		doc/current_code_tt.png "Bias current against code at tt into 1 kOhm, half leg off, switch closed, extracted core, made by doc/plots.py from: signoff sim $(RECORDS) code_sweep --corner tt"
+		doc/current_code_tt.png "Bias current against code at tt into 1 kOhm, half leg off, switch closed, every block extracted, made by doc/plots.py from: signoff sim $(RECORDS) code_sweep --corner tt"
 	$(SIGNOFF) sim $(RECORDS) loop --corner tt,ss_cold,ff_hot --at rsens=1000,3000 $(SIGNOFF_FLAGS) > build/plots_loop.log
 	$(LAYOUT_PYTHON) doc/plots.py margin build/plots_loop.log \
-		doc/phase_margin.png "Current loop phase margin, switch open, extracted core, made by doc/plots.py from: signoff sim $(RECORDS) loop --corner tt,ss_cold,ff_hot --at rsens=1000,3000"
+		doc/phase_margin.png "Current loop phase margin, switch open, every block extracted, made by doc/plots.py from: signoff sim $(RECORDS) loop --corner tt,ss_cold,ff_hot --at rsens=1000,3000"
 
 clean:
 	rm -rf build

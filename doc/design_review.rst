@@ -13,7 +13,8 @@ ramps, supply steps) and read the plan's sections on sensor faults and drawn blo
 The sensor monitor and the bounded preamp that answer it changed the architecture, so one more reader
 who had no part in the design, given only the specification, the plan and the changed files, hunted
 faults in them with runs of its own on the schematic (G1 to G11); its decks are in
-``tests/cases/review/`` with a list of the commands. Each finding is held by a bench or a row in
+``tests/cases/review/`` with a list of the commands. Of the fourth round, which read the drawn IP and
+the plan's next sections, R29 and R30 are mended here; the others wait for the work they concern. Each finding is held by a bench or a row in
 ``signoff/sevlume.toml``, and its state is what the named run showed.
 
 .. list-table::
@@ -376,3 +377,24 @@ faults in them with runs of its own on the schematic (G1 to G11); its decks are 
      - Accepted: the filter of eight periods in a row is the specification of the logic, and a start
        pulse or reset clears a flag. The datasheet states it.
      - Review case flag_filter_tb.sv (Icarus): seven periods give no flag, eight set it.
+   * - R29
+     - With the drawn DAC in the benches the midpoint of the half leg's four-device stack read 7.0 V
+       for 0.3 us at ss_cold while VDD was at 2.6 V, its neighbours near 0.2 V: a figure of the
+       solver on a floating node, which the device rows carried as 0.383 V over.
+     - medium
+     - The half leg is one unit stack under two half-width cascodes with a common source, one into
+       SUM under BH and one into VDD18, always on, so no node of the leg floats (design notes,
+       "Half-leg midpoint in the drawn DAC at ss_cold").
+     - Device rows at ss_cold on the redrawn DAC: RUN_E_SS_COLD (run E, the README); the 1 MOhm deck
+       with abstol 1e-14 read -0.225 V. dac_gain, model_dac_dnl and calibrated_drop_boundaries met
+       (run E).
+   * - R30
+     - In a fresh clone ``make``, the README's main job, stopped at once (no extraction built), and
+       after ``make extract`` it ran 13 simulations and exited 2, since flag_startup_us has no value at
+       2 kOhm.
+     - high
+     - ``make`` builds the logic and every extraction and runs one calibration from a configuration
+       with no rows (``signoff/records/sevlume_records.toml``), then prints the code, drop and
+       current; ``.ci/run`` runs it before ``make test``.
+     - ``.ci/run`` in a clean clone with an empty HOME (run E): the main job printed code 67, drop
+       error 2.84 mV, 0.4986 mA, MAIN_JOB_TIME after the start of the run.

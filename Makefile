@@ -137,9 +137,9 @@ retemp:
 # datasheet plots; matplotlib comes with gdsfactory in the layout environment
 RUNS := build/signoff
 plots: rtl extract
-	$(SIGNOFF) sim signoff/sevlume.toml calib --corner tt --at rsens=3000 --samples 0 > build/plots.log
-	$(LAYOUT_PYTHON) doc/plots.py calib $(RUNS)/sevlume.sim.calib/spec/calib/tt_rsens_3000.0/calib_wave.txt \
-		doc/calibration_tt_3k.png "Calibration of a 3 kOhm sensor at tt with every block extracted, made by doc/plots.py from: signoff sim signoff/sevlume.toml calib --corner tt --at rsens=3000 --samples 0"
+	$(SIGNOFF) sim $(RECORDS) calib --corner tt --at rsens=3000 > build/plots.log
+	$(LAYOUT_PYTHON) doc/plots.py calib $(RUNS)/sevlume_records.sim.calib/spec/calib/tt_rsens_3000.0/calib_wave.txt \
+		doc/calibration_tt_3k.png "Calibration of a 3 kOhm sensor at tt with every block extracted, made by doc/plots.py from: signoff sim $(RECORDS) calib --corner tt --at rsens=3000"
 	$(SIGNOFF) sim $(RECORDS) noise_spectrum --corner tt,ss_cold,ff_hot $(SIGNOFF_FLAGS) >> build/plots.log
 	$(LAYOUT_PYTHON) doc/plots.py noise $(foreach corner,tt ss_cold ff_hot,$(RUNS)/sevlume_records.sim.noise_spectrum/spec/noise_spectrum/$(corner)/noise_spectrum.txt) \
 		doc/noise_spectrum.png "Bias current noise at 1.0 mA into 1 kOhm, switch open, sensor noise excluded, every block extracted, made by doc/plots.py from: signoff sim $(RECORDS) noise_spectrum --corner tt,ss_cold,ff_hot"

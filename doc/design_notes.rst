@@ -393,7 +393,9 @@ Half-leg midpoint in the drawn DAC at ss_cold
 CI past 30 minutes with every block extracted
    With the DAC, preamp and comparator extracted in the IP's rows as well, a clean-clone CI took
    37.6 minutes (with other work on the machine), and with the DAC alone extracted 31.7. The IP's
-   rows kept those three schematics for a while, and CI took 28.1 (run D); each block was signed
+   rows kept those three schematics for a while, and CI took 28.1 (run D, the clean-clone run of
+   commit "IP rows simulate the DAC from its schematic too, for the CI budget; device rows back to
+   the logic nodes at ff_hot"); each block was signed
    off on its own extraction. With all six extracted, ``make test`` on a built tree took 31.2
    minutes: the offset bench was 93 runs of 13 trials, the decision_input bench 3 runs of up to
    8.4 minutes each with four extracted DACs, and the macro's calibration 17 minutes of one core.
@@ -413,13 +415,16 @@ CI past 30 minutes with every block extracted
      as 335): 81 s, 2.91 mV.
 
    ``make`` also takes its one calibration from a configuration with no rows, so it runs one
-   point; ``.ci/run`` runs it before ``make test``.
+   point; ``.ci/run`` runs it before ``make test``, and the Makefile runs its builds side by side
+   (the flow script keeps those job flags from the flow's own Makefile, which failed under them).
+   Run E, a clean-clone ``.ci/run`` with every block extracted in the IP's rows, took 21.3 minutes
+   (the README), the main job 2.5 of them.
 
 Planted DAC fault refused by the extraction
    The first drawn version of dac_leg_one_unit_short made bit 6's cascode m=63 in the schematic but
    kept its 64 drawn fingers, so the fault copy's ``make extract`` stopped on the mismatch and
    signoff counted the fault as uncaught. The patch now leaves the cascode at 64 in both and takes
-   one unit of the mirror array only; model_dac_dnl catches it (run D). Once the IP's rows took
+   one unit of the mirror array only; model_dac_dnl catches it (run D, and run E at 1.02 LSB). Once the IP's rows took
    the DAC's extraction, the fault copy had to rebuild it: without ``build = "make extract"`` the
    copy's schematic of 63 units met the main line's extraction of 64, signoff refused the
    netlist, and the fault counted as uncaught.
@@ -436,6 +441,9 @@ Model agreement at ss_cold
    and bias filter. The transistors ended at code 238 with the half leg and the model at 237: the
    drops were +1.33 and -1.63 mV, so the last decision was a near tie that the model and the
    transistors broke differently. It is one LSB, within the 2 % limit, and needs no change.
+   With every block extracted (run E, the README) the tie moved to ff_hot, 1 kOhm: the transistors
+   ended at 237 with the half leg and the model at 238, 0.29 %; the other five points agree within
+   0.003 %.
 
 Monitor bias mirror row refused by LVS
    The first drawn monitor put the bias mirror's six legs (w 2, one finger each) in one row of six
@@ -1082,3 +1090,16 @@ margin 61.0 deg at ff_hot_low_supply, 1 kOhm; headroom 0.0012 % at ss_hot_headro
 -0.068 %; offset sigma 1.06 mV over 5 samples at ff_hot_passives_high; hold error 0.000023 mV;
 start-up 27.5 us at ss_hot_headroom; calibrated drop 2.76 mV at ff_hot_passives_high, 3 kOhm;
 start-up peak 2.03 V; and at tt, 3 kOhm, 1.34 mV with either rail 200 us late.
+
+With the half leg split
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``make crossings`` on 2026-12-24 on commit "Flow script keeps our make's job flags from the
+flow's Makefile; plot captions name every block extracted; layout notes for the split half leg" (the
+commit of run E), with every block from its merged extraction, the split half leg and the benches'
+new step ceilings and offset search. It took 3.1 min on the 8 cores and ended SIGNOFF PASS: every
+row was met at every crossing. The worst figures were: noise 4.25 pA/rtHz and phase margin 61.0 deg
+at ff_hot_low_supply, 1 kOhm; headroom 0.00047 % at ss_hot_headroom; dac gain error -0.068 %;
+offset sigma 1.06 mV over 5 samples at ff_hot_passives_high; drift 0.014 %; hold error 0.000031 mV;
+start-up 27.5 us at ss_hot_headroom; calibrated drop 2.99 mV at ff_hot_passives_high, 3 kOhm;
+start-up peak 2.03 V; and at tt, 3 kOhm, 1.58 mV with either rail 200 us late.

@@ -14,7 +14,11 @@ The sensor monitor and the bounded preamp that answer it changed the architectur
 who had no part in the design, given only the specification, the plan and the changed files, hunted
 faults in them with runs of its own on the schematic (G1 to G11); its decks are in
 ``tests/cases/review/`` with a list of the commands. Of the fourth round, which read the drawn IP and
-the plan's next sections, R29 and R30 are mended here; the others wait for the work they concern. Each finding is held by a bench or a row in
+the plan's next sections, R29 and R30 are mended here; the others wait for the work they concern.
+Run D is the clean-clone ``.ci/run`` of commit "IP rows simulate the DAC from its schematic too, for
+the CI budget; device rows back to the logic nodes at ff_hot" (2026-12-23), and run E the one of
+commit "Flow script keeps our make's job flags from the flow's Makefile; plot captions name every
+block extracted; layout notes for the split half leg" (2026-12-24), as the README describes it. Each finding is held by a bench or a row in
 ``signoff/sevlume.toml``, and its state is what the named run showed.
 
 .. list-table::
@@ -224,7 +228,7 @@ the plan's next sections, R29 and R30 are mended here; the others wait for the w
      - Each preamp output has a PMOS clamp to ground whose gate sits one VSG below a replica of the
        loads (CLAMP, about 1.25 times the output common mode).
      - Project row decision_input_max (decision_input bench, the preamp's input swept from 0 V to VDD
-       with VCAL at 1.0 V, at most 1.5 V): 1.448 V at ss_cold, 1.146 V at ff_hot (run D, the README)
+       with VCAL at 1.0 V, at most 1.5 V): 1.455 V at ss_cold, 1.153 V at ff_hot, every block extracted (run E, the README)
    * - R12
      - No fault is reported: an open sensor ends the search at code 0 with VR at 4.99 V, a short at
        code 255 with VR at 11 mV, and done rises either way.
@@ -234,13 +238,13 @@ the plan's next sections, R29 and R30 are mended here; the others wait for the w
      - Project rows flag_startup_us (1 MOhm and 10 Ohm from power-up) and flag_after_release_us (fault
        sequence on a trimmed 3 kOhm part), at most 200 us: 80 us and 93 us at the three corners
        (``signoff sim`` of the calib bench, 2026-12-23). Rows false_flags and false_flags_mismatch:
-       no flag at 1, 2 and 3 kOhm at the three corners, nor in the 60 mismatch samples (run D, the README)
+       no flag at 1, 2 and 3 kOhm at the three corners, nor in the 60 mismatch samples (run E, the README)
    * - R13
      - The merged extraction wrote ``m=`` alone, and the kit's mismatch term divides by mult, so every
        merged device had one finger's mismatch.
      - low
      - ``layout/merge_fingers.py`` writes ``mult=`` equal to ``m=``.
-     - Row calibrated_drop_mismatch rerun: 6.54 mV at tt, 3 kOhm, sample 8 (run D, the README); 5.68 mV in the clean-clone run before the
+     - Row calibrated_drop_mismatch rerun: 4.50 mV at ff_hot, 3 kOhm, sample 5, with every block extracted (run E, the README); 6.54 mV in run D, with the DAC, preamp and comparator schematic; 5.68 mV in the clean-clone run before the
        preamp's filter resistor, which has its own mismatch draw, moved to res_high_po; 6.16 mV with
        ``m=`` alone
    * - R14
@@ -250,9 +254,9 @@ the plan's next sections, R29 and R30 are mended here; the others wait for the w
      - About 0.39 pF of MIM on each cross-coupled node, 5 ns input edges through a poly
        resistor and MIM, and restoring currents of a few uA toward mid-rail (XMUA, XMUB, XMDA, XMDB),
        so that a pull-down turning off can no longer couple its node past a rail.
-     - Project rows device_excess_v and device_excess_sequence_v: 0.144 V (tt) and 0.200 V (ss_cold) under the ratings; at ff_hot 0.0408 V
-       over, the drawn level shifter's 1.8 V input inverter at release, its 5 V PMOS not among the
-       eight worst (run D, the README); open in ``signoff/pending`` with four attempts in the design
+     - Project rows device_excess_v and device_excess_sequence_v: 0.096 V (tt) and 0.226 V (ss_cold) under the ratings; at ff_hot 0.0638 V
+       over, the extracted comparator's latch at a strobe, no level shifter device among the
+       eight worst (run E, the README); open in ``signoff/pending`` with four attempts in the design
        notes. On the schematic level shifter, in the clean-clone run of commit "Preamp bias gate filter in res_high_po, 431 um, in place of xhigh poly", none of its devices was among the eight worst
    * - R15
      - An open sensor at ff_hot pulled VG below ground (M6 gate to source 5.56 V).
@@ -261,8 +265,9 @@ the plan's next sections, R29 and R30 are mended here; the others wait for the w
        -1 mV and VDD - VG peaked at 5.501 V (``signoff sim`` of the calib bench, 2026-12-23).
      - The device-voltage rows, which read every MOS of the core with 1 MOhm and in the fault
        sequence: at ff_hot with 1 MOhm the eight worst devices printed are the level shifter's 1.8 V
-       input devices and kit buffers on the code lines, 0.0408 V over at worst (run D, the README); no
-       device of the core is among them
+       input devices and kit buffers on the code lines, 0.0408 V over at worst (run D); in run E (the
+       README) the comparator's latch and the buffers on CODE7 and CODE6, 0.0638 V over at worst. No
+       device of the core is among them in either run
    * - R16
      - On the rail ramp the preamp's tail gate lagged VDD and the tail ran about 2.6 times its current:
        both outputs reached 2.36 V at tt on a healthy calibration, and 3.16 V with an open sensor.
@@ -271,7 +276,7 @@ the plan's next sections, R29 and R30 are mended here; the others wait for the w
        the tail's gate ride up with the rail. With the 1.8 V rail late the DAC's legs pulled IBPA past 10 uA for a few us, so
        the bias gate line now runs through about 400 kOhm of poly into that capacitor.
      - Project row decision_ramp_max (decision_input bench, both rails ramped in 10 us with the sensor
-       node at 0 V and on the rail, at most 1.5 V): 1.455 V at ss_cold, 1.290 V at tt (run D, the README)
+       node at 0 V and on the rail, at most 1.5 V): 1.460 V at ss_cold, 1.290 V at tt, every block extracted (run E, the README)
    * - R17
      - A window around VCAL would flag healthy bridges as temperature and field move them after trim.
      - high
@@ -285,19 +290,21 @@ the plan's next sections, R29 and R30 are mended here; the others wait for the w
      - medium
      - The flags and device voltages are read from the calibrations CI already runs, the monitor is
        measured on its own, the logic's filter in the logic bench, and one fault sequence runs a corner.
-     - CI time: 28.1 minutes on the 8 cores with the six block configurations and the macro beside the IP's (run D, the README); 25.8 minutes before the drawn blocks, in the clean-clone run of commit "Preamp bias gate filter in res_high_po, 431 um, in place of xhigh poly"
+     - CI time: 21.3 minutes on the 8 cores for run E (the README), with every block extracted in the
+       IP's rows, the main job first and the six block configurations and the macro beside the IP's;
+       28.1 minutes in run D with the DAC, preamp and comparator still schematic there
    * - R19
      - The DAC's series unit stacks would not merge after extraction.
      - medium
      - Each leg's midpoints and cascode drains are strapped to one net a leg in the drawn DAC.
-     - LVS of the drawn DAC matched, 58 devices (``signoff/sevlume_dac.toml``, run D in the README);
-       its 1,738 extracted devices merge into 79 instances.
+     - LVS of the drawn DAC matched, 56 devices since the half leg was split (``signoff/sevlume_dac.toml``,
+       run E in the README); its 1,738 extracted devices merge into 77 instances.
    * - R20
      - The kit's buffers have no well taps.
      - low
      - A kit tap cell on either side of every buffer, in a 1.8 V row 98 um from the nearest 5 V well.
-     - DRC and LVS of the macro passed, 297 devices and 20 ports (``signoff/sevlume_top.toml``, run
-       D in the README).
+     - DRC and LVS of the macro passed, 295 devices and 20 ports (``signoff/sevlume_top.toml``, run
+       E in the README; 297 before the half leg was split).
    * - G1
      - A sensor partly open, 5 to 10 kOhm, is never flagged: from power-up a 5 kOhm sensor ends at
        code 0 with VR at 1.51 V, and a trimmed 3 kOhm part stepped to 10 kOhm sits at 3.34 V, both with
@@ -334,14 +341,14 @@ the plan's next sections, R29 and R30 are mended here; the others wait for the w
        bench runs a second pair of paths whose 1.8 V rail comes 200 us late, and folds them into the
        same rows.
      - Rows decision_input_max and decision_ramp_max, which take the worse of the two rail
-       orders: 1.448 and 1.455 V at ss_cold (run D, the README)
+       orders: 1.455 and 1.460 V at ss_cold, every block extracted (run E, the README)
    * - G6
      - In the fault sequence at ff_hot a short kicked SCOMP below ground and put 5.69 V from gate to drain
        on the monitor's XMNS; DOPEN rose 51 mV above the rail as the sensor opened.
      - medium
      - A cascode with its gate on the 1.8 V rail above XMNS, and 100 fF on DOPEN and DSHORT.
-     - Device rows in the fault sequence: 0.0408 V over at ff_hot, the level shifter's input inverter, then the comparator's XMB at
-       a strobe; no monitor device among the eight worst (run D, the README); open in
+     - Device rows in the fault sequence: 0.0638 V over at ff_hot, the extracted comparator's latch and
+       the CMPOUT buffer at strobes; no monitor device among the eight worst (run E, the README); open in
        ``signoff/pending``
    * - G7
      - The comparator's DP and DN rise to 2.20 V at ff_hot (2.055 V at tt) at each strobe, against the
@@ -350,8 +357,8 @@ the plan's next sections, R29 and R30 are mended here; the others wait for the w
      - The comparator takes its clock through about 25 kOhm into 0.3 pF (7 ns edges), so
        the tail turns on before the precharge devices are off; NAND foot devices narrowed to 0.42 um;
        20 to 40 fF of MIM on DP, DN, XP, XN and the latch's inner nodes.
-     - Device rows: under the ratings at tt and ss_cold; at ff_hot the comparator's XMB is 0.028 V over in
-       the fault sequence (run D, the README), open in ``signoff/pending``
+     - Device rows: under the ratings at tt and ss_cold; at ff_hot the extracted comparator's latch is
+       0.0638 V over at a strobe (run E, the README), open in ``signoff/pending``
    * - G8
      - The level shifter still put 5.544 V on XMPB at ff_hot.
      - low
@@ -369,8 +376,9 @@ the plan's next sections, R29 and R30 are mended here; the others wait for the w
      - low
      - Accepted: the gain lost at balance is still ahead of the comparator's offset, and the
        offset rows hold at every corner.
-     - Rows decision_offset and decision_offset_nominal: sigma 1.39 mV at ff_hot over 30 samples, nominal -0.141 mV at tt and +0.109 mV at
-       ff_hot (run D, the README)
+     - Rows decision_offset and decision_offset_nominal on the extracted preamp and comparator: sigma
+       1.13 mV at ff_hot over 30 samples, nominal -0.078 mV at tt and +0.047 mV at ff_hot (run E, the
+       README)
    * - G11
      - An open that comes and goes in bursts of seven periods is never flagged.
      - low
@@ -385,7 +393,7 @@ the plan's next sections, R29 and R30 are mended here; the others wait for the w
      - The half leg is one unit stack under two half-width cascodes with a common source, one into
        SUM under BH and one into VDD18, always on, so no node of the leg floats (design notes,
        "Half-leg midpoint in the drawn DAC at ss_cold").
-     - Device rows at ss_cold on the redrawn DAC: RUN_E_SS_COLD (run E, the README); the 1 MOhm deck
+     - Device rows at ss_cold on the redrawn DAC: 0.226 V under the ratings at worst, every device under (0.383 V over before) (run E, the README); the 1 MOhm deck
        with abstol 1e-14 read -0.225 V. dac_gain, model_dac_dnl and calibrated_drop_boundaries met
        (run E).
    * - R30
@@ -397,4 +405,4 @@ the plan's next sections, R29 and R30 are mended here; the others wait for the w
        with no rows (``signoff/records/sevlume_records.toml``), then prints the code, drop and
        current; ``.ci/run`` runs it before ``make test``.
      - ``.ci/run`` in a clean clone with an empty HOME (run E): the main job printed code 67, drop
-       error 2.84 mV, 0.4986 mA, MAIN_JOB_TIME after the start of the run.
+       error 2.84 mV, 0.4986 mA, 2.5 minutes after the start of the run.

@@ -89,58 +89,54 @@ generators and our own placement, wiring and matching, and signed off alone by i
 row on the extracted block at tt, ss_cold and ff_hot (samples at tt where the row is a mismatch
 figure). `layout/sevlume_top.py` places the six blocks and the kit's pin buffers with tap cells in a
 1.8 V row, joins them by straight met3 stubs onto one met4 channel track a net, puts the 20 pins on
-met3 at the bottom edge and writes the LEF abstract. The figures are from run D below.
+met3 at the bottom edge and writes the LEF abstract. The figures are from run E below.
 
 | Block | Size | LVS | Row on the block alone | Worst figure |
 |---|---|---|---|---|
 | sevlume_core | 452 x 952 um | match | core_gain, within 2.5 % | 0.0026 % (tt) |
-| sevlume_dac | 455 x 356 um | match | dac_gain_extracted within 2.5 %; dac_dnl_extracted at most 0.5 LSB | -0.066 % and 0.00032 LSB (ff_hot) |
+| sevlume_dac | 455 x 357 um | match | dac_gain_extracted within 2.5 %; dac_dnl_extracted at most 0.5 LSB | -0.066 % and 0.00032 LSB (ff_hot) |
 | sevlume_preamp | 182 x 365 um | match | preamp_offset_extracted, sigma of 30 samples at most 2.5 mV | 0.86 mV (tt) |
 | sevlume_comp | 159 x 218 um | match | comp_decision_1mv, wrong decisions at +-1 mV, 0 | 0 at every corner |
 | sevlume_lvlshift | 56 x 204 um | match | lvlshift_levels, at most 50 mV | 0.006 mV (ff_hot) |
 | sevlume_monitor | 161 x 294 um | match | monitor_short_threshold_extracted, 0.15 to 0.5 V | 0.299 to 0.338 V |
-| sevlume_top (macro) | 912 x 1404 um | match, 297 devices and 20 ports; LEF check passed | calibrated_drop_macro, 2 kOhm at tt on the macro's extraction, at most 20 mV | 3.06 mV |
+| sevlume_top (macro) | 912 x 1405 um | match, 295 devices and 20 ports; LEF check passed | calibrated_drop_macro, 2 kOhm at tt on the macro's merged extraction, at most 20 mV | 2.91 mV |
 
-In the IP's rows below, the core, the level shifter and the monitor are their merged extractions.
-The DAC, the preamp and the comparator are still their schematics there: with their extractions CI
-took 37.6 minutes, and with the DAC's alone 31.7 (`signoff/pending`). On the extracted preamp and
-comparator decision_offset read 0.85 mV sigma over 30 samples at tt (`signoff sim`, 2026-12-23).
-Between blocks the benches add estimated wire loads; only calibrated_drop_macro runs on the macro's
-own wiring.
+In the IP's rows below every block is its merged extraction: Magic's capacitance extraction with
+the parallel fingers merged (`make extract`). Between blocks the benches add estimated wire loads;
+only calibrated_drop_macro runs on the macro's own wiring, from the macro's extraction merged the
+same way.
 
 ![The macro as placed](doc/sevlume_top_layout.png)
 
 ## Results
 
-The figures below come from run D: one run of `.ci/run` in a clean clone of commit "IP rows simulate
-the DAC from its schematic too, for the CI budget; device rows back to the logic nodes at ff_hot", on
-2026-12-23 (`make test`: the 225 measurement tests, then `signoff run` on every configuration in
-`signoff/`). It took 28.1 minutes on the 8 cores and exited 0. The seven block and macro
+The figures below come from run E: one run of `.ci/run` in a clean clone of commit "Flow script
+keeps our make's job flags from the flow's Makefile; plot captions name every block extracted;
+layout notes for the split half leg", on 2026-12-24, with an empty HOME: `make`, the main job (one
+calibration, which printed code 67 and a drop error of 2.84 mV, 2.5 minutes after the start),
+then `make test` (the 225 measurement tests, then `signoff run` on every configuration in
+`signoff/`). It took 21.3 minutes on the 8 cores and exited 0. The seven block and macro
 configurations ended SIGNOFF PASS and the IP's SIGNOFF OPEN: every row was met except
-device_excess_v and device_excess_sequence_v at ff_hot, which are in `signoff/pending`. The
-crossings of the supply, temperature and passive ranges (`make crossings`, outside CI) ran on every
-block's extraction after this run, on the commit that records it, and ended SIGNOFF PASS (design
-notes, crossings).
+device_excess_v and device_excess_sequence_v at ff_hot, which are in `signoff/pending`.
 
-In every bench the core, the level shifter and the monitor are their extracted layouts, Magic's
-capacitance extraction with the parallel fingers merged (`make extract`), and the DAC, preamp and
-comparator are schematics with junction areas and estimated wire loads. The Source column says which view the row's own block is in. Each figure is the
-worst over tt, ss_cold and ff_hot and the sensors listed.
+In every bench each block is its extracted layout, Magic's capacitance extraction with the parallel
+fingers merged (`make extract`), with estimated wire loads between blocks; the kit's buffers are
+their SPICE netlists. Each figure is the worst over tt, ss_cold and ff_hot and the sensors listed.
 
 | Row | Limit | Worst figure | Where | Source | Trim state |
 |---|---|---|---|---|---|
-| quiet_bias | at most 4.5 pA/rtHz | 4.25 | ff_hot, 1 kOhm | extracted core | nominal code, switch open, sensor noise excluded |
-| quiet_bias_typical (stretch) | at most 3.5 pA/rtHz | 3.33 | tt, 1 kOhm | extracted core | as above |
-| calibrated_drop | at most 20 mV | 3.14 | ss_cold, 2 kOhm (1, 2, 3 kOhm) | whole circuit, extracted core | calibrated, 100 us after release |
-| function_typical | at most 20 mV | 2.99 | tt, 2 kOhm | whole circuit, extracted core | calibrated, logic in d_cosim |
-| untrimmed_drop (stretch) | none | -325.7 to +1029.7 mV | 1 to 3 kOhm | whole circuit, extracted core | code 0x80 |
-| decision_offset | sigma at most 2.5 mV | 1.39 | ff_hot, 30 samples | schematic (preamp, comparator) | untrimmed |
-| stable_loop | at least 50 deg | 61.3 | ff_hot, 1 kOhm | extracted core | nominal code, switch open |
-| headroom | at most 1 % | 0.00049 | ff_hot | extracted core | nominal code for 1.0 mA |
-| clean_release | at most 0.5 % | 0.015 | ff_hot, 3 kOhm | extracted core | nominal code, switch opening |
-| startup | at most 50 us | 25.9 | ss_cold | extracted core | reset state |
-| power | at most 6 mW | 5.51 | tt | extracted core, level shifter and monitor | 1.0 mA, comparator clocked, monitor on |
-| model_agreement (1 and 3 kOhm) | at most 2 % | 0.30 | ss_cold, 1 kOhm (one code apart, design notes) | model against the whole circuit, extracted core | calibrated |
+| quiet_bias | at most 4.5 pA/rtHz | 4.25 | ff_hot, 1 kOhm | every block extracted | nominal code, switch open, sensor noise excluded |
+| quiet_bias_typical (stretch) | at most 3.5 pA/rtHz | 3.33 | tt, 1 kOhm | every block extracted | as above |
+| calibrated_drop | at most 20 mV | 2.99 | ss_cold, 2 kOhm (1, 2, 3 kOhm) | whole circuit, every block extracted | calibrated, 100 us after release |
+| function_typical | at most 20 mV | 2.84 | tt, 2 kOhm | whole circuit, every block extracted | calibrated, logic in d_cosim |
+| untrimmed_drop (stretch) | none | -325.7 to +1029.7 mV | 1 to 3 kOhm | whole circuit, every block extracted | code 0x80 |
+| decision_offset | sigma at most 2.5 mV | 1.13 | ff_hot, 30 samples | extracted preamp and comparator | untrimmed |
+| stable_loop | at least 50 deg | 61.3 | ff_hot, 1 kOhm | every block extracted | nominal code, switch open |
+| headroom | at most 1 % | 0.00038 | ss_cold | every block extracted | nominal code for 1.0 mA |
+| clean_release | at most 0.5 % | 0.015 | ff_hot, 3 kOhm | every block extracted | nominal code, switch opening |
+| startup | at most 50 us | 24.8 | ss_cold | every block extracted | reset state |
+| power | at most 6 mW | 5.51 | tt | every block extracted | 1.0 mA, comparator clocked, monitor on |
+| model_agreement (1 and 3 kOhm) | at most 2 % | 0.29 | ff_hot, 1 kOhm (one code apart, design notes) | model against the whole circuit, every block extracted | calibrated |
 | logic_bench | 0 failures | 0 | 1,062 checked results | RTL and model in Icarus | every code, start and reset cases, sensor faults, glitches and drift |
 | logic_reset | 0 unknown outputs | 0 | from reset on | RTL and model in Icarus | |
 | flow_violations | 0 | 0 | slow and fast Liberty | stock OpenROAD flow, sky130hd | |
@@ -151,54 +147,58 @@ Our own rows, in `signoff/sevlume.toml`, from the same run:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.000026 | ff_hot, 3 kOhm | extracted core |
-| supply_step (VR after a 0.1 V step of VDD) | at most 20 mV | 0.986 | ff_hot, 3 kOhm | extracted core |
-| track_tau (VF, tail and sink gates after a 10 mV offset) | at most 10 s | 0.83 | ff_hot, 1 kOhm | extracted core |
-| stable_loop_calibrating (switch closed) | at least 50 deg | 56.7 | ff_hot, 1 kOhm | extracted core |
-| dac_gain | within 2.5 % | -0.069 | ff_hot | schematic (DAC) |
-| settle_before_search | at least 60 us | 63.0 | every corner | whole circuit, extracted core |
-| startup_peak | at most 2.2 V | 2.03 | ff_hot, 3 kOhm | whole circuit, extracted core |
-| calibrated_drop_1v8_late (1.8 V rail and reset 200 us late) | at most 20 mV | 2.72 | ff_hot, 3 kOhm | whole circuit, extracted core |
-| calibrated_drop_mismatch | at most 20 mV, every sample | 6.54 | tt, 3 kOhm, sample 8 of 10 | whole circuit, extracted core |
-| calibrated_drop_boundaries | at most 20 mV | 4.77 | ss_cold, 2045 Ohm | whole circuit, extracted core |
-| model_dac_dnl (worst DNL of the DAC law the model takes) | at most 0.5 LSB | 0.0099 | ff_hot | schematic (DAC) |
-| decision_input_max (higher preamp output, input swept 0 V to VDD) | at most 1.5 V | 1.448 | ss_cold | schematic (preamp) |
-| decision_ramp_max (preamp outputs during the rail ramps, both rail orders) | at most 1.5 V | 1.455 | ss_cold | schematic (preamp, DAC) |
-| decision_offset_nominal (systematic offset, nominal sample) | within 1 mV | -0.141 | tt (+0.109 at ff_hot) | schematic (preamp, comparator) |
+| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.000019 | ff_hot, 3 kOhm | every block extracted |
+| supply_step (VR after a 0.1 V step of VDD) | at most 20 mV | 0.986 | ff_hot, 3 kOhm | every block extracted |
+| track_tau (VF, tail and sink gates after a 10 mV offset) | at most 10 s | 0.83 | ff_hot, 1 kOhm | every block extracted |
+| stable_loop_calibrating (switch closed) | at least 50 deg | 56.7 | ff_hot, 1 kOhm | every block extracted |
+| dac_gain | within 2.5 % | -0.066 | ff_hot | extracted DAC |
+| settle_before_search | at least 60 us | 63.0 | every corner | whole circuit, every block extracted |
+| startup_peak | at most 2.2 V | 2.03 | ff_hot, 3 kOhm | whole circuit, every block extracted |
+| calibrated_drop_1v8_late (1.8 V rail and reset 200 us late) | at most 20 mV | 2.89 | ff_hot, 3 kOhm | whole circuit, every block extracted |
+| calibrated_drop_mismatch | at most 20 mV, every sample | 4.50 | ff_hot, 3 kOhm, sample 5 of 10 | whole circuit, every block extracted |
+| calibrated_drop_boundaries | at most 20 mV | 4.62 | ss_cold, 2045 Ohm | whole circuit, every block extracted |
+| model_dac_dnl (worst DNL of the DAC law the model takes) | at most 0.5 LSB | 0.0095 | ff_hot | extracted DAC |
+| decision_input_max (higher preamp output, input swept 0 V to VDD) | at most 1.5 V | 1.455 | ss_cold | extracted preamp, comparator and DAC |
+| decision_ramp_max (preamp outputs during the rail ramps, both rail orders) | at most 1.5 V | 1.460 | ss_cold | extracted preamp, comparator and DAC |
+| decision_offset_nominal (systematic offset, nominal sample) | within 1 mV | -0.078 | tt and ss_cold (+0.047 at ff_hot) | extracted preamp and comparator |
 | monitor_short_threshold | 0.15 to 0.5 V | 0.299 to 0.338 | ff_hot to ss_cold | extracted monitor |
 | monitor_short_threshold_mismatch (30 samples a corner) | 0.15 to 0.5 V | 0.284 to 0.350 | ff_hot, sample 3 (low end) | extracted monitor |
 | monitor_supply | at most 20 uA | 6.24 | ff_hot | extracted monitor |
-| monitor_quiet (trimmed 1 and 3 kOhm stepped to 0.7 and 1.25 times) | 0 flags | 0 | every corner | extracted core and monitor |
-| false_flags (calibrations at 1, 2 and 3 kOhm) | 0 flags | 0 | every corner | whole circuit, extracted core |
-| false_flags_mismatch (the calibrated_drop_mismatch samples) | 0 flags | 0 | every sample | whole circuit, extracted core |
-| flag_startup_us (1 MOhm and 10 Ohm from power-up) | at most 200 us | 80 | every corner | whole circuit, extracted core |
-| flag_after_release_us (fault sequence, 3 kOhm) | at most 200 us | 103 | every corner | whole circuit, extracted core |
-| fault_recovery_mv (drop error 1 ms after the open ends) | at most 20 mV | 2.51 | ff_hot | whole circuit, extracted core |
-| device_excess_v (calibrations from the rail ramp, 1 kOhm to 1 MOhm and 10 Ohm) | at most 0 V | 0.0408, unmet | ff_hot, 1 kOhm (-0.144 at tt, -0.200 at ss_cold) | whole circuit, extracted core |
-| device_excess_sequence_v (fault sequence) | at most 0 V | 0.0408, unmet | ff_hot (-0.144 at tt, -0.200 at ss_cold) | whole circuit, extracted core |
+| monitor_quiet (trimmed 1 and 3 kOhm stepped to 0.7 and 1.25 times) | 0 flags | 0 | every corner | every block extracted |
+| false_flags (calibrations at 1, 2 and 3 kOhm) | 0 flags | 0 | every corner | whole circuit, every block extracted |
+| false_flags_mismatch (the calibrated_drop_mismatch samples) | 0 flags | 0 | every sample | whole circuit, every block extracted |
+| flag_startup_us (1 MOhm and 10 Ohm from power-up) | at most 200 us | 80 | every corner | whole circuit, every block extracted |
+| flag_after_release_us (fault sequence, 3 kOhm) | at most 200 us | 103 | every corner | whole circuit, every block extracted |
+| fault_recovery_mv (drop error 1 ms after the open ends) | at most 20 mV | 2.68 | ff_hot | whole circuit, every block extracted |
+| device_excess_v (calibrations from the rail ramp, 1 kOhm to 1 MOhm and 10 Ohm) | at most 0 V | 0.0638, unmet | ff_hot, 3 kOhm (-0.096 at tt, -0.226 at ss_cold) | whole circuit, every block extracted |
+| device_excess_sequence_v (fault sequence) | at most 0 V | 0.0638, unmet | ff_hot (-0.096 at tt, -0.259 at ss_cold) | whole circuit, every block extracted |
 
 The two device rows are open at ff_hot only, where the rails sit at the devices' ratings, and stay in
 `signoff/pending` after four attempts (design notes, "Device voltages at ff_hot" and "Code lines
-coupled in the drawn DAC"). In run D the worst device was the extracted level shifter's 1.8 V input
-inverter, 2.021 V from drain to source at release; on the schematic level shifter (the run of commit "Preamp bias gate filter in res_high_po, 431 um, in place of xhigh poly"), the
-kit's buffer on CODE4 at 2.0055 V.
+coupled in the drawn DAC"). In run E the worst devices were the extracted comparator's latch, 2.044 V
+at the first strobe, and the CMPOUT buffer, 2.039 V. With the drawn DAC's first half leg, whose
+inner nodes floated, the rows also read 0.383 V over at ss_cold; the half leg is now one unit stack
+under two cascodes that share its current, and ss_cold is met (design notes, "Half-leg midpoint in
+the drawn DAC at ss_cold").
 
 Each drawn block and the macro (same run, the Layout section) passed the kit's KLayout DRC deck and
-Magic's full rules with no error, matched in LVS and met its row. The planted faults were caught: switch_well_on_vdd (the switch's n-well on VDD) by hold_error, mcs_well_on_vdd
-(MCS's well strapped to VDD in the drawn core) by LVS, dac_leg_one_unit_short (bit 6 of the DAC one
-unit short) by model_dac_dnl, last_bit_index (the search stopping at bit 1) and flag_count_seven (a
-flag set after seven periods instead of eight) by logic_bench, and monitor_reference_tap (the short
-detector's reference taken from the wrong point of its divider, in the schematic and the drawn
-monitor, 0.10 V) by monitor_short_threshold on the extracted monitor alone, and dac_cascode_gate_swap
-(half of bit 7's cascode gated by B6 in the drawn DAC) by the DAC's LVS. The plot above is from `make plots` on the extracted core.
+Magic's full rules with no error, matched in LVS and met its row. The planted faults were caught:
+switch_well_on_vdd (the switch's n-well on VDD) by hold_error, mcs_well_on_vdd (MCS's well strapped
+to VDD in the drawn core) by LVS, dac_leg_one_unit_short (bit 6 of the DAC one unit short, in the
+schematic and the drawn DAC) by model_dac_dnl on the extracted DAC, last_bit_index (the search
+stopping at bit 1) and flag_count_seven (a flag set after seven periods instead of eight) by
+logic_bench, monitor_reference_tap (the short detector's reference taken from the wrong point of its
+divider, in the schematic and the drawn monitor, 0.10 V) by monitor_short_threshold on the extracted
+monitor alone, and dac_cascode_gate_swap (half of bit 7's cascode gated by B6 in the drawn DAC) by
+the DAC's LVS. The crossings of the supply, temperature and passive ranges (`make crossings`, outside CI) ran on the commit of run E with every block extracted and ended SIGNOFF PASS (design notes, crossings). The plot above is from `make plots` with every block extracted.
 
 ## Use
 
 From the project's root:
 
 ```
-make               # calibrates a 2 kOhm sensor at typical and prints the code, the drop and the current
-make test          # runs the measurement tests, builds the logic and the core layout, runs signoff on every configuration in signoff/, prints signoff/pending
+make               # builds the logic and every extraction, calibrates a 2 kOhm sensor at typical and prints the code, the drop and the current (2.5 minutes in run E on a clean clone, the install of build/venv included)
+make test          # runs the measurement tests, builds the layouts and extractions, runs signoff on every configuration in signoff/, prints signoff/pending (21.3 minutes with the main job in run E)
 make measure-tests # the short tests of the benches' own measurements (tests/README.rst)
 make layout        # draws the six blocks and the macro into build/layout/, with the macro's LEF (make layout-png renders doc/sevlume_core_layout.png and doc/sevlume_top_layout.png)
 make extract       # extracts each drawn block and merges its parallel fingers into the netlists the benches simulate
@@ -210,9 +210,10 @@ make retemp        # trims at one temperature and runs at another, a record outs
 make plots         # the datasheet curves in doc/
 ```
 
-`make crossings` runs `signoff/crossings/sevlume_crossings.toml` and `make plots` runs
-`signoff/records/sevlume_records.toml`, which CI leaves out because `make test` reads only the
-configurations directly in `signoff/`. `SIGNOFF_FLAGS="-j 2"` limits the cores they use. The last
+`make crossings` runs `signoff/crossings/sevlume_crossings.toml`, and `make` and `make plots` run
+benches of `signoff/records/sevlume_records.toml`, which holds no row; `make test` reads only the
+configurations directly in `signoff/`, and `signoff/extract/sevlume_top.toml` serves only the
+macro's extraction. `SIGNOFF_FLAGS="-j 2"` limits the cores that crossings and plots use. The last
 results of the crossings are in `doc/design_notes.rst`.
 
 The project needs `signoff`, the project's sign-off command, on the PATH, with ngspice (with d_cosim and

@@ -436,6 +436,27 @@ Reruns by hand without signoff's start-up file
    after, so a copied run folder lacks it. A rerun by hand sets ``SPICE_USERINIT_DIR`` to a
    folder with those lines; the figures above were rerun that way.
 
+Macro extraction refused in a clean clone
+   Once ``signoff/sevlume_top.toml`` named the merged macro netlist as its ``extracted`` view, the
+   clean-clone ``.ci/run`` failed the macro: ``signoff extract`` on that configuration refused to run
+   because the netlist it was to make did not exist yet ("there is no file
+   build/layout/sevlume_top.spice"). A built tree hid it. The extraction now runs through
+   ``signoff/extract/sevlume_top.toml``, which names the macro's layout and schematics and no
+   extracted view (``make extract-macro``).
+
+Flow failed under our parallel make
+   With ``MAKEFLAGS += -j`` in our Makefile, the flow bench failed in the clean-clone run before
+   floorplan ("No rule to make target ... 2_1_floorplan.sdc"): signoff runs ``flow/run.sh`` under
+   ``make test``, so the flow's own Makefile inherited our job flags. The script now calls it with
+   MAKEFLAGS, MFLAGS and MAKELEVEL removed; run by hand with ``MAKEFLAGS=-j8`` it ended with 0
+   violations and the same slacks, and run E's flow rows were met.
+
+Plots target stopped on rows with no value
+   ``make plots`` stopped on its first line, as the main job did (R30): ``signoff sim`` of the calib
+   bench in ``signoff/sevlume.toml`` at 3 kOhm ran every row's point and exited non-zero where a row
+   had no value there. It now takes the calib bench of the records configuration, which holds no
+   row, and ran through on 2026-12-24.
+
 Model agreement at ss_cold
    Run D (README) read model_agreement 0.30 % at ss_cold, 1 kOhm, against 0.0038 % before the preamp's clamps
    and bias filter. The transistors ended at code 238 with the half leg and the model at 237: the

@@ -15,6 +15,9 @@ who had no part in the design, given only the specification, the plan and the ch
 faults in them with runs of its own on the schematic (G1 to G11); its decks are in
 ``tests/cases/review/`` with a list of the commands. Of the fourth round, which read the drawn IP and
 the plan's next sections, R29 and R30 are mended here; the others wait for the work they concern.
+Neither changes the architecture (blocks, ports, budgets and the plan's benches stay as they were:
+the half leg keeps its port BH and its half unit, and follows the fix that R29 itself gives), so no
+fresh reviewer was called for them.
 Run D is the clean-clone ``.ci/run`` of commit "IP rows simulate the DAC from its schematic too, for
 the CI budget; device rows back to the logic nodes at ff_hot" (2026-12-23), and run E the one of
 commit "Flow script keeps our make's job flags from the flow's Makefile; plot captions name every
@@ -394,7 +397,7 @@ block extracted; layout notes for the split half leg" (2026-12-24), as the READM
        SUM under BH and one into VDD18, always on, so no node of the leg floats (design notes,
        "Half-leg midpoint in the drawn DAC at ss_cold").
      - Device rows at ss_cold on the redrawn DAC: 0.226 V under the ratings at worst, every device under (0.383 V over before) (run E, the README); the 1 MOhm deck
-       with abstol 1e-14 read -0.225 V. dac_gain, model_dac_dnl and calibrated_drop_boundaries met
+       with abstol 1e-14 read -0.225 V (ngspice on that run folder's deck, 2026-12-24, design notes). dac_gain, model_dac_dnl and calibrated_drop_boundaries met
        (run E).
    * - R30
      - In a fresh clone ``make``, the README's main job, stopped at once (no extraction built), and

@@ -190,7 +190,7 @@ stopping at bit 1) and flag_count_seven (a flag set after seven periods instead 
 logic_bench, monitor_reference_tap (the short detector's reference taken from the wrong point of its
 divider, in the schematic and the drawn monitor, 0.10 V) by monitor_short_threshold on the extracted
 monitor alone, and dac_cascode_gate_swap (half of bit 7's cascode gated by B6 in the drawn DAC) by
-the DAC's LVS. The crossings of the supply, temperature and passive ranges (`make crossings`, outside CI) ran on the commit of run E with every block extracted and ended SIGNOFF PASS (design notes, crossings). The plot above is from `make plots` with every block extracted.
+the DAC's LVS. The crossings of the supply, temperature and passive ranges (`make crossings`, outside CI) ran on the commit of run E with every block extracted and ended SIGNOFF PASS (design notes, crossings). The plot above and the datasheet's curves are from `make plots` on 2026-12-24, on the commit of run E with the plots target mended (design notes, "Plots target stopped on rows with no value"), with every block extracted.
 
 ## Use
 

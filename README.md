@@ -117,7 +117,10 @@ calibration, which printed code 67 and a drop error of 2.84 mV, 2.5 minutes afte
 then `make test` (the 225 measurement tests, then `signoff run` on every configuration in
 `signoff/`). It took 21.3 minutes on the 8 cores and exited 0. The seven block and macro
 configurations ended SIGNOFF PASS and the IP's SIGNOFF OPEN: every row was met except
-device_excess_v and device_excess_sequence_v at ff_hot, which are in `signoff/pending`.
+device_excess_v and device_excess_sequence_v at ff_hot, which are in `signoff/pending`. The same
+`.ci/run` in a clean clone beside `../shared`, of commit "Design notes for the clean-clone failures of
+the macro extraction, the flow under parallel make and the plots target; review states that R29 and
+R30 change no architecture; plots named by run", took 19.6 minutes with the same verdicts.
 
 In every bench each block is its extracted layout, Magic's capacitance extraction with the parallel
 fingers merged (`make extract`), with estimated wire loads between blocks; the kit's buffers are

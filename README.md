@@ -26,88 +26,6 @@ together. The op-amp's tail and output-sink gates are filtered from their bias t
                                                           done, sensor_open, sensor_short
 ```
 
-## Blocks
-
-| Block | File | Rail | Contents |
-|---|---|---|---|
-| sevlume_core | ip/sevlume_core.spice | 5 V | op-amp with filtered tail and pushing output sink, MCS, RFB, RREF, pseudo-resistor with its replica bias, PMOS reset switch, CF |
-| sevlume_dac | ip/sevlume_dac.spice | 5 V, 1.8 V gates | reference leg, fixed 30 uA leg, eight binary legs, half-unit leg, bias legs (op-amp, preamp, monitor) |
-| sevlume_preamp | ip/sevlume_preamp.spice | 5 V | PMOS pair with grounded res_high_po loads, 0.9 V output common mode, each output clamped to ground below 1.5 V, bias gate on VDD through 5.4 pF |
-| sevlume_comp | ip/sevlume_comp.spice | 1.8 V | StrongARM with SR latch |
-| sevlume_lvlshift | ip/sevlume_lvlshift.spice | 1.8 V to 5 V | drives the reset switch gate SWB |
-| sevlume_monitor | ip/sevlume_monitor.spice | 5 V, 1.8 V outputs | replica of the second-stage PMOS on X for loop dropout (OPEN), PMOS comparator of OUT against 0.3 V for a short (SHORT), no clock |
-| sevlume_top | ip/sevlume_top.spice | both | the leaves and the kit buffers on the logic pins; the benches add estimated wire loads between blocks from benches/top_wires.sp |
-| sevlume_cal | rtl/sevlume_cal.sv | 1.8 V | SAR calibration and the sensor flags (OPEN and SHORT high for eight periods after done), run in d_cosim under Icarus; it stays RTL for the platform's digital flow, closed here by its own flow script |
-| sevlume_model | model/sevlume_model.sv | | real-number model of the IP around sevlume_cal, for Icarus |
-
-## Pins of sevlume_top
-
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| VDD, VDD18, VSS | supply | 4.5 to 5.5 V, 1.62 to 1.98 V, 0 V | 5 V rail, 1.8 V rail, ground |
-| IREF | input | current | sinks the 10 uA bench reference current |
-| VCAL | input | 1.0 V | target of the sensor drop |
-| OUT | output | current | bias current into the sensor |
-| CODE0..CODE7, HALF | input | 1.8 V logic | DAC code and the half-unit leg |
-| RSTSW | input | 1.8 V logic | high closes the reset switch |
-| CMPCLK | input | 1.8 V logic | comparator strobe, rising edge |
-| CMPOUT | output | 1.8 V logic | high when VR > VCAL at the last strobe |
-| OPEN | output | 1.8 V logic | high while the current loop is out of regulation (sensor open), continuous |
-| SHORT | output | 1.8 V logic | high while VR is below about 0.3 V (sensor shorted), continuous |
-
-## Calibration
-
-sevlume_cal runs on a 100 kHz clock. In reset the switch is closed, the code is 0 (the smallest current)
-and the half-unit leg is off, so the rails ramp with the bias at its lowest. For seven periods after reset
-the bias and the reference settle before the first strobe (at least 60 us, so a search that starts as the
-rails come up never decides on a rising current), and four periods before that strobe the code steps to
-mid-scale. Each bit then takes five periods: the trial code is set, CMPCLK rises four periods later, since
-RREF CF is 5 us, and at the next edge the bit is cleared if CMPOUT is high. The edge that writes bit 0
-turns on the half-unit leg, so the result rounds rather than truncates, and four periods later, once the
-reference has settled with the half-unit leg, RSTSW falls and done rises, about 460 us after reset. A start pulse runs the search again.
-
-| Event | Period after reset |
-|---|---|
-| code steps to mid-scale (bit 7 trial) | 3 |
-| first strobe (bit 7) | 7 |
-| bit 7 written, bit 6 trial set | 8 |
-| bit k written | 8 + 5 (7 - k) |
-| bit 0 written, half-unit leg on | 43 |
-| RSTSW falls, done rises | 47 |
-
-The search needs the 5 V rail. Reset must be held until both rails are good; if the 5 V rail comes up
-after reset is released, the search runs without it and ends wrong, and a start pulse once the rail is
-up reruns it and finds the right code (calib bench with the 5 V rail 200 us late, in the design notes).
-
-![Calibration of a 3 kOhm sensor at tt](doc/calibration_tt_3k.png)
-
-## Layout
-
-Every analog block is drawn by its own klayout.db script in `layout/`, with the kit's device
-generators and our own placement, wiring and matching, and signed off alone by its configuration in
-`signoff/`: the kit's KLayout DRC deck and Magic's rules, LVS, Magic's capacitance extraction and one
-row on the extracted block at tt, ss_cold and ff_hot (samples at tt where the row is a mismatch
-figure). `layout/sevlume_top.py` places the six blocks and the kit's pin buffers with tap cells in a
-1.8 V row, joins them by straight met3 stubs onto one met4 channel track a net, puts the 20 pins on
-met3 at the bottom edge and writes the LEF abstract. The figures are from run E below.
-
-| Block | Size | LVS | Row on the block alone | Worst figure |
-|---|---|---|---|---|
-| sevlume_core | 452 x 952 um | match | core_gain, within 2.5 % | 0.0026 % (tt) |
-| sevlume_dac | 455 x 357 um | match | dac_gain_extracted within 2.5 %; dac_dnl_extracted at most 0.5 LSB | -0.066 % and 0.00032 LSB (ff_hot) |
-| sevlume_preamp | 182 x 365 um | match | preamp_offset_extracted, sigma of 30 samples at most 2.5 mV | 0.86 mV (tt) |
-| sevlume_comp | 159 x 218 um | match | comp_decision_1mv, wrong decisions at +-1 mV, 0 | 0 at every corner |
-| sevlume_lvlshift | 56 x 204 um | match | lvlshift_levels, at most 50 mV | 0.006 mV (ff_hot) |
-| sevlume_monitor | 161 x 294 um | match | monitor_short_threshold_extracted, 0.15 to 0.5 V | 0.299 to 0.338 V |
-| sevlume_top (macro) | 912 x 1405 um | match, 295 devices and 20 ports; LEF check passed | calibrated_drop_macro, 2 kOhm at tt on the macro's merged extraction, at most 20 mV | 2.91 mV |
-
-In the IP's rows below every block is its merged extraction: Magic's capacitance extraction with
-the parallel fingers merged (`make extract`). Between blocks the benches add estimated wire loads;
-only calibrated_drop_macro runs on the macro's own wiring, from the macro's extraction merged the
-same way.
-
-![The macro as placed](doc/sevlume_top_layout.png)
-
 ## Results
 
 The figures below come from run E: one run of `.ci/run` in a clean clone of commit "Flow script
@@ -193,15 +111,102 @@ stopping at bit 1) and flag_count_seven (a flag set after seven periods instead 
 logic_bench, monitor_reference_tap (the short detector's reference taken from the wrong point of its
 divider, in the schematic and the drawn monitor, 0.10 V) by monitor_short_threshold on the extracted
 monitor alone, and dac_cascode_gate_swap (half of bit 7's cascode gated by B6 in the drawn DAC) by
-the DAC's LVS. The crossings of the supply, temperature and passive ranges (`make crossings`, outside CI) ran on the commit of run E with every block extracted and ended SIGNOFF PASS (design notes, crossings). The plot above and the datasheet's curves are from `make plots` on 2026-12-24, on the commit of run E with the plots target mended (design notes, "Plots target stopped on rows with no value"), with every block extracted.
+the DAC's LVS. The crossings of the supply, temperature and passive ranges (`make crossings`, outside CI) ran on the commit of run E with every block extracted and ended SIGNOFF PASS (design notes, crossings). The plot in the Calibration section and the datasheet's curves are from `make plots` on 2026-12-24, on the commit of run E with the plots target mended (design notes, "Plots target stopped on rows with no value"), with every block extracted.
 
-## Use
+## Running
 
-From the project's root:
+From the project's root, the two commands that `.ci/run` runs on a clean clone, in this order:
 
 ```
 make               # builds the logic and every extraction, calibrates a 2 kOhm sensor at typical and prints the code, the drop and the current (2.5 minutes in run E on a clean clone, the install of build/venv included)
 make test          # runs the measurement tests, builds the layouts and extractions, runs signoff on every configuration in signoff/, prints signoff/pending (21.3 minutes with the main job in run E)
+```
+
+## Blocks
+
+| Block | File | Rail | Contents |
+|---|---|---|---|
+| sevlume_core | ip/sevlume_core.spice | 5 V | op-amp with filtered tail and pushing output sink, MCS, RFB, RREF, pseudo-resistor with its replica bias, PMOS reset switch, CF |
+| sevlume_dac | ip/sevlume_dac.spice | 5 V, 1.8 V gates | reference leg, fixed 30 uA leg, eight binary legs, half-unit leg, bias legs (op-amp, preamp, monitor) |
+| sevlume_preamp | ip/sevlume_preamp.spice | 5 V | PMOS pair with grounded res_high_po loads, 0.9 V output common mode, each output clamped to ground below 1.5 V, bias gate on VDD through 5.4 pF |
+| sevlume_comp | ip/sevlume_comp.spice | 1.8 V | StrongARM with SR latch |
+| sevlume_lvlshift | ip/sevlume_lvlshift.spice | 1.8 V to 5 V | drives the reset switch gate SWB |
+| sevlume_monitor | ip/sevlume_monitor.spice | 5 V, 1.8 V outputs | replica of the second-stage PMOS on X for loop dropout (OPEN), PMOS comparator of OUT against 0.3 V for a short (SHORT), no clock |
+| sevlume_top | ip/sevlume_top.spice | both | the leaves and the kit buffers on the logic pins; the benches add estimated wire loads between blocks from benches/top_wires.sp |
+| sevlume_cal | rtl/sevlume_cal.sv | 1.8 V | SAR calibration and the sensor flags (OPEN and SHORT high for eight periods after done), run in d_cosim under Icarus; it stays RTL for the platform's digital flow, closed here by its own flow script |
+| sevlume_model | model/sevlume_model.sv | | real-number model of the IP around sevlume_cal, for Icarus |
+
+## Pins of sevlume_top
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VDD18, VSS | supply | 4.5 to 5.5 V, 1.62 to 1.98 V, 0 V | 5 V rail, 1.8 V rail, ground |
+| IREF | input | current | sinks the 10 uA bench reference current |
+| VCAL | input | 1.0 V | target of the sensor drop |
+| OUT | output | current | bias current into the sensor |
+| CODE0..CODE7, HALF | input | 1.8 V logic | DAC code and the half-unit leg |
+| RSTSW | input | 1.8 V logic | high closes the reset switch |
+| CMPCLK | input | 1.8 V logic | comparator strobe, rising edge |
+| CMPOUT | output | 1.8 V logic | high when VR > VCAL at the last strobe |
+| OPEN | output | 1.8 V logic | high while the current loop is out of regulation (sensor open), continuous |
+| SHORT | output | 1.8 V logic | high while VR is below about 0.3 V (sensor shorted), continuous |
+
+## Calibration
+
+sevlume_cal runs on a 100 kHz clock. In reset the switch is closed, the code is 0 (the smallest current)
+and the half-unit leg is off, so the rails ramp with the bias at its lowest. For seven periods after reset
+the bias and the reference settle before the first strobe (at least 60 us, so a search that starts as the
+rails come up never decides on a rising current), and four periods before that strobe the code steps to
+mid-scale. Each bit then takes five periods: the trial code is set, CMPCLK rises four periods later, since
+RREF CF is 5 us, and at the next edge the bit is cleared if CMPOUT is high. The edge that writes bit 0
+turns on the half-unit leg, so the result rounds rather than truncates, and four periods later, once the
+reference has settled with the half-unit leg, RSTSW falls and done rises, about 460 us after reset. A start pulse runs the search again.
+
+| Event | Period after reset |
+|---|---|
+| code steps to mid-scale (bit 7 trial) | 3 |
+| first strobe (bit 7) | 7 |
+| bit 7 written, bit 6 trial set | 8 |
+| bit k written | 8 + 5 (7 - k) |
+| bit 0 written, half-unit leg on | 43 |
+| RSTSW falls, done rises | 47 |
+
+The search needs the 5 V rail. Reset must be held until both rails are good; if the 5 V rail comes up
+after reset is released, the search runs without it and ends wrong, and a start pulse once the rail is
+up reruns it and finds the right code (calib bench with the 5 V rail 200 us late, in the design notes).
+
+![Calibration of a 3 kOhm sensor at tt](doc/calibration_tt_3k.png)
+
+## Layout
+
+Every analog block is drawn by its own klayout.db script in `layout/`, with the kit's device
+generators and our own placement, wiring and matching, and signed off alone by its configuration in
+`signoff/`: the kit's KLayout DRC deck and Magic's rules, LVS, Magic's capacitance extraction and one
+row on the extracted block at tt, ss_cold and ff_hot (samples at tt where the row is a mismatch
+figure). `layout/sevlume_top.py` places the six blocks and the kit's pin buffers with tap cells in a
+1.8 V row, joins them by straight met3 stubs onto one met4 channel track a net, puts the 20 pins on
+met3 at the bottom edge and writes the LEF abstract. The figures are from run E below.
+
+| Block | Size | LVS | Row on the block alone | Worst figure |
+|---|---|---|---|---|
+| sevlume_core | 452 x 952 um | match | core_gain, within 2.5 % | 0.0026 % (tt) |
+| sevlume_dac | 455 x 357 um | match | dac_gain_extracted within 2.5 %; dac_dnl_extracted at most 0.5 LSB | -0.066 % and 0.00032 LSB (ff_hot) |
+| sevlume_preamp | 182 x 365 um | match | preamp_offset_extracted, sigma of 30 samples at most 2.5 mV | 0.86 mV (tt) |
+| sevlume_comp | 159 x 218 um | match | comp_decision_1mv, wrong decisions at +-1 mV, 0 | 0 at every corner |
+| sevlume_lvlshift | 56 x 204 um | match | lvlshift_levels, at most 50 mV | 0.006 mV (ff_hot) |
+| sevlume_monitor | 161 x 294 um | match | monitor_short_threshold_extracted, 0.15 to 0.5 V | 0.299 to 0.338 V |
+| sevlume_top (macro) | 912 x 1405 um | match, 295 devices and 20 ports; LEF check passed | calibrated_drop_macro, 2 kOhm at tt on the macro's merged extraction, at most 20 mV | 2.91 mV |
+
+In the IP's rows below every block is its merged extraction: Magic's capacitance extraction with
+the parallel fingers merged (`make extract`). Between blocks the benches add estimated wire loads;
+only calibrated_drop_macro runs on the macro's own wiring, from the macro's extraction merged the
+same way.
+
+![The macro as placed](doc/sevlume_top_layout.png)
+
+## Other targets
+
+```
 make measure-tests # the short tests of the benches' own measurements (tests/README.rst)
 make layout        # draws the six blocks and the macro into build/layout/, with the macro's LEF (make layout-png renders doc/sevlume_core_layout.png and doc/sevlume_top_layout.png)
 make extract       # extracts each drawn block and merges its parallel fingers into the netlists the benches simulate

@@ -27,12 +27,18 @@ XFB1 gate gate sfb VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 m=17 mult=17 ad=0
 XFB2 sfb gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=16 m=17 mult=17 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * reference loop compensation
-* IREF is a high-impedance node driving the follower into the
-* mirror gates (about 30 pF); 5.4 pF of MIM here keeps the loop's second pole above its
-* unity-gain frequency. It can sit over the mirror array.
-XCC1 IREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC2 IREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCC3 IREF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The dominant pole is IREF. The second is the gate line, the follower's 1/gm into about 30 pF of
+* mirror gates and 10 pF of drawn wiring, near 0.35 MHz at ff_hot: under the unity-gain
+* frequency, where it left 40 deg of margin. RZ puts a zero near it (1/(2 pi RZ CC), about
+* 0.4 MHz). Longer, the gain above the zero passes 0 dB at ss_cold; shorter, the zero sits above
+* the crossing at ff_hot.
+* 75 um of res_high_po, about 70 kOhm, in two segments that fit the first band
+XRZ1 IREF rz VSS sky130_fd_pr__res_high_po w=0.35 l=37.5
+XRZ2 rz cz VSS sky130_fd_pr__res_high_po w=0.35 l=37.5
+* 5.4 pF, over the mirror array
+XCC1 cz VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC2 cz VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC3 cz VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * fixed leg, 102 units (30 uA)
 XCX SUM VDD18 dfix VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=102 mult=102 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -160,7 +160,7 @@ DEVICES = [
 # Bands under the array, bottom to top, devices left to right. A band has its gate tracks below
 # the devices and its column tracks above them, all running left onto the rails.
 BANDS = [
-    ["DIVIDER", "XS", "XF", "XCO", "XCP", "XCM", "XC0", "XC1", "XC2", "XCH", "XCD"],
+    ["DIVIDER", "XS", "XF", "XCO", "XCP", "XCM", "XC0", "XC1", "XC2", "XCH", "XCD", "XRZ"],
     ["XCR", "XCX1", "XCX2", "XC5", "XC4", "XC3"],
     ["XC7A", "XC7B", "XC6"],
 ]
@@ -174,8 +174,15 @@ DIVIDER = [
 DIVIDER_LENGTH = 87.0
 DIVIDER_PITCH = 3.0
 
+# Nulling resistor of the reference loop, IREF to the MIM's top plate cz: two 37.5 um segments
+# of the divider's poly, joined on the right, at the right end of the first band. IREF drops to
+# the follower's gate track under the band, so only cz takes a track above it.
+NULLING = [("IREF", "rz"), ("cz", "rz")]
+NULLING_LENGTH = 37.5
+NULLING_ENDS = {"IREF": True, "cz": False}
+
 # reference loop compensation over the array: top plate, bottom plate, units
-CAPACITOR = ("IREF", "VSS", 3)
+CAPACITOR = ("cz", "VSS", 3)
 
 PORTS = ["VDD", "VDD18", "VSS", "IREF", "IDAC", "IBOP", "IBPA", "IBMON", "BH"] + \
     [f"B{bit}" for bit in range(8)]
@@ -364,35 +371,43 @@ def array(layout, top, left, bottom, rails, stubs):
     return y + guard.top
 
 
-def divider(layout):
-    """The shield divider, six 0.35 um res_high_po segments stacked on their sides, head to head"""
-    cell = layout.create_cell("DIVIDER")
-    unit = layout.create_cell("DIVIDER_UNIT")
+def string(layout, name, segments, length, ends):
+    """0.35 um res_high_po segments stacked on their sides, head to head
+
+    segments: each segment's left and right net, bottom to top. ends: the nets taken out from
+    left heads, each True where it drops to a gate track under the band."""
+    cell = layout.create_cell(name)
+    unit = layout.create_cell(name + "_UNIT")
     res_poly_draw("sky130_fd_pr__res_high_po_0p35").your_res(
-        unit, type="sky130_fd_pr__res_high_po_0p35", l=DIVIDER_LENGTH - RESISTOR_HEAD, w=0.35,
-        gr=0)
+        unit, type="sky130_fd_pr__res_high_po_0p35", l=length - RESISTOR_HEAD, w=0.35, gr=0)
     pads = sorted(merged_boxes(unit, MET1), key=lambda b: b.bottom)
-    for index in range(len(DIVIDER)):
+    for index in range(len(segments)):
         cell.insert(db.DCellInstArray(unit.cell_index(),
                                       db.DTrans(db.DTrans.R90, db.DVector(0, index * DIVIDER_PITCH))))
 
     # heads joined along the string; turned a quarter, the top head lies on the left
     outer = {0: (-pads[1].top, -pads[1].top + 0.6), 1: (-pads[0].bottom - 0.6, -pads[0].bottom)}
     for end, (left, right) in outer.items():
-        for index in range(len(DIVIDER) - 1):
-            if DIVIDER[index + 1][end] == DIVIDER[index][end]:
+        for index in range(len(segments) - 1):
+            if segments[index + 1][end] == segments[index][end]:
                 y = index * DIVIDER_PITCH
                 box(cell, MET1, left, y - 0.125, right, y + DIVIDER_PITCH + 0.125)
 
     # the string's ends and its tap: stubs left of the heads, each riser further out than the next
     contacts = []
-    for step, net in enumerate(("VDD", "SHIELD", "VSS")):
-        index = [high for high, _ in DIVIDER].index(net)
+    for step, (net, down) in enumerate(ends.items()):
+        index = [high for high, _ in segments].index(net)
         x = outer[0][0] - 2.0 + 0.6 * step
         y = index * DIVIDER_PITCH
         box(cell, MET1, x - 0.145, y - 0.145, outer[0][1], y + 0.145)
-        contacts.append((x, y - 0.145, net, False))
+        contacts.append((x, y + 0.145 if down else y - 0.145, net, down))
     return cell, contacts
+
+
+def divider(layout):
+    """The shield divider, six segments"""
+    return string(layout, "DIVIDER", DIVIDER, DIVIDER_LENGTH,
+                  {"VDD": False, "SHIELD": False, "VSS": False})
 
 
 def capacitor_array(layout, name, units):
@@ -431,6 +446,8 @@ def band(layout, top, members, left, bottom, rails, stubs):
     for name in members:
         if name == "DIVIDER":
             cell, contacts = divider(layout)
+        elif name == "XRZ":
+            cell, contacts = string(layout, name, NULLING, NULLING_LENGTH, NULLING_ENDS)
         else:
             cell, contacts = transistor(layout, *table[name])
         placed.append((cell, contacts))
@@ -510,7 +527,7 @@ def build():
 
     # rails: ports first, then the legs' drains and midpoints
     nets = ["VDD", "VDD18", "IREF", "IDAC", "IBOP", "IBPA", "IBMON", "BH"] + \
-        [f"B{bit}" for bit in range(8)] + ["SHIELD", "SUM", "gate"] + \
+        [f"B{bit}" for bit in range(8)] + ["SHIELD", "SUM", "gate", "cz"] + \
         rail_nets(leg_map()) + ["VSS"]
     rails = {}
     x = 0.0
@@ -518,7 +535,9 @@ def build():
         width = WIDE.get(net, 1.0)
         rails[net] = (x, x + width)
         x += width + RAIL_SPACE
-    column_left = x + 6.0
+    # 4 um here and 4.2 um under the array pay for the cz rail, so the outline that the macro
+    # places stays 455.1 x 357.1 um
+    column_left = x + 4.0
     stubs = {net: [] for net in rails}
 
     # divider, shield, follower and cascodes
@@ -527,7 +546,7 @@ def build():
         y = band(layout, top, members, column_left, y, rails, stubs) + DEVICE_SPACE
 
     # unit array, one high-voltage marker over it
-    array_bottom = y + 6.0
+    array_bottom = y + 4.2
     array_top = array(layout, top, column_left, array_bottom, rails, stubs)
     outline = db.DBox(column_left, array_bottom, column_left, array_top)
     region = db.Region(top.begin_shapes_rec(layout.layer(*TAP))).merged()

@@ -59,6 +59,20 @@ The current follows the DAC law IDAC = (102 + code + half/2) Iu with Iu = 75 uA/
 LSB is 2.94 uA, 2.9 mV of drop on 1 kOhm and 8.8 mV on 3 kOhm. The nominal codes are 238 for 1 kOhm,
 68 for 2 kOhm and 11 for 3 kOhm.
 
+Inside the DAC, IREF drives a follower onto the gate line of every mirror leg, and the reference leg
+sinks IREF: a loop whose dominant pole is the 5.4 pF on IREF, with a nulling resistor in series,
+and whose second pole is the gate line. On the extracted DAC at code 128 (``signoff sim
+signoff/sevlume_dac.toml dac_loop --corner tt,ss_cold,ff_hot``, 2026-12-24; our row
+dac_reference_pm asks at least 55 deg):
+
+=======  ========  ====================  ============
+Corner   DC gain   Unity-gain frequency  Phase margin
+=======  ========  ====================  ============
+tt       98.5 dB   0.88 MHz              87.4 deg
+ss_cold  84.4 dB   1.37 MHz              85.3 deg
+ff_hot   101.3 dB  0.57 MHz              80.6 deg
+=======  ========  ====================  ============
+
 Calibration
 -----------
 

@@ -520,6 +520,44 @@ Macro LVS refused while blocks are outlines
    main line and their schematics free of those capacitors, the whole macro matches: 297 devices
    and 20 ports (layout notes, "Macro", "Results").
 
+DAC reference loop short of margin
+   The DAC's reference loop (IREF, the follower XF, the reference mirror under its cascode) had
+   no stability figure (design review, fourth round, R36). At code 128 it crossed unity at 0.42 to
+   0.55 MHz with a phase margin of 42.2, 43.8 and 39.8 deg at tt, ss_cold and ff_hot on the
+   extracted DAC, and 46.9, 48.4 and 44.4 deg on the schematic (dac_loop bench, ``signoff sim
+   signoff/sevlume_dac.toml dac_loop --corner tt,ss_cold,ff_hot``, with ``--schematic`` for the
+   second set, 2026-12-24). The cause is the second pole: the follower's and its bias leg's
+   conductance into the gate line, 30 pF of mirror gates and in the drawn DAC 9.9 pF of wiring
+   (8.2 pF of it to VSS), sits near 0.35 MHz at ff_hot (from the phase it takes at the crossing),
+   under the crossing.
+
+   We tried three fixes on the extracted DAC, with devices added in a scratch copy of the bench.
+   More MIM on IREF: two more units gave 49.9 deg at ff_hot and six 62.0 deg, with the crossing
+   at half its frequency. 17 more follower bias units: 49.8 deg, and 60.4 deg with two more MIM
+   units, for 5 uA more from the 5 V rail and 17 more units in the array. A nulling resistor in series
+   with the 5.4 pF: 81.3, 77.9 and 75.2 deg with 75 um of 0.35 um res_high_po, whose zero sits
+   near the gate line's pole. A longer one lifts the gain above the zero past 0 dB at ss_cold (120 um: 58.2 deg), a shorter one leaves the zero above
+   the crossing at ff_hot (40 um: 62.4 deg).
+
+   Fix: RZ, 75 um (about 70 kOhm) in two segments from IREF to the MIM's top plate, drawn at the
+   right end of the first band with a rail of its own for the plate; the DAC keeps its outline.
+   On its extraction the loop reads 87.4, 85.3 and 80.6 deg, crossing at 0.88, 1.37 and 0.57 MHz,
+   with 15 to 22 dB of gain margin (``signoff run signoff/sevlume_dac.toml``, row
+   dac_reference_pm, and a scratch copy of the bench for the gain margin), and 83 to 90 deg at the
+   res and cap crossings against the process (a scratch configuration with tt at res high and low,
+   ss_cold at res low, ff_hot at res high, ss hot and ff cold). IREF's own wiring fell from 385 to
+   108 fF, since the MIM's met4 bars now sit on the plate's net. The start-up bench settled in
+   3.3, 10.7 and 8.4 us against 16.4, 24.8 and 7.6 us before (``signoff sim signoff/sevlume.toml
+   startup``).
+
+   The block has no wire between IREF and XF's gate to break, and no pin on its gate line, so the
+   bench injects a current into IREF and then into the gate line (by its name inside the
+   instance, which the extraction keeps) and takes T = -Z_ab Z_ba / (Z_aa Z_bb) from the four
+   responses. On the schematic copy broken at XF's gate (1e12 H holding the DC, 1 F injecting)
+   the two gave the same margins within 0.01 deg before the fix and within 1.4 deg after it
+   (the break takes XF's gate capacitance off IREF, where RZ now makes it count), and the same DC
+   gain with 1e18 H (1e12 H reads up to 2.6 dB low at the sweep's 1 mHz start).
+
 Crossings
 ---------
 

@@ -14,10 +14,11 @@ The sensor monitor and the bounded preamp that answer it changed the architectur
 who had no part in the design, given only the specification, the plan and the changed files, hunted
 faults in them with runs of its own on the schematic (G1 to G11); its decks are in
 ``tests/cases/review/`` with a list of the commands. Of the fourth round, which read the drawn IP and
-the plan's next sections, R29 and R30 are mended here; the others wait for the work they concern.
-Neither changes the architecture (blocks, ports, budgets and the plan's benches stay as they were:
-the half leg keeps its port BH and its half unit, and follows the fix that R29 itself gives), so no
-fresh reviewer was called for them.
+the plan's next sections, R29, R30 and R36 are mended here; the others wait for the work they
+concern. None changes the architecture (blocks, ports, budgets and the plan's benches stay as they
+were: the half leg keeps its port BH and its half unit, and follows the fix that R29 itself gives;
+the DAC's reference loop gains a resistor inside the block and no port, and a bench of its own, as
+R36 asks), so no fresh reviewer was called for them.
 Run D is the clean-clone ``.ci/run`` of commit "IP rows simulate the DAC from its schematic too, for
 the CI budget; device rows back to the logic nodes at ff_hot" (2026-12-23), and run E the one of
 commit "Flow script keeps our make's job flags from the flow's Makefile; plot captions name every
@@ -409,3 +410,15 @@ block extracted; layout notes for the split half leg" (2026-12-24), as the READM
        current; ``.ci/run`` runs it before ``make test``.
      - ``.ci/run`` in a clean clone with an empty HOME (run E): the main job printed code 67, drop
        error 2.84 mV, 0.4986 mA, 2.5 minutes after the start of the run.
+   * - R36
+     - The DAC's reference loop (IREF, the follower onto the gate line, the reference mirror) had no
+       stability row. Broken at the follower's gate on the schematic it read 48, 49 and 45 deg at
+       tt, ss_cold and ff_hot, and the drawn gate line adds its wiring to the second pole.
+     - high
+     - A nulling resistor of 75 um of res_high_po (about 70 kOhm) in series with the 5.4 pF puts
+       a zero near the gate line's pole (design notes, "DAC reference loop short of margin").
+     - Row dac_reference_pm, at least 55 deg, in the DAC's configuration and the IP's, from the
+       dac_loop bench: on the extracted DAC 42.2, 43.8 and 39.8 deg before, 87.4, 85.3 and 80.6
+       deg after (``signoff sim signoff/sevlume_dac.toml dac_loop --corner tt,ss_cold,ff_hot``,
+       2026-12-24); ``signoff run signoff/sevlume_dac.toml`` ended SIGNOFF PASS. Not yet in a
+       clean-clone run.

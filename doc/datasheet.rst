@@ -85,6 +85,33 @@ edge. They move by up to one period with the phase of reset against the clock.
 
 .. image:: calibration_tt_3k.png
 
+Decision noise
+--------------
+
+Each strobe compares VR with VCAL through the preamp, whose gain of 8 to 18 divides the comparator's
+own noise. ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+decision noise below is an estimate from .noise. The comparator's input pair integrates onto DP and
+DN for a time T, from their leaving the rail to XP and XN doing so, before the latch takes over;
+that is a noise bandwidth of 1/(2T) for the comparator's own noise. We count the preamp's output
+noise from 1 Hz to 10 GHz, more than the integration takes from it, and the comparator's input noise
+from 1 Hz to 1/(2T), with its operating point held where DP and DN pass halfway through the
+integration; both are referred to VR against VCAL by the preamp's DC gain and summed in power.
+
+=========  ==============  ==========  ==========  ==========  =======  ===============
+Corner     Decision noise  Preamp      Comparator  Gain        T        1/(2T)
+=========  ==============  ==========  ==========  ==========  =======  ===============
+tt         0.045 mV rms    0.032 mV    0.031 mV    13.1        1.58 ns  316 MHz
+ss_cold    0.062 mV rms    0.024 mV    0.057 mV    17.7        1.41 ns  354 MHz
+ff_hot     0.060 mV rms    0.049 mV    0.034 mV    8.1         4.68 ns  107 MHz
+=========  ==============  ==========  ==========  ==========  =======  ===============
+
+The figures are those of ``signoff sim signoff/sevlume.toml decision_noise --corner tt`` (and
+``ss_cold``, ``ff_hot``) on 2026-12-24, with the preamp, comparator and DAC extracted; row
+decision_noise_mv holds them to 0.3 mV. The held operating point errs high: only the precharge
+devices hold DP and DN up there, so the pair runs on less current than in a strobe (its gm 2 to
+92 % lower on the schematic comparator) and the precharge devices add their noise. At most 0.062 mV is under a fortieth of the smallest LSB
+(2.9 mV on 1 kOhm).
+
 Sensor faults
 -------------
 

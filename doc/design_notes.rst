@@ -520,6 +520,17 @@ Macro LVS refused while blocks are outlines
    main line and their schematics free of those capacitors, the whole macro matches: 297 devices
    and 20 ports (layout notes, "Macro", "Results").
 
+Decision noise at the comparator's settled balance
+   The first decision noise bench held the comparator with its clock high, at the balance of its
+   evaluation state. There DP and DN settle 2 to 65 mV above ground with the input pair in triode,
+   and the extracted comparator's operating point came out latched (XP at 0 V, XN at the rail),
+   which a check on DP and DN alone let through: 29 mV at tt. Held at balance from a node set, ss_cold
+   still read 0.61 mV against the row's 0.3 mV. A strobe never reaches that state: the latch takes
+   over while DP and DN are 0.4 to 0.8 V under the rail. The bench now holds the clock pin at the
+   level that keeps DP and DN where a strobe passes them halfway through the integration, and
+   refuses a point that is latched or outside the integration; the row reads 0.045 to 0.062 mV
+   (datasheet, "Decision noise").
+
 Crossings
 ---------
 

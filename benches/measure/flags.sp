@@ -10,9 +10,12 @@ let short_start = rs_ohm le 100
 let healthy_start = (open_start eq 0) * (short_start eq 0)
 
 * events, at half the 1.8 V rail
-let t_end = time[length(time) - 1]
+* The end is read by index: $&t_end can parse one rounding step past the last point (a run that
+* stops at 2.772 ms), and then every find at it fails.
+let end_index = length(time) - 1
+let t_end = time[end_index]
 let logic_high = missing
-meas tran logic_high find v(vdd18) at=$&t_end
+let logic_high = v(vdd18)[end_index]
 let logic_half = logic_high / 2
 let t_done = missing
 let t_open_flag = missing
@@ -27,8 +30,8 @@ if vecmax(short_flag_wave) gt logic_half
 end
 let open_end = missing
 let short_end = missing
-meas tran open_end find open_flag_wave at=$&t_end
-meas tran short_end find short_flag_wave at=$&t_end
+let open_end = open_flag_wave[end_index]
+let short_end = short_flag_wave[end_index]
 
 * flags at the end of the run, 0 or 1 each
 let flags_ok = (logic_high gt 1) * (logic_high lt 2.5) * (t_done gt 0) * (t_done lt t_end)

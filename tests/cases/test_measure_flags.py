@@ -47,6 +47,13 @@ class FaultSequence(DeckTest):
     def test_open_too_soon_after_done(self):
         self.assertRefused(run("flag_events.sp", {"t_open": "560u"}), "flag_after_release_us")
 
+    def test_stop_that_prints_past_the_last_point(self):
+        # A stop of 3.262 ms prints as a time that parses one rounding step past the last point, so a
+        # find at it fails; the same holds at 2.772 ms below.
+        result = run("flag_events.sp", {"tstop": "3262u"})
+        self.assertFigure(result, "flag_after_release_us", 95.001, 1e-3)
+        self.assertFigure(result, "fault_recovery_mv", 12.0, 1e-3)
+
     def test_run_ends_before_the_last_check(self):
         self.assertRefused(run("flag_events.sp", {"tstop": "3200u"}), "fault_recovery_mv")
 
@@ -68,6 +75,13 @@ class FlagsAtEnd(DeckTest):
         for open_rise, short_rise, count in (("600", None, 1), (None, "600", 1), ("600", "700", 2)):
             with self.subTest(open_rise=open_rise, short_rise=short_rise):
                 self.assertFigure(self.healthy(open_rise, short_rise), "flags_at_end", count, 0)
+
+    def test_stop_that_prints_past_the_last_point(self):
+        for open_rise, short_rise, count in ((None, None, 0), ("600", None, 1), ("600", "700", 2)):
+            with self.subTest(open_rise=open_rise, short_rise=short_rise):
+                result = run("flag_events.sp", {"sequence": 0, "rsens": 2000, "tstop": "2772u"},
+                             lines=flags(open_rise, short_rise))
+                self.assertFigure(result, "flags_at_end", count, 0)
 
     def test_no_done(self):
         lines = flags(None, None)

@@ -142,6 +142,13 @@ class Flags(DeckTest):
     def test_flag_rising_at_the_end(self):
         self.check(self.QUIET, [(0, 0), ("299u", 0), ("299.5u", 1.8), ("300u", 1.8)], 1)
 
+    def test_stop_that_prints_past_the_last_point(self):
+        # A find at 2.772 ms fails on such a run; a max up to it takes the wave to its end.
+        quiet = [(0, 0), ("2772u", 0)]
+        rising = [(0, 0), ("2771u", 0), ("2771.5u", 1.8), ("2772u", 1.8)]
+        self.check(rising, quiet, 1, tstop="2772u")
+        self.check(quiet, quiet, 0, tstop="2772u")
+
     def test_half_rail_is_not_high(self):
         self.check([(0, 0), ("200u", 0), ("201u", 0.8), ("300u", 0.8)], self.QUIET, 0)
 

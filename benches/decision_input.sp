@@ -9,7 +9,9 @@ Sevlume decision path input bound: preamp outputs over the sensor range and on t
 .option method=gear
 
 * parameters
-* The reference current comes up with the rail, as a reference on the same supply would.
+* The reference current comes up with the rail, as a reference on the same supply would, and has
+* a PMOS mirror's compliance: it falls to zero as IREF comes within 0.2 V of VDD. An ideal source
+* drove IREF to 46 V while the late paths' 1.8 V rail was down.
 * The late paths have their 1.8 V rail, and so the DAC's cascode gates, ramp vdd18_late after the 5 V rail.
 .param tramp=10u
 .param vdd18_late=200u
@@ -20,7 +22,7 @@ Sevlume decision path input bound: preamp outputs over the sensor range and on t
 VDD vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 VDD18 vdd18 0 dc {vdd18} pwl(0 0 {tramp} {vdd18})
 VDD18L vdd18l 0 dc {vdd18} pwl(0 0 {vdd18_late} 0 {vdd18_late + tramp} {vdd18})
-IREF vdd iref dc 10u pwl(0 0 {tramp} 10u)
+BIREF vdd iref i = 10u * min(1, max(0, v(vdd, iref) / 0.2))
 VCAL cal_source 0 dc 1.0 pwl(0 0 {tramp} 1.0)
 RCAL cal_source inn 1k
 
@@ -51,7 +53,7 @@ XCMP vdd18 0 outp outn clk cmpout sevlume_comp
 XOUTBUF cmpout 0 0 vdd18 vdd18 cmpbuf sky130_fd_sc_hd__buf_2
 CWIRE cmpbuf 0 10f
 XDACO vdd vdd18 0 irefo 0 0 0 0 0 0 0 0 0 vrefdaco ibopo ibpao ibmono sevlume_dac
-IREFO vdd irefo dc 10u pwl(0 0 {tramp} 10u)
+BIREFO vdd irefo i = 10u * min(1, max(0, v(vdd, irefo) / 0.2))
 RVREFO vdd vrefdaco 25k
 RIBOPO vdd ibopo 100k
 RIBMONO vdd ibmono 1meg
@@ -71,7 +73,7 @@ RSRCL sensl inpl 1k
 VSENSL sensl 0 0
 CSENSL inpl 0 20p
 XDACL vdd vdd18l 0 irefl 0 0 0 0 0 0 0 0 0 vrefdacl ibopl ibpal ibmonl sevlume_dac
-IREFL vdd irefl dc 10u pwl(0 0 {tramp} 10u)
+BIREFL vdd irefl i = 10u * min(1, max(0, v(vdd, irefl) / 0.2))
 RVREFL vdd vrefdacl 25k
 RIBOPL vdd ibopl 100k
 RIBMONL vdd ibmonl 1meg
@@ -85,7 +87,7 @@ CWIREL cmpbufl 0 10f
 RSRCLO vdd inplo 1k
 CSENSLO inplo 0 20p
 XDACLO vdd vdd18l 0 ireflo 0 0 0 0 0 0 0 0 0 vrefdaclo iboplo ibpalo ibmonlo sevlume_dac
-IREFLO vdd ireflo dc 10u pwl(0 0 {tramp} 10u)
+BIREFLO vdd ireflo i = 10u * min(1, max(0, v(vdd, ireflo) / 0.2))
 RVREFLO vdd vrefdaclo 25k
 RIBOPLO vdd iboplo 100k
 RIBMONLO vdd ibmonlo 1meg

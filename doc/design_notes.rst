@@ -313,6 +313,16 @@ Ideal reference source in the calib bench
    cascode gates) was late. The bench's source now has a PMOS mirror's compliance, falling to zero as
    IREF comes within 0.2 V of VDD. At tt with 2 kOhm the drop error read 2.905 mV before and after.
 
+Ideal reference source in the decision bench
+   With the nulling resistor in the DAC, decision_ramp_max read 1.556 V at ff_hot against 1.5 V
+   (first clean-clone run of the merged reference loop and decision noise, 2026-12-24). Its cause
+   was the bench: decision_input still fed each DAC an ideal 10 uA, which charged IREF to 46 V while
+   the late paths' 1.8 V rail (the cascode gates) was down, with the gate line at 5.44 V; the old DAC
+   read 1.457 V on the same bench. The bench's sources now have the calib bench's PMOS-mirror
+   compliance. On the copied ff_hot deck the new DAC then read 1.322 V and the old one 1.370 V, and
+   ``signoff sim signoff/sevlume.toml decision_input --corner tt,ss_cold,ff_hot`` gave ramp_max_v of
+   1.290 to 1.460 V (ss_cold, as in run E) and input_max_v unchanged.
+
 Failed measurements in healthy runs
    The flag measurement looked for each flag's rising edge in every run. In a healthy run neither rises,
    ngspice logged a failed meas, and signoff refused every figure of that run. The measurement now looks

@@ -14,11 +14,12 @@ The sensor monitor and the bounded preamp that answer it changed the architectur
 who had no part in the design, given only the specification, the plan and the changed files, hunted
 faults in them with runs of its own on the schematic (G1 to G11); its decks are in
 ``tests/cases/review/`` with a list of the commands. Of the fourth round, which read the drawn IP and
-the plan's next sections, R29, R30 and R36 are mended here; the others wait for the work they
-concern. None changes the architecture (blocks, ports, budgets and the plan's benches stay as they
+the plan's next sections, R28 to R30, R36 and R37 are mended here; the others wait for the work
+they concern. None changes the architecture (blocks, ports, budgets and the plan's benches stay as they
 were: the half leg keeps its port BH and its half unit, and follows the fix that R29 itself gives;
 the DAC's reference loop gains a resistor inside the block and no port, and a bench of its own, as
-R36 asks), so no fresh reviewer was called for them.
+R36 asks; R28 and R37 change only measurements and add a bench), so no fresh reviewer was called
+for them.
 Run D is the clean-clone ``.ci/run`` of commit "IP rows simulate the DAC from its schematic too, for
 the CI budget; device rows back to the logic nodes at ff_hot" (2026-12-23), and run E the one of
 commit "Flow script keeps our make's job flags from the flow's Makefile; plot captions name every
@@ -389,6 +390,18 @@ block extracted; layout notes for the split half leg" (2026-12-24), as the READM
      - Accepted: the filter of eight periods in a row is the specification of the logic, and a start
        pulse or reset clears a flag. The datasheet states it.
      - Review case flag_filter_tb.sv (Icarus): seven periods give no flag, eight set it.
+   * - R28
+     - The flag measurement read each flag at the last time point as printed. A fault sequence with
+       50 us faults stops at 2.772 ms, the printed value rounds past the last sample, every find
+       fails and no flag figure is given.
+     - low
+     - The rail and both flags are read at the last sample by index. The maxima of the step flags
+       run up to the end, where ngspice clamps a time past the last sample, and stay as they were.
+     - Measurement tests with stops that print past their last sample, 2.772 ms (healthy runs, and
+       the step flags) and 3.262 ms (fault sequence): the old include failed all four new checks of
+       the flag measurement, the new one passes them (``make measure-tests``, 2026-12-24).
+       flag_after_release_us read 103 us at tt on the new include, as in run E (``signoff sim
+       signoff/sevlume.toml calib --corner tt --at rsens=3000 --at sequence=1``).
    * - R29
      - With the drawn DAC in the benches the midpoint of the half leg's four-device stack read 7.0 V
        for 0.3 us at ss_cold while VDD was at 2.6 V, its neighbours near 0.2 V: a figure of the
@@ -422,3 +435,14 @@ block extracted; layout notes for the split half leg" (2026-12-24), as the READM
        deg after (``signoff sim signoff/sevlume_dac.toml dac_loop --corner tt,ss_cold,ff_hot``,
        2026-12-24); ``signoff run signoff/sevlume_dac.toml`` ended SIGNOFF PASS. Not yet in a
        clean-clone run.
+   * - R37
+     - The checked search planned next leans on a decision noise well under 0.2 mV against an LSB of
+       2.9 to 8.8 mV, and no bench estimated it.
+     - low
+     - The decision_noise bench estimates it from .noise: the preamp's output noise from 1 Hz to
+       10 GHz and the comparator's input pair over 1/(2T) of its integration time T, with the
+       operating point held halfway through the integration, both referred to VR by the preamp's
+       gain (datasheet, "Decision noise"). An estimate, and it says so.
+     - Row decision_noise_mv, at most 0.3 mV: 0.045, 0.062 and 0.060 mV at tt, ss_cold and ff_hot
+       with the preamp, comparator and DAC extracted (``signoff sim signoff/sevlume.toml
+       decision_noise``, 2026-12-24).

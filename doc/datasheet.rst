@@ -11,7 +11,7 @@ DAC while the SAR logic searches. After release the pseudo-resistor keeps VF tra
 time constant under a second, so the trim holds as the temperature moves RFB and RREF together.
 
 The noise at 10 kHz is RFB's thermal noise plus the op-amp's input noise over RFB, 3.33 pA/rtHz at
-typical (run E below). MCS's own noise is divided by the loop gain, which is at least 250 (48 dB) at
+typical (run G below). MCS's own noise is divided by the loop gain, which is at least 250 (48 dB) at
 10 kHz on the extracted core (``signoff sim signoff/records/sevlume_records.toml loop --corner
 tt,ss_cold,ff_hot --at rsens=1000,3000``, 2026-12-23).
 
@@ -160,7 +160,7 @@ sensor open or shorted from power-up       80 us after done        calib bench, 
 sensor opens or shorts after release       103 us after the fault  calib bench, fault sequence
 =========================================  ======================  =======================================
 
-The times are the same at the three corners (run E below, rows flag_startup_us and
+The times are the same at the three corners (run G below, rows flag_startup_us and
 flag_after_release_us). To retrim after a fault, the platform pulses start once the sensor is back; the pulse also
 clears the flag.
 
@@ -172,9 +172,9 @@ Every figure below is the worst over the corners tt (27 C, 5.0 V, 1.8 V), ss_col
 and over the sensors named, unless the row names one corner. The source says which view simulated
 the row's block: in every bench every block is its extracted layout (Magic's capacitance
 extraction with parallel fingers merged), with estimated wire loads between blocks, and the kit's
-buffers are their SPICE netlists. Run E is one ``.ci/run`` in a clean clone of commit "Flow script
-keeps our make's job flags from the flow's Makefile; plot captions name every block extracted;
-layout notes for the split half leg" on 2026-12-24.
+buffers are their SPICE netlists. Run G is one ``.ci/run`` in a clean clone of commit "Decision bench
+feeds IREF with a PMOS mirror's compliance, as the calib bench does; review rows R28 and R37" on
+2026-12-24.
 Every row was met except the two device-voltage rows at ff_hot, which are open (the README).
 
 .. list-table::
@@ -193,274 +193,288 @@ Every row was met except the two device-voltage rows at ff_hot, which are open (
      - ff_hot, 1 kOhm
      - every block extracted
      - nominal code, switch open, sensor noise excluded
-     - E
+     - G
    * - Current noise at 10 kHz, typical (stretch)
      - at most 3.5 pA/rtHz
      - 3.33 pA/rtHz
      - tt, 1 kOhm
      - every block extracted
      - as above
-     - E
+     - G
    * - Calibrated drop error, 1, 2 and 3 kOhm
      - at most 20 mV
      - 2.99 mV
      - ss_cold, 2 kOhm
      - whole circuit on transistors, every block extracted, logic in d_cosim
      - calibrated, 100 us after release
-     - E
+     - G
    * - Untrimmed drop error at code 0x80 (stretch)
      - none
      - -325.7 to +1029.7 mV
      - 1 to 3 kOhm
      - as above
      - untrimmed, mid-code
-     - E
+     - G
    * - Decision offset, sigma of 30 samples
      - at most 2.5 mV
      - 1.13 mV
      - ff_hot
      - extracted preamp and comparator
      - untrimmed
-     - E
+     - G
    * - Phase margin, 0.33 and 1.0 mA
      - at least 50 deg
      - 61.3 deg
      - ff_hot, 1 kOhm
      - every block extracted
      - nominal code, switch open
-     - E
+     - G
    * - Phase margin with the switch closed, as during calibration (our row)
      - at least 50 deg
      - 56.7 deg
      - ff_hot, 1 kOhm
      - every block extracted
      - nominal code, switch and bias bypasses closed
-     - E
+     - G
    * - Headroom, current change as VSD goes from 1.2 to 0.4 V
      - at most 1 %
-     - 0.00038 %
-     - ss_cold
+     - 0.00034 %
+     - ff_hot
      - every block extracted
      - nominal code for 1.0 mA
-     - E
+     - G
    * - Clean release, current change 100 us after the switch opens
      - at most 0.5 %
      - 0.015 %
      - ff_hot, 3 kOhm
      - every block extracted
      - nominal code
-     - E
+     - G
    * - Start-up, bias within 1 % after both rails are up
      - at most 50 us
-     - 24.8 us
+     - 10.7 us
      - ss_cold
      - every block extracted
      - reset state
-     - E
+     - G
    * - Power less the sensor current's share of the 5 V rail
      - at most 6 mW
      - 5.51 mW
      - tt
      - every block extracted
      - 1.0 mA, comparator clocked
-     - E
+     - G
    * - Highest drop while the rails ramp, 3 kOhm
      - at most 2.2 V
      - 2.03 V
      - ff_hot
      - whole circuit, every block extracted
      - reset, then first trial
-     - E
+     - G
    * - Calibrated drop error, 1.8 V rail and reset 200 us late, 3 kOhm (our row)
      - at most 20 mV
      - 2.89 mV
      - ff_hot
      - whole circuit, every block extracted
      - calibrated, 100 us after release
-     - E
+     - G
    * - Calibrated drop error with mismatch, 10 samples a corner, 1 and 3 kOhm
      - at most 20 mV, every sample
-     - 4.50 mV
+     - 4.60 mV
      - ff_hot, 3 kOhm, sample 5
      - whole circuit, every block extracted
      - calibrated, 100 us after release
-     - E
+     - G
    * - Calibrated drop error beside the major code transitions
      - at most 20 mV
      - 4.62 mV
      - ss_cold, 2045 Ohm
      - whole circuit, every block extracted
      - calibrated
-     - E
+     - G
    * - VF tracking time constant after release
      - at most 10 s
      - 0.83 s
      - ff_hot, 1 kOhm
      - every block extracted
      - released
-     - E
+     - G
    * - Drop change after a 0.1 V step of the 5 V rail
      - at most 20 mV
      - 0.986 mV
      - ff_hot, 3 kOhm
      - every block extracted
      - calibrated code, released
-     - E
+     - G
    * - DAC full-scale gain error
      - within 2.5 %
      - -0.066 %
      - ff_hot
      - extracted DAC
      - every code
-     - E
+     - G
+   * - Phase margin of the DAC's reference loop, code 128 (our row)
+     - at least 55 deg
+     - 80.6 deg
+     - ff_hot
+     - extracted DAC
+     - code 128
+     - G
    * - Model against transistors, calibrated sensor current, 1 and 3 kOhm (model_agreement)
      - at most 2 %
      - 0.29 % (one code apart)
      - ff_hot, 1 kOhm
      - model, with parameters from the block benches, against the whole circuit on transistors
      - calibrated
-     - E
+     - G
    * - Worst DNL of the DAC law the model takes (our row)
      - at most 0.5 LSB
      - 0.0095 LSB
      - ff_hot
      - extracted DAC
      - every code
-     - E
+     - G
    * - Logic bench failures, 1,062 checked results (logic_bench)
      - 0
      - 0
      - no corner
      - RTL and model in Icarus
      - every code, both halves, start and reset cases
-     - E
+     - G
    * - Unknown outputs after reset (logic_reset)
      - 0
      - 0
      - no corner
      - RTL and model in Icarus
      - from reset on
-     - E
+     - G
    * - Routed logic, DRC and routing violations
      - 0
      - 0
      - slow and fast Liberty
      - stock OpenROAD flow, sky130hd
      -
-     - E
+     - G
    * - Routed logic, worst setup slack, 5 % derate
      - at least 0 ns
      - 7995 ns
      - slow and fast Liberty
      - stock OpenROAD flow
      - 100 kHz clock
-     - E
+     - G
    * - Routed logic, worst hold slack, 5 % derate
      - at least 0 ns
      - 0.197 ns
      - slow and fast Liberty
      - stock OpenROAD flow
      - 100 kHz clock
-     - E
+     - G
    * - Highest preamp output, input swept 0 V to VDD, VCAL 1.0 V (our row)
      - at most 1.5 V
      - 1.455 V
      - ss_cold
      - extracted preamp, comparator and DAC
      - untrimmed
-     - E
+     - G
    * - Highest preamp output while the rails ramp, both rail orders (our row)
      - at most 1.5 V
      - 1.460 V
      - ss_cold
      - extracted preamp, comparator and DAC
      - reset
-     - E
+     - G
    * - Systematic decision offset, nominal sample (our row)
      - within 1 mV
      - -0.078 mV (+0.047 at ff_hot)
      - tt and ss_cold
      - extracted preamp and comparator
      - untrimmed
-     - E
+     - G
+   * - Decision noise referred to VR, an estimate from .noise (our row)
+     - at most 0.3 mV rms
+     - 0.062 mV rms
+     - ss_cold
+     - extracted preamp, comparator and DAC
+     - untrimmed, at balance
+     - G
    * - SHORT threshold on VR (our row)
      - 0.15 to 0.5 V
      - 0.299 to 0.338 V
      - ff_hot to ss_cold
      - extracted monitor
      - no trim
-     - E
+     - G
    * - SHORT threshold, 30 samples a corner (our row)
      - 0.15 to 0.5 V
      - 0.284 to 0.350 V
      - ff_hot, sample 3 (low end)
      - extracted monitor
      - no trim
-     - E
+     - G
    * - Monitor supply current (our row)
      - at most 20 uA
      - 6.24 uA
      - ff_hot
      - extracted monitor
      - no trim
-     - E
+     - G
    * - Flags with a trimmed 1 or 3 kOhm sensor stepped to 0.7 and 1.25 times (our row)
      - 0
      - 0
      - every corner
      - every block extracted
      - calibrated
-     - E
+     - G
    * - Flags after calibrations at 1, 2 and 3 kOhm, and over the mismatch samples (our rows)
      - 0
      - 0
      - every corner and sample
      - whole circuit, every block extracted, logic in d_cosim
      - calibrated
-     - E
+     - G
    * - Flag after done, 1 MOhm and 10 Ohm from power-up (our row)
      - at most 200 us
      - 80 us
      - every corner
      - whole circuit, every block extracted, logic in d_cosim
      - search ended at code 0 or 255
-     - E
+     - G
    * - Flag after an open or short, 3 kOhm fault sequence (our row)
      - at most 200 us
      - 103 us
      - every corner
      - as above
      - calibrated, released
-     - E
+     - G
    * - Drop error 1 ms after the open ends, no retrim (our row)
      - at most 20 mV
      - 2.68 mV
      - ff_hot
      - as above
      - calibrated, released
-     - E
+     - G
    * - Worst MOS voltage over its rating, calibrations from the rail ramp (our row)
      - at most 0 V
      - 0.0638 V, unmet (-0.096 at tt, -0.226 at ss_cold)
      - ff_hot
      - as above
      - reset to released
-     - E
+     - G
    * - Worst MOS voltage over its rating, fault sequence (our row)
      - at most 0 V
-     - 0.0638 V, unmet (-0.096 at tt, -0.259 at ss_cold)
+     - 0.0638 V, unmet (-0.096 at tt, -0.260 at ss_cold)
      - ff_hot
      - as above
      - calibrated, released
-     - E
+     - G
 
 The two device-voltage rows are unmet at ff_hot only, where the rails sit at the devices' ratings
-(1.98 and 5.5 V): in run E the extracted comparator's latch went 64 mV past the rail at the first
+(1.98 and 5.5 V): in run G, as in run E, the extracted comparator's latch went 64 mV past the rail at the first
 strobe for a few ns, and the CMPOUT buffer 59 mV. They are open, with four attempts in the design
 notes.
 
 Each drawn block passed the kit's KLayout DRC deck and Magic's full rules with no error and matched
-in LVS (run E); the core measures 452 by 952 um and the layout notes give the others.
+in LVS (run G); the core measures 452 by 952 um and the layout notes give the others.
 
 Macro
 -----
@@ -482,9 +496,9 @@ CODE0..7, HALF, RSTSW, CMPCLK        0.4 um      from sevlume_cal, into the kit'
 CMPOUT, OPEN, SHORT                  0.4 um      to sevlume_cal, from the kit's buffers
 ===================================  ==========  ==============================================
 
-The macro passed the kit's KLayout DRC deck and Magic's rules, matched in LVS (295 devices
+The macro passed the kit's KLayout DRC deck and Magic's rules, matched in LVS (297 devices
 and 20 ports) and passed the LEF check, and a 2 kOhm sensor calibrated on the macro's own extraction
-(its fingers merged) ended 2.91 mV from 1.0 V at tt (run E, the README). Each block is signed off alone as well; the
+(its fingers merged) ended 2.91 mV from 1.0 V at tt (run G, the README). Each block is signed off alone as well; the
 layout notes give the floorplans and figures.
 
 .. image:: sevlume_top_layout.png
@@ -531,7 +545,7 @@ Integration notes
 Rail order and reset
    Hold rst_n low until both rails are good. The 1.8 V rail and reset may come up after the 5 V
    rail: with them 200 us late a 3 kOhm part ends 1.42 to 2.89 mV from its target at the three
-   corners (row calibrated_drop_1v8_late in the table above, run E). A search that runs before the
+   corners (row calibrated_drop_1v8_late in the table above, run G). A search that runs before the
    5 V rail is up ends on a wrong code (in the calib bench, with the 5 V rail 200 us late, a 3 kOhm
    part ended at code 224 and a drop of 2.7 V). A start pulse once both rails are up runs the search
    again and finds the right code.
@@ -565,5 +579,5 @@ RFB self-heating
 
 Start-up peak
    While the rails ramp and during the first trial, the drop on a 3 kOhm sensor reaches 2.03 V at
-   every corner (run E), within the 2.2 V we hold it to. A sensor rated below that needs its own
+   every corner (run G), within the 2.2 V we hold it to. A sensor rated below that needs its own
    clamp.

@@ -315,13 +315,15 @@ Ideal reference source in the calib bench
 
 Ideal reference source in the decision bench
    With the nulling resistor in the DAC, decision_ramp_max read 1.556 V at ff_hot against 1.5 V
-   (first clean-clone run of the merged reference loop and decision noise, 2026-12-24). Its cause
-   was the bench: decision_input still fed each DAC an ideal 10 uA, which charged IREF to 46 V while
-   the late paths' 1.8 V rail (the cascode gates) was down, with the gate line at 5.44 V; the old DAC
-   read 1.457 V on the same bench. The bench's sources now have the calib bench's PMOS-mirror
-   compliance. On the copied ff_hot deck the new DAC then read 1.322 V and the old one 1.370 V, and
-   ``signoff sim signoff/sevlume.toml decision_input --corner tt,ss_cold,ff_hot`` gave ramp_max_v of
-   1.290 to 1.460 V (ss_cold, as in run E) and input_max_v unchanged.
+   (run F, the clean-clone ``.ci/run`` of commit "Merge the decision noise estimate and the flag
+   measurements' end reads", 2026-12-24); the old DAC read 1.457 V on the same deck. The case was
+   one no platform can make: decision_input still fed each DAC an ideal 10 uA, which charged IREF
+   to 46 V while the late paths' 1.8 V rail (the cascode gates) was down, with the gate line at
+   5.44 V; as the rail came, the preamp's bias gate dipped 55 mV lower with the resistor in. The
+   bench's sources now have the calib bench's PMOS-mirror compliance. On the copied ff_hot deck the
+   new DAC then read 1.322 V and the old one 1.370 V, and ``signoff sim signoff/sevlume.toml
+   decision_input --corner tt,ss_cold,ff_hot`` gave ramp_max_v of 1.290 to 1.460 V (ss_cold, as in
+   run E) with input_max_v unchanged.
 
 Failed measurements in healthy runs
    The flag measurement looked for each flag's rising edge in every run. In a healthy run neither rises,
@@ -1183,3 +1185,16 @@ at ff_hot_low_supply, 1 kOhm; headroom 0.00047 % at ss_hot_headroom; dac gain er
 offset sigma 1.06 mV over 5 samples at ff_hot_passives_high; drift 0.014 %; hold error 0.000031 mV;
 start-up 27.5 us at ss_hot_headroom; calibrated drop 2.99 mV at ff_hot_passives_high, 3 kOhm;
 start-up peak 2.03 V; and at tt, 3 kOhm, 1.58 mV with either rail 200 us late.
+
+With the DAC's nulling resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run: ``make crossings`` on 2026-12-24 on commit "Decision bench feeds IREF with a PMOS mirror's
+compliance, as the calib bench does; review rows R28 and R37" (the commit of run G), with every block
+from its merged extraction and RZ in the DAC's reference loop. It ended SIGNOFF PASS: every row was
+met at every crossing. The worst figures were: noise 4.25 pA/rtHz and phase margin 61.0 deg at
+ff_hot_low_supply, 1 kOhm; headroom 0.0012 % at ss_hot_headroom (0.00047 % before); dac gain error
+-0.068 %; offset sigma 1.06 mV over 5 samples at ff_hot_passives_high; drift 0.014 %; hold error
+0.000032 mV; start-up 20.5 us at ss_hot_headroom (27.5 us before); calibrated drop 2.99 mV at
+ff_hot_passives_high, 3 kOhm; start-up peak 2.03 V; and at tt, 3 kOhm, 1.58 mV with either rail
+200 us late.

@@ -23,7 +23,9 @@ for them.
 Run D is the clean-clone ``.ci/run`` of commit "IP rows simulate the DAC from its schematic too, for
 the CI budget; device rows back to the logic nodes at ff_hot" (2026-12-23), and run E the one of
 commit "Flow script keeps our make's job flags from the flow's Makefile; plot captions name every
-block extracted; layout notes for the split half leg" (2026-12-24), as the README describes it. Each finding is held by a bench or a row in
+block extracted; layout notes for the split half leg" (2026-12-24), and run G the one of commit
+"Decision bench feeds IREF with a PMOS mirror's compliance, as the calib bench does; review rows R28
+and R37" (2026-12-24), as the README describes it. Each finding is held by a bench or a row in
 ``signoff/sevlume.toml``, and its state is what the named run showed.
 
 .. list-table::
@@ -401,7 +403,8 @@ block extracted; layout notes for the split half leg" (2026-12-24), as the READM
        the step flags) and 3.262 ms (fault sequence): the old include failed all four new checks of
        the flag measurement, the new one passes them (``make measure-tests``, 2026-12-24).
        flag_after_release_us read 103 us at tt on the new include, as in run E (``signoff sim
-       signoff/sevlume.toml calib --corner tt --at rsens=3000 --at sequence=1``).
+       signoff/sevlume.toml calib --corner tt --at rsens=3000 --at sequence=1``), and 103 us at
+       every corner in run G.
    * - R29
      - With the drawn DAC in the benches the midpoint of the half leg's four-device stack read 7.0 V
        for 0.3 us at ss_cold while VDD was at 2.6 V, its neighbours near 0.2 V: a figure of the
@@ -433,8 +436,11 @@ block extracted; layout notes for the split half leg" (2026-12-24), as the READM
      - Row dac_reference_pm, at least 55 deg, in the DAC's configuration and the IP's, from the
        dac_loop bench: on the extracted DAC 42.2, 43.8 and 39.8 deg before, 87.4, 85.3 and 80.6
        deg after (``signoff sim signoff/sevlume_dac.toml dac_loop --corner tt,ss_cold,ff_hot``,
-       2026-12-24); ``signoff run signoff/sevlume_dac.toml`` ended SIGNOFF PASS. Not yet in a
-       clean-clone run.
+       2026-12-24); ``signoff run signoff/sevlume_dac.toml`` ended SIGNOFF PASS. In run G the
+       row read 80.6 deg at worst (ff_hot) in both the DAC's and the IP's configurations, and
+       dac_gain (-0.066 %), model_dac_dnl (0.0095 LSB) and every calibration row stayed met; run F
+       had missed decision_ramp_max on the bench's ideal reference source (design notes, "Ideal
+       reference source in the decision bench").
    * - R37
      - The checked search planned next leans on a decision noise well under 0.2 mV against an LSB of
        2.9 to 8.8 mV, and no bench estimated it.
@@ -445,4 +451,4 @@ block extracted; layout notes for the split half leg" (2026-12-24), as the READM
        gain (datasheet, "Decision noise"). An estimate, and it says so.
      - Row decision_noise_mv, at most 0.3 mV: 0.045, 0.062 and 0.060 mV at tt, ss_cold and ff_hot
        with the preamp, comparator and DAC extracted (``signoff sim signoff/sevlume.toml
-       decision_noise``, 2026-12-24).
+       decision_noise``, 2026-12-24); the same in run G.

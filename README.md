@@ -28,17 +28,16 @@ together. The op-amp's tail and output-sink gates are filtered from their bias t
 
 ## Results
 
-The figures below come from run E: one run of `.ci/run` in a clean clone of commit "Flow script
-keeps our make's job flags from the flow's Makefile; plot captions name every block extracted;
-layout notes for the split half leg", on 2026-12-24, with an empty HOME: `make`, the main job (one
-calibration, which printed code 67 and a drop error of 2.84 mV, 2.5 minutes after the start),
-then `make test` (the 225 measurement tests, then `signoff run` on every configuration in
-`signoff/`). It took 21.3 minutes on the 8 cores and exited 0. The seven block and macro
-configurations ended SIGNOFF PASS and the IP's SIGNOFF OPEN: every row was met except
-device_excess_v and device_excess_sequence_v at ff_hot, which are in `signoff/pending`. The same
-`.ci/run` in a clean clone beside `../shared`, of commit "Design notes for the clean-clone failures of
-the macro extraction, the flow under parallel make and the plots target; review states that R29 and
-R30 change no architecture; plots named by run", took 19.6 minutes with the same verdicts.
+The figures below come from run G: one run of `.ci/run` in a clean clone of commit "Decision
+bench feeds IREF with a PMOS mirror's compliance, as the calib bench does; review rows R28 and
+R37", on 2026-12-24, with an empty HOME: `make`, the main job (one calibration, which printed code
+67 and a drop error of 2.84 mV, 3.1 minutes after the start), then `make test` (the 251 measurement
+tests, then `signoff run` on every configuration in `signoff/`). It took 24.7 minutes on the 8
+cores and exited 0. The seven block and macro configurations ended SIGNOFF PASS and the IP's
+SIGNOFF OPEN: every row was met except device_excess_v and device_excess_sequence_v at ff_hot,
+which are in `signoff/pending`. Run F, the same `.ci/run` on the commit before it, ended the IP's
+configuration SIGNOFF FAIL on decision_ramp_max (1.556 V at ff_hot), from the bench's ideal
+reference source (design notes, "Ideal reference source in the decision bench").
 
 In every bench each block is its extracted layout, Magic's capacitance extraction with the parallel
 fingers merged (`make extract`), with estimated wire loads between blocks; the kit's buffers are
@@ -53,9 +52,9 @@ their SPICE netlists. Each figure is the worst over tt, ss_cold and ff_hot and t
 | untrimmed_drop (stretch) | none | -325.7 to +1029.7 mV | 1 to 3 kOhm | whole circuit, every block extracted | code 0x80 |
 | decision_offset | sigma at most 2.5 mV | 1.13 | ff_hot, 30 samples | extracted preamp and comparator | untrimmed |
 | stable_loop | at least 50 deg | 61.3 | ff_hot, 1 kOhm | every block extracted | nominal code, switch open |
-| headroom | at most 1 % | 0.00038 | ss_cold | every block extracted | nominal code for 1.0 mA |
+| headroom | at most 1 % | 0.00034 | ff_hot | every block extracted | nominal code for 1.0 mA |
 | clean_release | at most 0.5 % | 0.015 | ff_hot, 3 kOhm | every block extracted | nominal code, switch opening |
-| startup | at most 50 us | 24.8 | ss_cold | every block extracted | reset state |
+| startup | at most 50 us | 10.7 | ss_cold | every block extracted | reset state |
 | power | at most 6 mW | 5.51 | tt | every block extracted | 1.0 mA, comparator clocked, monitor on |
 | model_agreement (1 and 3 kOhm) | at most 2 % | 0.29 | ff_hot, 1 kOhm (one code apart, design notes) | model against the whole circuit, every block extracted | calibrated |
 | logic_bench | 0 failures | 0 | 1,062 checked results | RTL and model in Icarus | every code, start and reset cases, sensor faults, glitches and drift |
@@ -68,20 +67,22 @@ Our own rows, in `signoff/sevlume.toml`, from the same run:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.000019 | ff_hot, 3 kOhm | every block extracted |
+| hold_error (VF - VREFDAC, switch open) | at most 1 mV | 0.000029 | ff_hot, 3 kOhm | every block extracted |
 | supply_step (VR after a 0.1 V step of VDD) | at most 20 mV | 0.986 | ff_hot, 3 kOhm | every block extracted |
 | track_tau (VF, tail and sink gates after a 10 mV offset) | at most 10 s | 0.83 | ff_hot, 1 kOhm | every block extracted |
 | stable_loop_calibrating (switch closed) | at least 50 deg | 56.7 | ff_hot, 1 kOhm | every block extracted |
 | dac_gain | within 2.5 % | -0.066 | ff_hot | extracted DAC |
+| dac_reference_pm (the DAC's reference loop, code 128) | at least 55 deg | 80.6 | ff_hot (87.4 at tt, 85.3 at ss_cold) | extracted DAC |
 | settle_before_search | at least 60 us | 63.0 | every corner | whole circuit, every block extracted |
 | startup_peak | at most 2.2 V | 2.03 | ff_hot, 3 kOhm | whole circuit, every block extracted |
 | calibrated_drop_1v8_late (1.8 V rail and reset 200 us late) | at most 20 mV | 2.89 | ff_hot, 3 kOhm | whole circuit, every block extracted |
-| calibrated_drop_mismatch | at most 20 mV, every sample | 4.50 | ff_hot, 3 kOhm, sample 5 of 10 | whole circuit, every block extracted |
+| calibrated_drop_mismatch | at most 20 mV, every sample | 4.60 | ff_hot, 3 kOhm, sample 5 of 10 | whole circuit, every block extracted |
 | calibrated_drop_boundaries | at most 20 mV | 4.62 | ss_cold, 2045 Ohm | whole circuit, every block extracted |
 | model_dac_dnl (worst DNL of the DAC law the model takes) | at most 0.5 LSB | 0.0095 | ff_hot | extracted DAC |
 | decision_input_max (higher preamp output, input swept 0 V to VDD) | at most 1.5 V | 1.455 | ss_cold | extracted preamp, comparator and DAC |
 | decision_ramp_max (preamp outputs during the rail ramps, both rail orders) | at most 1.5 V | 1.460 | ss_cold | extracted preamp, comparator and DAC |
 | decision_offset_nominal (systematic offset, nominal sample) | within 1 mV | -0.078 | tt and ss_cold (+0.047 at ff_hot) | extracted preamp and comparator |
+| decision_noise_mv (preamp and comparator referred to VR, an estimate from .noise) | at most 0.3 mV rms | 0.062 | ss_cold (0.046 at tt, 0.060 at ff_hot) | extracted preamp, comparator and DAC |
 | monitor_short_threshold | 0.15 to 0.5 V | 0.299 to 0.338 | ff_hot to ss_cold | extracted monitor |
 | monitor_short_threshold_mismatch (30 samples a corner) | 0.15 to 0.5 V | 0.284 to 0.350 | ff_hot, sample 3 (low end) | extracted monitor |
 | monitor_supply | at most 20 uA | 6.24 | ff_hot | extracted monitor |
@@ -92,17 +93,17 @@ Our own rows, in `signoff/sevlume.toml`, from the same run:
 | flag_after_release_us (fault sequence, 3 kOhm) | at most 200 us | 103 | every corner | whole circuit, every block extracted |
 | fault_recovery_mv (drop error 1 ms after the open ends) | at most 20 mV | 2.68 | ff_hot | whole circuit, every block extracted |
 | device_excess_v (calibrations from the rail ramp, 1 kOhm to 1 MOhm and 10 Ohm) | at most 0 V | 0.0638, unmet | ff_hot, 3 kOhm (-0.096 at tt, -0.226 at ss_cold) | whole circuit, every block extracted |
-| device_excess_sequence_v (fault sequence) | at most 0 V | 0.0638, unmet | ff_hot (-0.096 at tt, -0.259 at ss_cold) | whole circuit, every block extracted |
+| device_excess_sequence_v (fault sequence) | at most 0 V | 0.0638, unmet | ff_hot (-0.096 at tt, -0.260 at ss_cold) | whole circuit, every block extracted |
 
 The two device rows are open at ff_hot only, where the rails sit at the devices' ratings, and stay in
 `signoff/pending` after four attempts (design notes, "Device voltages at ff_hot" and "Code lines
-coupled in the drawn DAC"). In run E the worst devices were the extracted comparator's latch, 2.044 V
+coupled in the drawn DAC"). In run G, as in run E, the worst devices were the extracted comparator's latch, 2.044 V
 at the first strobe, and the CMPOUT buffer, 2.039 V. With the drawn DAC's first half leg, whose
 inner nodes floated, the rows also read 0.383 V over at ss_cold; the half leg is now one unit stack
 under two cascodes that share its current, and ss_cold is met (design notes, "Half-leg midpoint in
 the drawn DAC at ss_cold").
 
-Each drawn block and the macro (same run, the Layout section) passed the kit's KLayout DRC deck and
+Each drawn block and the macro (same run, the Layout section below) passed the kit's KLayout DRC deck and
 Magic's full rules with no error, matched in LVS and met its row. The planted faults were caught:
 switch_well_on_vdd (the switch's n-well on VDD) by hold_error, mcs_well_on_vdd (MCS's well strapped
 to VDD in the drawn core) by LVS, dac_leg_one_unit_short (bit 6 of the DAC one unit short, in the
@@ -111,15 +112,15 @@ stopping at bit 1) and flag_count_seven (a flag set after seven periods instead 
 logic_bench, monitor_reference_tap (the short detector's reference taken from the wrong point of its
 divider, in the schematic and the drawn monitor, 0.10 V) by monitor_short_threshold on the extracted
 monitor alone, and dac_cascode_gate_swap (half of bit 7's cascode gated by B6 in the drawn DAC) by
-the DAC's LVS. The crossings of the supply, temperature and passive ranges (`make crossings`, outside CI) ran on the commit of run E with every block extracted and ended SIGNOFF PASS (design notes, crossings). The plot in the Calibration section and the datasheet's curves are from `make plots` on 2026-12-24, on the commit of run E with the plots target mended (design notes, "Plots target stopped on rows with no value"), with every block extracted.
+the DAC's LVS. The crossings of the supply, temperature and passive ranges (`make crossings`, outside CI) ran on the commit of run G with every block extracted and ended SIGNOFF PASS (design notes, crossings, "With the DAC's nulling resistor"). The plot in the Calibration section and the datasheet's curves are from `make plots` on 2026-12-24, on the commit of run G, with every block extracted; the macro's picture from `make layout-png` on the same commit.
 
 ## Running
 
 From the project's root, the two commands that `.ci/run` runs on a clean clone, in this order:
 
 ```
-make               # builds the logic and every extraction, calibrates a 2 kOhm sensor at typical and prints the code, the drop and the current (2.5 minutes in run E on a clean clone, the install of build/venv included)
-make test          # runs the measurement tests, builds the layouts and extractions, runs signoff on every configuration in signoff/, prints signoff/pending (21.3 minutes with the main job in run E)
+make               # builds the logic and every extraction, calibrates a 2 kOhm sensor at typical and prints the code, the drop and the current (3.1 minutes in run G on a clean clone, the install of build/venv included)
+make test          # runs the measurement tests, builds the layouts and extractions, runs signoff on every configuration in signoff/, prints signoff/pending (24.7 minutes with the main job in run G)
 ```
 
 ## Blocks
@@ -185,17 +186,17 @@ generators and our own placement, wiring and matching, and signed off alone by i
 row on the extracted block at tt, ss_cold and ff_hot (samples at tt where the row is a mismatch
 figure). `layout/sevlume_top.py` places the six blocks and the kit's pin buffers with tap cells in a
 1.8 V row, joins them by straight met3 stubs onto one met4 channel track a net, puts the 20 pins on
-met3 at the bottom edge and writes the LEF abstract. The figures are from run E below.
+met3 at the bottom edge and writes the LEF abstract. The figures are from run G (Results).
 
 | Block | Size | LVS | Row on the block alone | Worst figure |
 |---|---|---|---|---|
 | sevlume_core | 452 x 952 um | match | core_gain, within 2.5 % | 0.0026 % (tt) |
-| sevlume_dac | 455 x 357 um | match | dac_gain_extracted within 2.5 %; dac_dnl_extracted at most 0.5 LSB | -0.066 % and 0.00032 LSB (ff_hot) |
+| sevlume_dac | 455 x 357 um | match | dac_gain_extracted within 2.5 %; dac_dnl_extracted at most 0.5 LSB; dac_reference_pm at least 55 deg | -0.066 %, 0.00032 LSB and 80.6 deg (ff_hot) |
 | sevlume_preamp | 182 x 365 um | match | preamp_offset_extracted, sigma of 30 samples at most 2.5 mV | 0.86 mV (tt) |
 | sevlume_comp | 159 x 218 um | match | comp_decision_1mv, wrong decisions at +-1 mV, 0 | 0 at every corner |
 | sevlume_lvlshift | 56 x 204 um | match | lvlshift_levels, at most 50 mV | 0.006 mV (ff_hot) |
 | sevlume_monitor | 161 x 294 um | match | monitor_short_threshold_extracted, 0.15 to 0.5 V | 0.299 to 0.338 V |
-| sevlume_top (macro) | 912 x 1405 um | match, 295 devices and 20 ports; LEF check passed | calibrated_drop_macro, 2 kOhm at tt on the macro's merged extraction, at most 20 mV | 2.91 mV |
+| sevlume_top (macro) | 912 x 1405 um | match, 297 devices and 20 ports; LEF check passed | calibrated_drop_macro, 2 kOhm at tt on the macro's merged extraction, at most 20 mV | 2.91 mV |
 
 In the IP's rows below every block is its merged extraction: Magic's capacitance extraction with
 the parallel fingers merged (`make extract`). Between blocks the benches add estimated wire loads;

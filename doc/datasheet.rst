@@ -43,17 +43,18 @@ cmp, monitor_open, monitor_short, code[7:0], half, rst_sw, cmp_clk, done, sensor
 Operating conditions
 --------------------
 
-=========================  ========================================
+=========================  ==============================================================
 Quantity                   Range
-=========================  ========================================
+=========================  ==============================================================
 5 V rail                   4.5 to 5.5 V
 1.8 V rail                 1.62 to 1.98 V
 Temperature                -40 to 125 C
 Sensor                     1 to 3 kOhm, with 20 pF in parallel
 Calibration clock          100 kHz
-IREF                       10 uA, from the platform
+IREF                       10 uA, from the platform, flowing before reset ends and steady
+                           until done (see "Rail order and reset")
 VCAL                       1.0 V through about 1 kOhm, from the platform
-=========================  ========================================
+=========================  ==============================================================
 
 The current follows the DAC law IDAC = (102 + code + half/2) Iu with Iu = 75 uA/255, so the output
 LSB is 2.94 uA, 2.9 mV of drop on 1 kOhm and 8.8 mV on 3 kOhm. The nominal codes are 238 for 1 kOhm,
@@ -250,10 +251,10 @@ Every row was met except the two device-voltage rows at ff_hot, which are open (
      - every block extracted
      - nominal code
      - G
-   * - Start-up, bias within 1 % after both rails are up
+   * - Start-up, sensor current within 1 % after both rails are up
      - at most 50 us
      - 10.7 us
-     - ss_cold
+     - ss_cold, 2 kOhm, ideal 10 uA IREF before the rails, 10 us ramp
      - every block extracted
      - reset state
      - G
@@ -543,12 +544,14 @@ Integration notes
 -----------------
 
 Rail order and reset
-   Hold rst_n low until both rails are good. The 1.8 V rail and reset may come up after the 5 V
-   rail: with them 200 us late a 3 kOhm part ends 1.42 to 2.89 mV from its target at the three
-   corners (row calibrated_drop_1v8_late in the table above, run G). A search that runs before the
-   5 V rail is up ends on a wrong code (in the calib bench, with the 5 V rail 200 us late, a 3 kOhm
-   part ended at code 224 and a drop of 2.7 V). A start pulse once both rails are up runs the search
-   again and finds the right code.
+   Hold rst_n low until both rails are good and IREF flows, and keep IREF steady until done rises.
+   The 1.8 V rail and reset may come up after the 5 V rail: with them 200 us late a 3 kOhm part
+   ends 1.42 to 2.89 mV from its target at the three corners (row calibrated_drop_1v8_late in the
+   table above, run G). A search that runs before the 5 V rail is up ends on a wrong code (in the
+   calib bench, with the 5 V rail 200 us late, a 3 kOhm part ended at code 224 and a drop of 2.7 V).
+   An IREF that starts or drops out during the search can also end it on a wrong code with no flag,
+   and leave the sensor drop swinging for some time after the release. A start pulse once both
+   rails are up and IREF is steady runs the search again and finds the right code.
 
 IREF and VCAL
    The platform provides IREF (10 uA) and VCAL (1.0 V). The trimmed current is set by VCAL and the

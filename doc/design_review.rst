@@ -25,7 +25,8 @@ the CI budget; device rows back to the logic nodes at ff_hot" (2026-12-23), and 
 commit "Flow script keeps our make's job flags from the flow's Makefile; plot captions name every
 block extracted; layout notes for the split half leg" (2026-12-24), and run G the one of commit
 "Decision bench feeds IREF with a PMOS mirror's compliance, as the calib bench does; review rows R28
-and R37" (2026-12-24), as the README describes it. Each finding is held by a bench or a row in
+and R37" (2026-12-24), as the README describes it. H1 came from a later run of the whole circuit
+with IREF started late. Each finding but H1, a condition of use, is held by a bench or a row in
 ``signoff/sevlume.toml``, and its state is what the named run showed.
 
 .. list-table::
@@ -452,3 +453,9 @@ and R37" (2026-12-24), as the README describes it. Each finding is held by a ben
      - Row decision_noise_mv, at most 0.3 mV: 0.045, 0.062 and 0.060 mV at tt, ss_cold and ff_hot
        with the preamp, comparator and DAC extracted (``signoff sim signoff/sevlume.toml
        decision_noise``, 2026-12-24); the same in run G.
+   * - H1
+     - IREF starting during the search ended it on a wrong code, with no flag and the sensor drop
+       swinging after release.
+     - medium
+     - Datasheet: IREF flows before reset ends, steady until done.
+     - None: a condition of use.

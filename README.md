@@ -57,7 +57,7 @@ their SPICE netlists. Each figure is the worst over tt, ss_cold and ff_hot and t
 | stable_loop | at least 50 deg | 61.3 | ff_hot, 1 kOhm | every block extracted | nominal code, switch open |
 | headroom | at most 1 % | 0.00034 | ff_hot | every block extracted | nominal code for 1.0 mA |
 | clean_release | at most 0.5 % | 0.015 | ff_hot, 3 kOhm | every block extracted | nominal code, switch opening |
-| startup | at most 50 us | 10.7 | ss_cold | every block extracted | reset state |
+| startup | at most 50 us | 10.7 | ss_cold, 2 kOhm, ideal 10 uA IREF before the rails, 10 us ramp | every block extracted | reset state |
 | power | at most 6 mW | 5.51 | tt | every block extracted | 1.0 mA, comparator clocked, monitor on |
 | model_agreement (1 and 3 kOhm) | at most 2 % | 0.29 | ff_hot, 1 kOhm (one code apart, design notes) | model against the whole circuit, every block extracted | calibrated |
 | logic_bench | 0 failures | 0 | 1,062 checked results | RTL and model in Icarus | every code, start and reset cases, sensor faults, glitches and drift |
@@ -175,7 +175,8 @@ reference has settled with the half-unit leg, RSTSW falls and done rises, about 
 | bit 0 written, half-unit leg on | 43 |
 | RSTSW falls, done rises | 47 |
 
-The search needs the 5 V rail. Reset must be held until both rails are good; if the 5 V rail comes up
+The search needs the 5 V rail and IREF. Reset must be held until both rails are good and IREF
+flows, and IREF kept steady until done (datasheet, "Rail order and reset"); if the 5 V rail comes up
 after reset is released, the search runs without it and ends wrong, and a start pulse once the rail is
 up reruns it and finds the right code (calib bench with the 5 V rail 200 us late, in the design notes).
 

@@ -38,9 +38,10 @@ SIGNOFF OPEN: every row was met except device_excess_v and device_excess_sequenc
 which are in `signoff/pending`. Run F, the same `.ci/run` on the commit before it, ended the IP's
 configuration SIGNOFF FAIL on decision_ramp_max (1.556 V at ff_hot), from the bench's ideal
 reference source (design notes, "Ideal reference source in the decision bench"). The same `.ci/run`
-in a clean clone beside `../shared`, of commit "Run G figures: the DAC's reference loop margin and
-the decision noise in the README, datasheet, review and layout notes; crossings and plots on run G's
-commit" (documents and pictures only since run G), took 18.1 minutes with the same verdicts.
+in a clean clone beside `../shared`, with `CI=true` and an empty HOME, of commit "Datasheet: IREF
+flows before reset ends and stays steady until done; start-up row names its conditions" (documents
+and pictures only since run G), took 25.0 minutes on the 8 cores and exited 0 with the same verdicts
+and figures (code 67, 2.84 mV); there the locked rows were compared and passed.
 
 In every bench each block is its extracted layout, Magic's capacitance extraction with the parallel
 fingers merged (`make extract`), with estimated wire loads between blocks; the kit's buffers are

@@ -15,7 +15,7 @@ DRAWN := core lvlshift monitor dac preamp comp
 DRAWN_GDS := $(DRAWN:%=build/layout/sevlume_%.gds)
 DRAWN_MERGED := $(DRAWN:%=build/layout/sevlume_%.spice)
 
-.PHONY: calibrate rtl lint layout extract layout-png test crossings retemp plots clean
+.PHONY: calibrate rtl lint layout layout-rules extract layout-png test crossings retemp plots clean
 
 # main job: calibrate a 2 kOhm sensor at typical, every block from its merged extraction, and
 # print the result; the records configuration holds the calib bench with no row on it
@@ -82,6 +82,10 @@ build/layout/sevlume_%.spice: build/layout/sevlume_%.gds ip/sevlume_%.spice layo
 	$(SIGNOFF) extract signoff/sevlume_$*.toml sevlume_$* > build/layout/extract_$*.log
 	python3 layout/merge_fingers.py build/extracted/sevlume_$*.spice $@
 
+# the kit's rules that its KLayout deck does not run (NPC around poly contacts), on every drawing
+layout-rules: $(DRAWN_GDS) $(TOP_GDS) | $(LAYOUT_PYTHON)
+	$(LAYOUT_PYTHON) tests/layout_rules.py $^
+
 # picture of the drawn core for the documents
 layout-png: $(GDS) $(TOP_GDS)
 	$(LAYOUT_PYTHON) layout/render.py $(GDS) doc/sevlume_core_layout.png \
@@ -103,7 +107,7 @@ measure-tests: | $(LAYOUT_PYTHON)
 MAIN_CONFIG := signoff/sevlume.toml
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 LOGS := build/signoff-logs
-test: measure-tests rtl lint layout extract
+test: measure-tests rtl lint layout layout-rules extract
 	@rm -rf $(LOGS); mkdir -p $(LOGS); status=0; \
 	for config in $(BLOCK_CONFIGS); do \
 		name=$$(basename $$config .toml); \

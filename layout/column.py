@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from sevlume_core import (  # noqa: E402  (loads the kit's generators)
     BOUNDARY, MCON, MET1, MET2, MET3, MET3_LABEL, MET3_PIN, MET4, RING, TAP, VIA1, VIA2, VIA3,
-    box, clean, cuts, layer_bbox, merged_boxes, riser)
+    box, clean, cover_poly_contacts, cuts, layer_bbox, merged_boxes, riser)
 from cells.draw_cap import draw_mim_cap  # noqa: E402
 from cells.draw_fet import draw_nfet, draw_pfet  # noqa: E402
 
@@ -157,6 +157,7 @@ def build(block):
 def main(block):
     target = sys.argv[1] if len(sys.argv) > 1 else f"build/layout/{block.NAME}.gds"
     layout, top = build(block)
+    cover_poly_contacts(layout)
     clean(layout)
     for cell in list(layout.each_cell()):
         if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:

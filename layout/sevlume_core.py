@@ -22,7 +22,10 @@ from cells.res_poly_child import res_poly_draw  # noqa: E402
 # layers
 NWELL = (64, 20)
 DNWELL = (64, 18)
+DIFF = (65, 20)
 TAP = (65, 44)
+POLY = (66, 20)
+NPC = (95, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 HVI = (75, 20)
@@ -464,6 +467,26 @@ def build():
     return layout, top
 
 
+def cover_poly_contacts(layout):
+    """NPC 0.1 um around every contact on poly, in the cell that holds it"""
+    # The generators draw the gate contacts' NPC only 0.06 to 0.09 um past the cut; licon.15 wants
+    # 0.1 um. Gaps under the 0.27 um NPC spacing are filled, as npc.2 asks.
+    npc_layer = layout.layer(*NPC)
+    grow = round(0.1 / layout.dbu)
+    close = round(0.135 / layout.dbu)
+    for cell in layout.each_cell():
+        def local(layer):
+            return db.Region(cell.shapes(layout.layer(*layer)))
+
+        contacts = local(LICON).interacting(local(POLY))
+        contacts = contacts.not_interacting(local(DIFF)).not_interacting(local(TAP))
+        if contacts.is_empty():
+            continue
+        npc = (local(NPC) + contacts.sized(grow)).sized(close).sized(-close).merged()
+        cell.shapes(npc_layer).clear()
+        cell.shapes(npc_layer).insert(npc)
+
+
 def clean(layout):
     """Drop the generators' working layers above 65535 and every empty layer"""
     for index in list(layout.layer_indexes()):
@@ -476,6 +499,7 @@ def clean(layout):
 def main():
     target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/sevlume_core.gds"
     layout, top = build()
+    cover_poly_contacts(layout)
     clean(layout)
     for cell in list(layout.each_cell()):
         if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:

@@ -18,6 +18,7 @@ logger.remove()
 from cells.draw_cap import draw_mim_cap  # noqa: E402
 from cells.draw_fet import draw_nfet  # noqa: E402
 from cells.res_poly_child import res_poly_draw  # noqa: E402
+from sevlume_core import cover_poly_contacts  # noqa: E402
 
 # layers
 TAP = (65, 44)
@@ -595,6 +596,7 @@ def clean(layout):
 def main():
     target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/sevlume_dac.gds"
     layout, top = build()
+    cover_poly_contacts(layout)
     clean(layout)
     for cell in list(layout.each_cell()):
         if cell.cell_index() != top.cell_index() and cell.parent_cells() == 0:

@@ -191,7 +191,9 @@ generators and our own placement, wiring and matching, and signed off alone by i
 row on the extracted block at tt, ss_cold and ff_hot (samples at tt where the row is a mismatch
 figure). `layout/sevlume_top.py` places the six blocks and the kit's pin buffers with tap cells in a
 1.8 V row, joins them by straight met3 stubs onto one met4 channel track a net, puts the 20 pins on
-met3 at the bottom edge and writes the LEF abstract. The figures are from run G (Results).
+met3 at the bottom edge and writes the LEF abstract. `make layout-rules`, part of `make test`,
+checks the one rule of the kit that we know its KLayout deck does not run, NPC 0.1 um around every
+contact on poly (licon.15), on each drawn block and the macro. The figures are from run G (Results).
 
 | Block | Size | LVS | Row on the block alone | Worst figure |
 |---|---|---|---|---|
@@ -215,6 +217,7 @@ same way.
 ```
 make measure-tests # the short tests of the benches' own measurements (tests/README.rst)
 make layout        # draws the six blocks and the macro into build/layout/, with the macro's LEF (make layout-png renders doc/sevlume_core_layout.png and doc/sevlume_top_layout.png)
+make layout-rules  # checks NPC around every contact on poly (the kit's licon.15) on each drawing
 make extract       # extracts each drawn block and merges its parallel fingers into the netlists the benches simulate
 make logic         # the calibration logic's self-checking bench and reset test, around the model
 make flow          # the stock OpenROAD flow of sevlume_cal (make flow-png renders doc/sevlume_cal_routed.png)

@@ -475,7 +475,9 @@ strobe for a few ns, and the CMPOUT buffer 59 mV. They are open, with four attem
 notes.
 
 Each drawn block passed the kit's KLayout DRC deck and Magic's full rules with no error and matched
-in LVS (run G); the core measures 452 by 952 um and the layout notes give the others.
+in LVS (run G). In run H (the README) NPC also enclosed every contact on poly by 0.1 um, the kit's rule
+licon.15, which that deck does not run (``make layout-rules``). The core measures 452 by 952 um and
+the layout notes give the others.
 
 Macro
 -----
@@ -499,7 +501,8 @@ CMPOUT, OPEN, SHORT                  0.4 um      to sevlume_cal, from the kit's 
 
 The macro passed the kit's KLayout DRC deck and Magic's rules, matched in LVS (297 devices
 and 20 ports) and passed the LEF check, and a 2 kOhm sensor calibrated on the macro's own extraction
-(its fingers merged) ended 2.91 mV from 1.0 V at tt (run G, the README). Each block is signed off alone as well; the
+(its fingers merged) ended 2.91 mV from 1.0 V at tt (run G, the README). In run H it also met
+licon.15, with no miss over its 67,959 contacts on poly. Each block is signed off alone as well; the
 layout notes give the floorplans and figures.
 
 .. image:: sevlume_top_layout.png

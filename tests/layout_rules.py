@@ -37,7 +37,10 @@ def npc_misses(layout):
 
 
 def main(paths):
-    status = 0 if paths else 1
+    if not paths:
+        print("licon.15 not checked: no drawing given")
+        return 1
+    status = 0
     for path in paths:
         layout = db.Layout()
         try:

@@ -1,5 +1,7 @@
 """NPC enclosure of poly contacts, on small drawings of known answer"""
 
+import contextlib
+import io
 import tempfile
 import unittest
 from pathlib import Path
@@ -58,6 +60,14 @@ class NpcEnclosure(unittest.TestCase):
         self.assertEqual(layout_rules.npc_misses(drawing([], on_diff=True)), (0, 0))
 
 
+def quiet_main(paths):
+    """The command's exit status and what it printed"""
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        status = layout_rules.main(paths)
+    return status, printed.getvalue()
+
+
 class Command(unittest.TestCase):
     def write(self, folder, name, layout):
         path = str(Path(folder) / name)
@@ -68,17 +78,24 @@ class Command(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             good = self.write(folder, "good.gds", drawing([around(0.1, 0.1)]))
             short = self.write(folder, "short.gds", drawing([around(0.06, 0.09)]))
-            self.assertEqual(layout_rules.main([good]), 0)
-            self.assertEqual(layout_rules.main([good, short]), 1)
-            self.assertEqual(layout_rules.main([short, good]), 1)
+            self.assertEqual(quiet_main([good]), (0, f"{good}: licon.15 met, 0 misses over 1 "
+                                                        "contacts on poly\n"))
+            for paths in ([good, short], [short, good]):
+                status, printed = quiet_main(paths)
+                self.assertEqual(status, 1)
+                self.assertIn(f"{short}: licon.15 MISSED, 4 misses over 1 contacts on poly",
+                              printed)
 
     def test_refused(self):
         with tempfile.TemporaryDirectory() as folder:
             bare = self.write(folder, "bare.gds", drawing([], contact=False))
             good = self.write(folder, "good.gds", drawing([around(0.1, 0.1)]))
-            self.assertEqual(layout_rules.main([bare]), 1)
-            self.assertEqual(layout_rules.main([str(Path(folder) / "missing.gds"), good]), 1)
-            self.assertEqual(layout_rules.main([]), 1)
+            self.assertEqual(quiet_main([bare]),
+                             (1, f"{bare}: licon.15 not checked: no contact on poly\n"))
+            status, printed = quiet_main([str(Path(folder) / "missing.gds"), good])
+            self.assertEqual(status, 1)
+            self.assertIn("missing.gds: licon.15 not checked", printed)
+            self.assertEqual(quiet_main([]), (1, "licon.15 not checked: no drawing given\n"))
 
 
 if __name__ == "__main__":

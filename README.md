@@ -41,7 +41,11 @@ reference source (design notes, "Ideal reference source in the decision bench").
 in a clean clone beside `../shared`, with `CI=true` and an empty HOME, of commit "Datasheet: IREF
 flows before reset ends and stays steady until done; start-up row names its conditions" (documents
 and pictures only since run G), took 25.0 minutes on the 8 cores and exited 0 with the same verdicts
-and figures (code 67, 2.84 mV); there the locked rows were compared and passed.
+and figures (code 67, 2.84 mV); there the locked rows were compared and passed. Run H, the same
+run of commit "Layout: NPC 0.1 um around every contact on poly (licon.15) in each block, and a check
+of it", whose merged extractions are byte for byte those of the commit before, took 22.8 minutes and
+exited 0 with the same verdicts and figures; the locked rows were compared and passed, and `make
+layout-rules` found no miss of licon.15 on the six blocks and the macro.
 
 In every bench each block is its extracted layout, Magic's capacitance extraction with the parallel
 fingers merged (`make extract`), with estimated wire loads between blocks; the kit's buffers are

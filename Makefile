@@ -82,7 +82,7 @@ build/layout/sevlume_%.spice: build/layout/sevlume_%.gds ip/sevlume_%.spice layo
 	$(SIGNOFF) extract signoff/sevlume_$*.toml sevlume_$* > build/layout/extract_$*.log
 	python3 layout/merge_fingers.py build/extracted/sevlume_$*.spice $@
 
-# the kit's rules that its KLayout deck does not run (NPC around poly contacts), on every drawing
+# a kit rule that its KLayout deck does not run (NPC around poly contacts), on every drawing
 layout-rules: $(DRAWN_GDS) $(TOP_GDS) | $(LAYOUT_PYTHON)
 	$(LAYOUT_PYTHON) tests/layout_rules.py $^
 

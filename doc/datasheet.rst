@@ -475,9 +475,9 @@ strobe for a few ns, and the CMPOUT buffer 59 mV. They are open, with four attem
 notes.
 
 Each drawn block passed the kit's KLayout DRC deck and Magic's full rules with no error and matched
-in LVS (run G). In run H (the README) NPC also enclosed every contact on poly by 0.1 um, the kit's rule
-licon.15, which that deck does not run (``make layout-rules``). The core measures 452 by 952 um and
-the layout notes give the others.
+in LVS (run G). In run H (the README) NPC also enclosed every contact on poly by 0.1 um, the
+kit's rule licon.15, which that deck does not run (``make layout-rules``). The core measures 452 by
+952 um and the layout notes give the others.
 
 Macro
 -----

@@ -581,6 +581,16 @@ Decision noise at the comparator's settled balance
    refuses a point that is latched or outside the integration; the row reads 0.045 to 0.062 mV
    (datasheet, "Decision noise").
 
+NPC short of licon.15 around gate contacts
+   The drawings of every block and the macro missed the kit's rule licon.15, NPC 0.1 um around each
+   contact on poly: 136,424 short edges in the macro, the sum of the six blocks', 114,680 of them in
+   the DAC (``tests/layout_rules.py`` on the blocks' drawings of the commit before run H). The kit's
+   generators draw a gate contact's NPC 0.06 um past the cut on two sides and 0.09 um on the others,
+   and the kit's KLayout deck runs the NPC rule only inside a core area, so DRC passed. Each block's
+   script now widens the NPC of every cell that holds a contact on poly to 0.1 um past it and closes
+   gaps under 0.27 um before writing (``cover_poly_contacts``); the merged extractions did not
+   change, and ``make layout-rules`` found no miss in run H (the README).
+
 Crossings
 ---------
 

@@ -9,7 +9,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from sevlume_core import (  # noqa: E402  (loads the kit's generators)
     BOUNDARY, MCON, MET1, MET2, MET3, MET3_LABEL, MET3_PIN, MET4, RING, TAP, VIA1, VIA2, VIA3, box,
-    clean, cover_poly_contacts, cuts, draw_mim_cap, draw_nfet, draw_pfet, layer_bbox, merged_boxes, res_poly_draw)
+    clean, cover_poly_contacts, cuts, draw_mim_cap, draw_nfet, draw_pfet, layer_bbox, merged_boxes,
+    res_poly_draw)
 
 # Magic reports a res_high_po 0.12 um longer than the generator's l
 RESISTOR_HEAD = 0.12

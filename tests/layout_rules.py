@@ -1,4 +1,4 @@
-"""Kit rules that the kit's KLayout deck does not run, on our drawn GDS: NPC around poly contacts
+"""A kit rule that the kit's KLayout deck does not run, on our drawn GDS: NPC around poly contacts
 
 licon.15 asks NPC (95/20) to enclose every contact on poly by 0.1 um (0.045 um in a core area,
 which we never draw, so we hold 0.1 um everywhere). We count the contacts on poly, and as misses

@@ -196,8 +196,8 @@ row on the extracted block at tt, ss_cold and ff_hot (samples at tt where the ro
 figure). `layout/sevlume_top.py` places the six blocks and the kit's pin buffers with tap cells in a
 1.8 V row, joins them by straight met3 stubs onto one met4 channel track a net, puts the 20 pins on
 met3 at the bottom edge and writes the LEF abstract. `make layout-rules`, part of `make test`,
-checks the one rule of the kit that we know its KLayout deck does not run, NPC 0.1 um around every
-contact on poly (licon.15), on each drawn block and the macro. The figures are from run G (Results).
+checks a rule of the kit that its KLayout deck does not run, NPC 0.1 um around every contact on
+poly (licon.15), on each drawn block and the macro. The figures are from run G (Results).
 
 | Block | Size | LVS | Row on the block alone | Worst figure |
 |---|---|---|---|---|

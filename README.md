@@ -45,7 +45,10 @@ and figures (code 67, 2.84 mV); there the locked rows were compared and passed. 
 run of commit "Layout: NPC 0.1 um around every contact on poly (licon.15) in each block, and a check
 of it", whose merged extractions are byte for byte those of the commit before, took 22.8 minutes and
 exited 0 with the same verdicts and figures; the locked rows were compared and passed, and `make
-layout-rules` found no miss of licon.15 on the six blocks and the macro.
+layout-rules` found no miss of licon.15 on the six blocks and the macro. The same run of commit
+"Design note on NPC short of licon.15; the layout rule check claims no more than it checks"
+(documents, the check's docstring and wrapped lines since run H) took 27.1 minutes on the 8 cores
+and exited 0 with the same verdicts and figures, the lock compared and passed.
 
 In every bench each block is its extracted layout, Magic's capacitance extraction with the parallel
 fingers merged (`make extract`), with estimated wire loads between blocks; the kit's buffers are
